@@ -1,0 +1,62 @@
+# TEKLO build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= tune
+CONFIG ?= signoff/teklo.toml
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAVES := teklo_varactors teklo_pair teklo_bias teklo_follower teklo_detector teklo_comparator
+NETLISTS := $(LEAVES:%=build/%.spice)
+CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
+
+.PHONY: all netlists rtl test sim signoff crossings clean
+
+all: netlists rtl
+
+# leaf netlists from xschem
+netlists: $(NETLISTS)
+
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -n -s -q -x -o build -N $*.spice $<
+	@grep -q '^.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* lacks a symbol"; rm -f $@; exit 1; }
+
+# sequencer image for ngspice d_cosim
+rtl: build/teklo_seq.vvp
+
+build/teklo_seq.vvp: rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -s teklo_seq_cosim -o $@ rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
+
+# the test command of the README
+test: netlists rtl
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing, for example make sim BENCH=wake CORNER=ss_hot
+sim: netlists rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the whole sign-off of every configuration
+signoff: netlists rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# tune at the crossings of supply, temperature and passives, outside CI
+crossings: netlists rtl
+	@mkdir -p runs/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml tune --corner $$corner \
+	    > runs/crossings/tune-$$corner.log 2>&1; \
+	  echo "$$corner: exit $$?"; \
+	done
+
+clean:
+	rm -rf build
