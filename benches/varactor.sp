@@ -13,7 +13,7 @@ Xinv sa vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + sb vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vtune 0 teklo_varactors
 Vvcc vcc 0 {vdd}
 
-* rejected accumulation connection, same size, n-well on vtune
+* rejected accumulation connection, one finger of the same width, n-well on vtune
 Vpa pa 0 dc {vdd} ac 0.5
 Vpb pb 0 dc {vdd} ac 0.5 180
 XPa vtune pa vtune vtune sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u m=1 rfmode=1
