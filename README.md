@@ -97,7 +97,7 @@ CPU time of each bench at tt in that run, from its run folder's times (eight run
 |---|---|
 | gneg | 0.1 min, plus 3.2 min for the 30 mismatch samples |
 | tune | 10.3 min |
-| wake | about 60 min (120 ns, as ready did not rise) |
+| wake | about 52 min (the whole 120 ns, as ready did not rise) |
 | stuck | 3.6 min |
 | pd (ff_hot only) | 0.2 min |
 | pn | 3.9 min |

@@ -53,3 +53,9 @@ Each entry is a failure met while building the macro, with its cause and its fix
 **Wake too slow at the tune time step.** At the 0.13 ps step that the frequency rows need, the wake run to ready cost over an hour of CPU. The wake bench uses a 0.5 ps step, since its figures are a time and a flag and do not need 0.1% frequency accuracy.
 
 **Varactor fingers cost CPU.** Six repeated single-finger instances per strip node put 192 PSP devices with the RF network into every transient, and the tune run at tt had not finished after 20 CPU minutes (the first cut, with one finger per node, took 17). The six fingers are now one kit sg13_lv_nmos line with m=6. The varactor bench reads the same C and Q to five digits either way (11.407 fF and 5.655 at Vtune = 0, tt), and the varactors carry no mismatch row. The m= rule of the project is kept for the project's own subcircuits.
+
+## Open failures
+
+**Ready never rises in the macro.** In the CI run of 2026-12-22 the wake bench saw the tank start at every corner (wake-up 3.9 to 8.7 ns) but ready stayed low for the whole 120 ns, and no timeout came before the end of the run. The stuck bench, with the same clock and sequencer, does reach its timeout, and the outputs bench trips the comparator at 100 mV per side with a stand-in tank. The cause therefore lies in the detector and comparator as loaded in the macro, or in the qualification of osc_ok. It is not yet found. A diagnostic wake run that saves osc_ok, det and ref was started at ff_hot and ss_cold.
+
+**.noise does not converge.** The pn bench's noise analysis stops with "Too many iterations without convergence" at its operating point, although the op and ac analyses of the same deck converge. Raising itl1 and moving the noise analysis ahead of the loss run did not help. The phase-noise row (a stretch row) has no figure.
