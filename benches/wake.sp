@@ -51,7 +51,8 @@ save v(outp) v(outn) v(pd) v(vddd) v(ready) v(timeout)
 stop when v(ready) > 0.5
 tran 0.5p 120n 0 0.5p
 let last = length(time) - 1
-let seen = v(ready)[last] gt v(vddd)[last]/2
+* the stop fires on the way up, so test ready against the same 0.5 V
+let seen = v(ready)[last] gt 0.5
 if seen
   let ready_ns = (time[last] - tenable)*1e9
   echo "ready_ns = $&ready_ns"

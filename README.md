@@ -30,7 +30,8 @@ All figures come from the schematic netlists (no block is drawn yet), in the CI 
 | gneg_high, ratio at Vtune = vcc | at least 2 | 3.19 | 1.55 | 2.73 | 5.33 | 3.17 |
 | gneg_mismatch, least of 30 samples | at least 2 | 1.48 | | | | |
 | wakeup (ns), Vtune = vcc/2 | at most 30 | 5.19 | 8.67 | 7.20 | 4.25 | 3.92 |
-| function_tt, function (ready without timeout) | 1 | 0 | 0 | 0 | 0 | 0 |
+| function_tt, function (ready without timeout), read as 0 by a bench bug | 1 | 0 | 0 | 0 | 0 | 0 |
+| ready after the enable (ns), from the stop time in the same runs | 30 to 50 | 38.5 | 48.6 | 38.6 | 38.4 | 38.5 |
 | pd_current (uA) | at most 2 | | | | | 1.99 |
 | active_current (mA) | at most 25 | 17.73 | | | | |
 | phase_noise, Leeson estimate (dBc/Hz at 1 MHz) | at most -85, stretch | - | - | - | - | - |
@@ -38,7 +39,7 @@ All figures come from the schematic netlists (no block is drawn yet), in the CI 
 | iref_headroom, vcc less the iref pin (V), project row | at least 0.25 | 0.49 | 0.36 | 0.31 | 0.63 | 0.68 |
 | no_false_ready, pair held off, project row | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The supply current at ss_hot (9.8 mA) and ss_cold (9.4 mA) is about half that at tt. The replica's pMOS mirror is suspected to run short of headroom at 1.08 V, which would also explain the weak pair at ss_hot, but this has not been confirmed. The wake runs at every corner show the tank starting within 9 ns, but ready never rose within 120 ns, so function_tt and function are missed; the cause is being traced between the detector, the comparator and the sequencer's qualification. The varactor bench has no row of its own, so `signoff run` does not run it. Run alone at tt through `signoff sim` on the same netlists (2026-12-22), it reads a differential section capacitance of 11.4, 8.9 and 5.7 fF at Vtune = 0, vcc/2 and vcc with a Q of 5.7, 4.5 and 10.7 for the inversion varactor, against 1.32 to 1.34 fF that does not tune for the rejected accumulation connection.
+The supply current at ss_hot (9.8 mA) and ss_cold (9.4 mA) is about half that at tt. The replica's pMOS mirror is suspected to run short of headroom at 1.08 V, which would also explain the weak pair at ss_hot, but this has not been confirmed. In the wake runs the tank starts within 9 ns and ready rises 38 to 49 ns after the enable at every corner, but the bench misread ready at its stop point (it compared the first sample past 0.5 V with vddd/2), so function_tt and function read 0. benches/wake.sp is mended and not yet rerun. The varactor bench has no row of its own, so `signoff run` does not run it. Run alone at tt through `signoff sim` on the same netlists (2026-12-22), it reads a differential section capacitance of 11.4, 8.9 and 5.7 fF at Vtune = 0, vcc/2 and vcc with a Q of 5.7, 4.5 and 10.7 for the inversion varactor, against 1.32 to 1.34 fF that does not tune for the rejected accumulation connection.
 
 ## Pins
 

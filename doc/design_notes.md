@@ -56,6 +56,6 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 ## Open failures
 
-**Ready never rises in the macro.** In the CI run of 2026-12-22 the wake bench saw the tank start at every corner (wake-up 3.9 to 8.7 ns) but ready stayed low for the whole 120 ns, and no timeout came before the end of the run. The stuck bench, with the same clock and sequencer, does reach its timeout, and the outputs bench trips the comparator at 100 mV per side with a stand-in tank. The cause therefore lies in the detector and comparator as loaded in the macro, or in the qualification of osc_ok. It is not yet found. A diagnostic wake run that saves osc_ok, det and ref was started at ff_hot and ss_cold.
+**Ready read as 0 though it rose.** In the CI run of 2026-12-22 the wake bench reported ready = 0 at every corner. Its log shows the stop on v(ready) > 0.5 firing 38 to 49 ns after the enable, but the bench then tested the ready pin at that same sample against vddd/2 (0.54 to 0.66 V), found it below, skipped the 5 ns after ready and printed 0. The bench now tests the stop sample against the stop level, 0.5 V, and the final test 5 ns later against vddd/2. The mended bench has not been rerun yet.
 
 **.noise does not converge.** The pn bench's noise analysis stops with "Too many iterations without convergence" at its operating point, although the op and ac analyses of the same deck converge. Raising itl1 and moving the noise analysis ahead of the loss run did not help. The phase-noise row (a stretch row) has no figure.
