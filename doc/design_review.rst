@@ -107,9 +107,10 @@ result is kept below.
        tank that starts, so a macro that reports ready from a dead tank would
        pass every row.
      - serious
-     - The comparator offset is a resistor drop from a mirrored tail, so it
-       follows the detector's temperature slope, and a bench holds the pair's
-       bases at vss with the detector and comparator running.
+     - The comparator offset is an rhigh drop from a tail mirrored off vbn,
+       meant to follow the detector's temperature slope (its trip point is
+       not swept yet), and a bench holds the pair's bases at vss with the
+       detector and comparator running.
      - Row no_false_ready (benches/stuck.sp): osc_ok and ready stay low and
        timeout rises, at every corner.
    * - SR-2
