@@ -112,14 +112,17 @@ result is kept below.
        not swept yet), and a bench holds the pair's bases at vss with the
        detector and comparator running.
      - Row no_false_ready (benches/stuck.sp): osc_ok and ready stay low and
-       timeout rises, at every corner.
+       timeout rises, at every corner (met at all five in the CI run of
+       2026-12-23).
    * - SR-2
      - At the fast corners vcc is 1.32 V, so a collector peak under 1.6 V
        leaves 0.28 V of tank swing per side, and no row judged the printed
        vce_max_v.
      - serious
      - The collector-emitter peak is a gating row of the project.
-     - Row collector_peak (tune.vce_max_v at most 1.6 V, every corner).
+     - Row collector_peak (tune.vce_max_v at most 1.6 V, every corner). Still
+       missed at ff_cold and ff_hot (1.66 and 1.69 V, CI run of 2026-12-23)
+       and listed in signoff/pending until the amplitude loop holds the swing.
    * - SR-3
      - The iref pin had no stated range, and a bench mirror on its own
        supply could both hide a mirror that loses its current at 1.08 V and

@@ -19,7 +19,7 @@ TEKLO is a 60 GHz-band voltage-controlled oscillator hard macro for the transmit
 
 ## Results
 
-All figures come from the schematic netlists (no block is drawn yet), in the CI run of 2026-12-22: `signoff run signoff/teklo.toml` in a clean clone of commit a1d9509, eight cores. Frequencies and amplitudes are from transients (benches/tune.sp, read by tools/teklo_wave.py), ratios from AC (benches/gneg.sp). A dash means that the run gave no figure, for the reason in signoff/pending.
+All figures come from the schematic netlists (no block is drawn yet), in the CI run of 2026-12-23 (runs/2026-12-23-ci): `bash .ci/run` in a clean clone of commit d699471, eight cores. Its tune, gneg, pd and stuck figures equal those of the CI run of 2026-12-22 (runs/2026-12-22-ci), whose decks were the same. Frequencies and amplitudes are from transients (benches/tune.sp, read by tools/teklo_wave.py), ratios from AC (benches/gneg.sp). A dash means that the run gave no figure, for the reason in signoff/pending.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -29,17 +29,17 @@ All figures come from the schematic netlists (no block is drawn yet), in the CI 
 | gneg_low, ratio at Vtune = 0 | at least 2 | 1.62 | 0.89 | 1.36 | 2.45 | 1.62 |
 | gneg_high, ratio at Vtune = vcc | at least 2 | 3.19 | 1.55 | 2.73 | 5.33 | 3.17 |
 | gneg_mismatch, least of 30 samples | at least 2 | 1.48 | | | | |
-| wakeup (ns), Vtune = vcc/2 | at most 30 | 5.19 | 8.67 | 7.20 | 4.25 | 3.92 |
-| function_tt, function (ready without timeout), read as 0 by a bench bug | 1 | 0 | 0 | 0 | 0 | 0 |
-| ready after the enable (ns), from the stop time in the same runs | 30 to 50 | 38.5 | 48.6 | 38.6 | 38.4 | 38.5 |
+| wakeup (ns), Vtune = vcc/2 | at most 30 | 5.16 | 8.72 | 7.20 | 4.26 | 3.91 |
+| function_tt, function (ready without timeout) | 1 | 1 | 1 | 1 | 1 | 1 |
+| ready after the enable (ns), printed by the same runs, no row | | 38.5 | 48.6 | 38.6 | 38.4 | 38.5 |
 | pd_current (uA) | at most 2 | | | | | 1.99 |
 | active_current (mA) | at most 25 | 17.73 | | | | |
 | phase_noise, Leeson estimate (dBc/Hz at 1 MHz) | at most -85, stretch | - | - | - | - | - |
-| collector_peak, Vce peak (V), project row | at most 1.6 | 1.56 | 1.29 | 1.40 | 1.66 | 1.69 |
-| iref_headroom, vcc less the iref pin (V), project row | at least 0.25 | 0.49 | 0.36 | 0.31 | 0.63 | 0.68 |
+| collector_peak, Vce peak (V), project row | at most 1.6 | 1.56 | (1.29) | 1.40 | 1.66 | 1.69 |
+| iref_headroom, vcc less the iref pin (V), project row | at least 0.25 | 0.49 | (0.36) | 0.31 | 0.63 | 0.68 |
 | no_false_ready, pair held off, project row | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The supply current at ss_hot (9.8 mA) and ss_cold (9.4 mA) is about half that at tt. The replica's pMOS mirror is suspected to run short of headroom at 1.08 V, which would also explain the weak pair at ss_hot, but this has not been confirmed. In the wake runs the tank starts within 9 ns and ready rises 38 to 49 ns after the enable at every corner, but the bench misread ready at its stop point (it compared the first sample past 0.5 V with vddd/2), so function_tt and function read 0. benches/wake.sp is mended and not yet rerun. The varactor bench has no row of its own, so `signoff run` does not run it. Run alone at tt through `signoff sim` on the same netlists (2026-12-22), it reads a differential section capacitance of 11.4, 8.9 and 5.7 fF at Vtune = 0, vcc/2 and vcc with a Q of 5.7, 4.5 and 10.7 for the inversion varactor, against 1.32 to 1.34 fF that does not tune for the rejected accumulation connection.
+Figures in parentheses were printed by a tune run that the waveform tool then rejected, because the tank at ss_hot is still growing at the end of the Vtune = 0 step, so they count as no figure. The supply current at ss_hot (9.8 mA) and ss_cold (9.4 mA) is about half that at tt. The replica's pMOS mirror is suspected to run short of headroom at 1.08 V, which would also explain the weak pair at ss_hot, but this has not been confirmed. In the wake runs the tank reaches its amplitude within 9 ns and the sequencer raises ready 38 to 49 ns after the enable at every corner, with no timeout. The varactor bench has no row of its own, so `signoff run` does not run it. Run alone at tt through `signoff sim` on the same netlists (2026-12-22), it reads a differential section capacitance of 11.4, 8.9 and 5.7 fF at Vtune = 0, vcc/2 and vcc with a Q of 5.7, 4.5 and 10.7 for the inversion varactor, against 1.32 to 1.34 fF that does not tune for the rejected accumulation connection.
 
 ## Pins
 
@@ -90,18 +90,18 @@ The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: s
 
 ## CI time
 
-The CI run of 2026-12-22 (runs/2026-12-22-ci) took 62 minutes of wall time on this machine's eight cores and 306 CPU minutes, so about 155 minutes on two cores. Both are over the aim of 30 minutes on eight cores and the limit of 100 on two, and the excess stands in signoff/pending as ci_time. Its last line was SIGNOFF FAIL, because function_tt was missed.
+The CI run of 2026-12-23 (runs/2026-12-23-ci) took 15.9 minutes of wall time on this machine's eight cores and 103 CPU minutes, inside the aim of 30 minutes on eight cores. Its last signoff line was SIGNOFF OPEN, with every failed row in signoff/pending. The wake deck loosens its own Newton tolerance (doc/design_notes.md, "Wake too slow at the tune time step"), which took CI from 62 minutes and 306 CPU minutes (runs/2026-12-22-ci) to these figures.
 
-CPU time of each bench at tt in that run, from its run folder's times (eight runs at once on eight cores):
+CPU time of each bench at tt in that run, from its run folder's time stamps (eight single-thread runs at once on eight cores):
 
 | Bench | CPU at tt |
 |---|---|
-| gneg | 0.1 min, plus 3.2 min for the 30 mismatch samples |
-| tune | 10.3 min |
-| wake | about 52 min (the whole 120 ns, as ready did not rise) |
-| stuck | 3.6 min |
+| gneg | 0.1 min, plus 1.6 min for the 30 mismatch samples |
+| tune | 7.2 min |
+| wake | 7.9 min (to 5 ns after ready, 45.5 ns of simulated time) |
+| stuck | 2.3 min |
 | pd (ff_hot only) | 0.2 min |
-| pn | 3.9 min |
+| pn | 3.1 min |
 | make test | under 1 min |
 
 ## Open items

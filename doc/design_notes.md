@@ -1,6 +1,6 @@
 # TEKLO design notes
 
-Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a schematic run of 2026-12-22. Those marked as the CI run are from runs/2026-12-22-ci; the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
+Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a schematic run of 2026-12-22 or 2026-12-23. Those marked as the CI run are from runs/2026-12-22-ci; the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
 
 ## Build and benches
 
@@ -50,12 +50,14 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **A failed wake transient read as ready.** The first wake bench took any stop before 120 ns as ready. A transient that aborted with "timestep too small" then printed a ready time. The bench now reads the ready pin at the stop before it reports a time.
 
-**Wake too slow at the tune time step.** At the 0.13 ps step that the frequency rows need, the wake run to ready cost over an hour of CPU. The wake bench uses a 0.5 ps step, since its figures are a time and a flag and do not need 0.1% frequency accuracy.
+**Wake too slow at the tune time step.** At the 0.13 ps step that the frequency rows need, the wake run to ready cost over an hour of CPU. The wake bench then took a 0.5 ps step limit, but in the CI run of 2026-12-22 it still cost 39 to 54 CPU minutes a corner, because at reltol=1e-4 gear takes 0.08 ps steps once the tank oscillates, so the limit never acted (runs/2026-12-23-step). The wake deck now sets reltol=1e-2 for its own run, which lets the steps grow to about 0.44 ps. At tt the wake-up time moved from 5.19 ns (runs/2026-12-22-ci, reltol=1e-4) to 5.157 ns and at ss_hot from 8.67 to 8.722 ns, and a wake run costs 7 to 11 minutes a corner (runs/2026-12-23-ci).
+
+**Ready read as 0 though it rose.** In the CI run of 2026-12-22 the wake bench reported ready = 0 at every corner. Its log shows the stop on v(ready) > 0.5 firing 38 to 49 ns after the enable, but the bench then tested the ready pin at that same sample against vddd/2 (0.54 to 0.66 V), found it below, skipped the 5 ns after ready and printed 0. The bench now tests the stop sample against the stop level, 0.5 V, and the final test 5 ns later against vddd/2. In the CI run of 2026-12-23 ready = 1 at every corner, 38.4 to 48.6 ns after the enable, so function_tt and function are met.
 
 **Varactor fingers cost CPU.** Six repeated single-finger instances per strip node put 192 PSP devices with the RF network into every transient, and the tune run at tt had not finished after 20 CPU minutes (the first cut, with one finger per node, took 17). The six fingers are now one kit sg13_lv_nmos line with m=6. The varactor bench reads the same C and Q to five digits either way (11.407 fF and 5.655 at Vtune = 0, tt), and the varactors carry no mismatch row. The m= rule of the project is kept for the project's own subcircuits.
 
 ## Open failures
 
-**Ready read as 0 though it rose.** In the CI run of 2026-12-22 the wake bench reported ready = 0 at every corner. Its log shows the stop on v(ready) > 0.5 firing 38 to 49 ns after the enable, but the bench then tested the ready pin at that same sample against vddd/2 (0.54 to 0.66 V), found it below, skipped the 5 ns after ready and printed 0. The bench now tests the stop sample against the stop level, 0.5 V, and the final test 5 ns later against vddd/2. The mended bench has not been rerun yet.
-
 **.noise does not converge.** The pn bench's noise analysis stops with "Too many iterations without convergence" at its operating point, although the op and ac analyses of the same deck converge. Raising itl1 and moving the noise analysis ahead of the loss run did not help. The phase-noise row (a stretch row) has no figure.
+
+**Tune frequency not converged to 0.1%.** The step rule asks that halving the step move the frequency by under 0.1%. At tt the tune deck's f_high moved by 0.08% when its step limit was halved, but by 0.24% when reltol went from 1e-4 to 3e-5 (65.896 to 66.053 GHz), because gear's own step control, not the limit, sets the step. Looser settings moved it by 0.4 to 0.8%, so the tune deck keeps reltol=1e-4. The same runs show f_mid still rising at the end of its 2.5 ns step (from 59.9 to 60.9 GHz over the last 0.7 ns), since the varactor array charges through the 1 kOhm vtune source (runs/2026-12-23-step). Not yet fixed. One run per Vtune point, each starting from its own operating point, removes the settling, and a tighter tolerance or step is to be chosen by the same test.
