@@ -90,7 +90,7 @@ The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: s
 
 ## CI time
 
-The CI run of 2026-12-23 (runs/2026-12-23-ci) took 15.9 minutes of wall time on this machine's eight cores and 103 CPU minutes, inside the aim of 30 minutes on eight cores. Its last signoff line was SIGNOFF OPEN, with every failed row in signoff/pending. The wake deck loosens its own Newton tolerance (doc/design_notes.md, "Wake too slow at the tune time step"), which took CI from 62 minutes and 306 CPU minutes (runs/2026-12-22-ci) to these figures.
+The CI run of 2026-12-23 (runs/2026-12-23-ci) took 15.9 minutes of wall time on this machine's eight cores and 103 CPU minutes, inside the aim of 30 minutes on eight cores. The same CI on two cores (`taskset -c 0,1 bash .ci/run` in a clean clone of commit 57c1c05) took 53 minutes and gave the same figures, under the limit of 100 minutes. Each last signoff line was SIGNOFF OPEN, with every failed row in signoff/pending. The wake deck loosens its own Newton tolerance (doc/design_notes.md, "Wake too slow at the tune time step"), which took CI from 62 minutes and 306 CPU minutes (runs/2026-12-22-ci) to these figures.
 
 CPU time of each bench at tt in that run, from its run folder's time stamps (eight single-thread runs at once on eight cores):
 

@@ -1,6 +1,6 @@
 # CI run of 2026-12-23
 
-`bash .ci/run` in a clean clone of commit d699471, with an empty environment apart from PATH and PDK_ROOT, on this machine's eight cores. table.md and values.csv are copied unchanged from build/signoff/teklo/spec/. printed.csv holds the lines that the tune and wake runs printed (run.log and post.log of each corner), because the table leaves a row blank where one corner gave no figure. ci-time.txt holds the time of the whole run, its verdict line and its last line. The tune figures are those of runs/2026-12-22-ci to the last digit, because the tune deck did not change.
+`bash .ci/run` in a clean clone of commit d699471, with an empty environment apart from PATH and PDK_ROOT, on this machine's eight cores. table.md and values.csv are copied unchanged from build/signoff/teklo/spec/. printed.csv holds the lines that the tune and wake runs printed (run.log and post.log of each corner), because the table leaves a row blank where one corner gave no figure. ci-time.txt holds the time of the whole run, its verdict line and its last line. ci-time-2cores.txt holds the same for a second `bash .ci/run`, in a clean clone of commit 57c1c05 under `taskset -c 0,1` (two cores), whose values.csv was equal to this one. The tune figures are those of runs/2026-12-22-ci to the last digit, because the tune deck did not change.
 
 Each bench's time per corner, from the time stamps of its run folder (eight single-thread runs shared the eight cores):
 
