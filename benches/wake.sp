@@ -44,7 +44,7 @@ Bkick xdut.tb xdut.ta I = (v(lat) < 0.5) ? {ikick}*v(kick) : 0
 set num_threads=1
 * Loosen the Newton tolerance for this run alone. Its figures are an envelope
 * time and a flag, which moved by under 1% from reltol=1e-4, and the run must
-* last to ready, so the tighter tune tolerance would cost four times the CPU.
+* last to ready, so the tighter tune tolerance would cost five times the CPU.
 option reltol=1e-2
 set wr_singlescale
 set wr_vecnames

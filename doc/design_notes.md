@@ -1,6 +1,6 @@
 # TEKLO design notes
 
-Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a schematic run of 2026-12-22 or 2026-12-23. Those marked as the CI run are from runs/2026-12-22-ci; the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
+Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a schematic run of 2026-12-22 or 2026-12-23. Those from a CI run name its folder under runs/ (an entry that says only "CI run" means runs/2026-12-22-ci); the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
 
 ## Build and benches
 
