@@ -1,0 +1,249 @@
+# TEKLO core layout
+import os
+import sys
+
+import pya
+
+# device lists, schematic values
+VARACTORS = {"sections": 16, "fingers": 6, "w": 1.5, "l": 0.13}
+PAIR = {
+    "nx": 2,                  # QA1, QB1, drawn as two halves each
+    "coupler": (8.0, 8.0),    # CCA1, CCB1 cap_cmim w, l
+    "tail": (4.0, 1.0, 4),    # REA1, REA2, REB1, REB2 rppd w, l, count
+    "feed": (0.5, 0.6),       # RBA1, RBB1 rhigh w, l
+    "pulldown": (1.0, 0.13),  # MDA1, MDB1 sg13_lv_nmos w, l
+}
+
+# layers
+ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, VIA1, METAL2, VIA2, METAL3 = (
+    (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0), (19, 0), (10, 0), (29, 0), (30, 0))
+NWELL = (31, 0)
+VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+PIN = 2
+
+# section geometry in um
+PITCH = 5.0
+TAP = 0.5
+
+
+def um(value):
+    return "%gu" % value
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.name = name
+        self.top = self.layout.create_cell(name)
+
+    def layer(self, spec):
+        return self.layout.layer(spec[0], spec[1])
+
+    def box(self, spec, x1, y1, x2, y2):
+        self.top.shapes(self.layer(spec)).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, pcell, params, x, y, rotation=0, mirror=False):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        if cell is None:
+            sys.exit("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % pcell)
+        trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox().transformed(trans)
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        return self.place("via_stack", {"b_layer": bottom, "t_layer": top,
+                                        "vn_columns": columns, "vn_rows": rows}, x, y)
+
+    def pin(self, spec, name, x1, y1, x2, y2):
+        self.box(spec, x1, y1, x2, y2)
+        self.box((spec[0], PIN), x1, y1, x2, y2)
+        text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.top.shapes(self.layout.layer(spec[0], PIN)).insert(text)
+
+    def write(self, folder):
+        path = os.path.join(folder, self.name + ".gds")
+        self.layout.write(path)
+        bbox = self.top.dbbox()
+        print("wrote %s, %.2f x %.2f um" % (path, bbox.width(), bbox.height()))
+
+
+def varactor_group(drawing, x, flip, strip):
+    """Six gate fingers on one diffusion, gates to a strip pad, source and drain down to y = 0."""
+    fingers, w = VARACTORS["fingers"], VARACTORS["w"]
+    sign = -1 if flip else 1
+    base = 0.6
+    drawing.place("nmos", {"w": um(fingers * w), "l": um(VARACTORS["l"]), "ng": fingers},
+                  x, sign * base, 0, flip)
+    width = 0.81 + (fingers - 1) * 0.51
+
+    # source and drain fingers down to the vtune bar
+    for k in range(fingers + 1):
+        left = x + 0.07 + 0.51 * k
+        drawing.box(METAL1, left, 0, left + 0.16, sign * (base + 0.2))
+
+    # gate bar with its contacts, then the strip pad
+    top = base + w
+    gate_y = sign * (top + 0.27)
+    first, last = x + 0.34, x + 0.34 + 0.51 * (fingers - 1) + 0.13
+    drawing.box(GATPOLY, first, sign * (top + 0.12), last, sign * (top + 0.42))
+    drawing.via("GatPoly", "Metal1", (first + last) / 2, gate_y, columns=fingers + 2)
+    drawing.box(METAL1, x + 0.25, sign * (top + 0.19), x + width - 0.25, sign * (top + 0.75))
+    pad_y = sign * (top + 0.54)
+    for k in range(4):
+        drawing.via("Metal1", "Metal2", x + 0.6 + k * (width - 1.2) / 3, pad_y)
+    drawing.pin(METAL2, strip, x + 0.25, sign * (top + 0.3), x + width - 0.25, sign * (top + 1.2))
+    return width, top + 1.2
+
+
+def draw_varactors(folder):
+    drawing = Drawing("teklo_varactors")
+    sections = VARACTORS["sections"]
+    height = 0.0
+
+    # one section per pitch: a strip node above, b below, vtune strap between
+    for section in range(sections):
+        x = section * PITCH + TAP + 0.6
+        width, height = varactor_group(drawing, x, False, "a%d" % (section + 1))
+        varactor_group(drawing, x, True, "b%d" % (section + 1))
+        drawing.box(METAL1, x, -0.25, x + width, 0.25)
+        drawing.via("Metal1", "Metal3", x + width / 2, 0, columns=6, rows=1)
+
+    # substrate ties between sections, joined by vss rails above and below the pads
+    rail = height + 0.4
+    for section in range(sections + 1):
+        x = section * PITCH
+        drawing.place("ptap1", {"w": um(TAP), "l": um(2 * rail)}, x, -rail)
+    length = sections * PITCH + TAP
+    drawing.box(METAL1, 0, rail - 0.2, length, rail + 0.3)
+    drawing.pin(METAL1, "vss", 0, -rail - 0.3, length, -rail + 0.2)
+
+    # vtune bus across every strap
+    drawing.pin(METAL3, "vtune", 0, -0.3, length, 0.3)
+    drawing.write(folder)
+
+
+def pair_column(drawing, side, mirror, left, buses):
+    """Tail resistors, base feed and base pull-down of one side, drawn for the left end."""
+    def x_of(x):
+        return mirror - x if mirror else x
+
+    def box(spec, x1, y1, x2, y2):
+        drawing.box(spec, x_of(x1), y1, x_of(x2), y2)
+
+    def place(pcell, params, x, y, flip=False):
+        drawing.place(pcell, params, x_of(x), y, 180 if mirror else 0, bool(mirror) != flip)
+
+    # two tail resistors, emitter ends inward
+    tail_w, tail_l, count = PAIR["tail"]
+    x = left + 0.2
+    place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, 1.0)
+    place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, -1.0, True)
+    box(METAL1, x + 0.02, -0.87, x + tail_w - 0.02, 0.87)
+    drawing.via("Metal1", "Metal3", x_of(x + tail_w / 2), 0, columns=6, rows=2)
+    box(METAL1, x + 0.02, 1.0 + tail_l + 0.13, x + tail_w - 0.02, 3.5)
+    box(METAL1, x + 0.02, -3.5, x + tail_w - 0.02, -1.0 - tail_l - 0.13)
+
+    # base feed from vbp
+    feed_w, feed_l = PAIR["feed"]
+    x, y = left + 0.6, -13.0
+    place("rhigh", {"w": um(feed_w), "l": um(feed_l), "b": 0}, x, y)
+    drawing.via("Metal1", "Metal2", x_of(x + feed_w / 2), y + feed_l + 0.28)
+    box(METAL2, x - 0.05, y + feed_l + 0.18, x + feed_w + 0.05, buses["b" + side] + 0.3)
+    drawing.via("Metal2", "Metal3", x_of(x + feed_w / 2), buses["b" + side], rows=2)
+    box(METAL1, x + 0.02, y - 0.3, x + feed_w - 0.02, buses["vbp"] - 0.3)
+    drawing.via("Metal1", "Metal3", x_of(x + feed_w / 2), buses["vbp"], columns=2, rows=2)
+
+    # base pull-down, gate contact on top, source down to the vss rail
+    down_w, down_l = PAIR["pulldown"]
+    x, y = left + 2.6, buses["rail"] + 0.8
+    place("nmos", {"w": um(down_w), "l": um(down_l), "ng": 1}, x, y)
+    box(GATPOLY, x + 0.34, y + down_w, x + 0.34 + down_l, y + down_w + 0.3)
+    drawing.via("GatPoly", "Metal1", x_of(x + 0.405), y + down_w + 0.35)
+    box(METAL1, x + 0.255, y + down_w + 0.2, x + 0.555, y + down_w + 0.5)
+    drawing.via("Metal1", "Metal2", x_of(x + 0.405), y + down_w + 0.35)
+    box(METAL2, x + 0.26, y + down_w + 0.25, x + 0.55, buses["off"] + 0.3)
+    drawing.via("Metal2", "Metal3", x_of(x + 0.405), buses["off"], columns=2, rows=2)
+    box(METAL1, x + 0.07, y, x + 0.23, buses["rail"])
+    drawing.via("Metal1", "Metal2", x_of(x + 0.66), y + 0.5)
+    box(METAL2, x + 0.515, y + 0.4, x + 1.6, y + 0.6)
+    box(METAL2, x + 1.3, y + 0.4, x + 1.6, buses["b" + side] + 0.3)
+    drawing.via("Metal2", "Metal3", x_of(x + 1.45), buses["b" + side], rows=2)
+
+    # vss rail at the bottom, tied up to the ring rails
+    place("ptap1", {"w": um(4.4), "l": um(0.5)}, left, buses["rail"] - 0.25)
+    box(METAL2, left - 1.0, buses["rail"] - 0.2, left - 0.4, 3.5)
+    for y in (buses["rail"], -3.3, 3.3):
+        box(METAL1, left - 1.0, y - 0.2, left + 0.4, y + 0.2)
+        drawing.via("Metal1", "Metal2", x_of(left - 0.7), y)
+
+
+def draw_pair(folder):
+    drawing = Drawing("teklo_pair")
+    nx = PAIR["nx"] // 2
+    pitch = 5.8
+    centre = 1.5 * pitch
+    left, right = -8.6, 3 * pitch + 8.6
+    buses = {"ta": 6.5, "tb": 4.3, "ba": -6.0, "bb": -4.3,
+             "vbp": -17.4, "off": -18.6, "rail": -22.0}
+
+    # ABBA row, collectors up, bases down, emitters on the tail bus
+    row = [("a", 0.0), ("b", pitch), ("b", 2 * pitch), ("a", 3 * pitch)]
+    for side, x in row:
+        drawing.place("npn13G2", {"Nx": nx}, x, 0)
+        drawing.via("Metal1", "Metal2", x, 1.13, columns=3)
+        drawing.via("Metal1", "Metal2", x, -1.14, columns=3)
+        collector, base = buses["t" + side], buses["b" + side]
+        drawing.box(METAL2, x - 0.3, 1.03, x + 0.3, collector + 0.3)
+        drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, base - 0.3)
+        drawing.via("Metal2", "Metal3", x, collector, columns=2)
+        drawing.via("Metal2", "Metal3", x, base, columns=2)
+        drawing.via("Metal2", "Metal3", x, 0, columns=3, rows=3)
+
+    # substrate ties on the ring sides, joined above and below the row
+    for k in range(5):
+        drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, -3.15 + k * pitch, -3.13)
+    drawing.box(METAL1, left, 2.9, right, 3.5)
+    drawing.pin(METAL1, "vss", left, -3.5, right, -2.9)
+
+    # tank and base buses only as long as their taps, tail and control buses full width
+    span = {"ta": (-0.4, 2 * centre + 2.4), "tb": (-2.4, 2 * pitch + 0.4),
+            "ba": (left + 0.2, 3 * pitch + 0.4), "bb": (pitch - 0.4, right - 0.2)}
+    for net in ("ta", "tb"):
+        drawing.pin(METAL3, net, span[net][0], buses[net] - 0.2, span[net][1], buses[net] + 0.2)
+    for net in ("ba", "bb"):
+        drawing.box(METAL3, span[net][0], buses[net] - 0.2, span[net][1], buses[net] + 0.2)
+    for net in ("vbp", "off"):
+        drawing.pin(METAL3, net, left, buses[net] - 0.3, right, buses[net] + 0.3)
+    drawing.box(METAL3, left + 1.5, -0.6, right - 1.5, 0.6)
+
+    # cross-couplers below the row, bottom plates up to the far tank bus
+    cap_w, cap_l = PAIR["coupler"]
+    top = -8.0
+    for side, x, other in (("a", centre - 1.5 - cap_w, "tb"), ("b", centre + 1.5, "ta")):
+        drawing.place("cmim", {"w": um(cap_w), "l": um(cap_l)}, x, top - cap_l)
+        strap = x - 1.6 if side == "a" else x + cap_w + 0.6
+        drawing.box(METAL5, strap, top, strap + 1.0, buses[other] + 0.35)
+        drawing.via("Metal3", "Metal5", strap + 0.5, buses[other], columns=2, rows=2)
+        middle = x + cap_w / 2
+        tab = buses["b" + side]
+        drawing.box(TOPMETAL1, middle - 1.0, top - 0.6, middle + 1.0, tab + 0.82)
+        drawing.via("Metal3", "TopMetal1", middle, tab, columns=2, rows=2)
+
+    # tail, feed and pull-down columns at both ends
+    pair_column(drawing, "a", None, left, buses)
+    pair_column(drawing, "b", 2 * centre, left, buses)
+    drawing.write(folder)
+
+
+def main():
+    folder = os.environ.get("TEKLO_GDS", "build/layout")
+    os.makedirs(folder, exist_ok=True)
+    print("drawing teklo_varactors")
+    draw_varactors(folder)
+    print("drawing teklo_pair")
+    draw_pair(folder)
+
+
+main()
