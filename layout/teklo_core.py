@@ -13,6 +13,31 @@ PAIR = {
     "feed": (0.5, 0.6),       # RBA1, RBB1 rhigh w, l
     "pulldown": (1.0, 0.13),  # MDA1, MDB1 sg13_lv_nmos w, l
 }
+# name, w, l, ng, drain, gate, source; parallel schematic units are drawn as fingers of one PCell
+BIAS_PMOS = [
+    ("MI1", 2.0, 0.13, 2, "off", "en", "vcc"),
+    ("MI3", 1.0, 0.13, 1, "on", "off", "vcc"),
+    ("MP3", 0.5, 0.13, 1, "pg", "on", "vcc"),
+    ("MS1", 8.0, 0.13, 4, "vbn", "off", "iref"),
+    ("MP1", 20.0, 0.13, 10, "pg", "pg", "vcc"),
+    ("MP2", 20.0, 0.13, 10, "vbp", "pg", "vcc"),
+    ("MH1", 20.0, 0.13, 10, "vccs", "off", "vcc"),
+]
+BIAS_NMOS = [
+    ("MI2", 1.0, 0.13, 1, "off", "en", "vss"),
+    ("MI4", 0.5, 0.13, 1, "on", "off", "vss"),
+    ("MG1", 1.0, 0.13, 1, "vbn", "off", "vss"),
+    ("MN1-2", 4.0, 0.5, 2, "vbn", "vbn", "vss"),
+    ("MR1-12", 24.0, 0.5, 12, "pg", "vbn", "vss"),
+    ("MV1", 1.0, 0.13, 1, "vbp", "off", "vss"),
+]
+BIAS = {
+    "replica_nx": 1,                # QR1, with a shorted dummy beside it
+    "replica_r": (1.0, 1.33),       # RR1 rppd w, l
+    "hold": (10.0, 10.0),           # CV1 cap_cmim w, l
+}
+BIAS_TRACKS = ["iref", "en", "off", "on", "vbn", "pg", "vccs", "vbp"]
+BIAS_PORTS = {"vcc", "vss", "iref", "en", "vbp", "vbn", "vccs", "off"}
 
 # layers
 ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, VIA1, METAL2, VIA2, METAL3 = (
@@ -237,6 +262,142 @@ def draw_pair(folder):
     drawing.write(folder)
 
 
+def shapes_of(cell, layout, spec):
+    region = pya.Region(cell.begin_shapes_rec(layout.layer(spec[0], spec[1]))).merged()
+    return sorted([polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()],
+                  key=lambda box: box.left)
+
+
+def bias_mos(drawing, kind, device, x, rail, tracks):
+    """One MOS with gate bar and straps down to the tracks; sources on the rail join it directly."""
+    name, w, l, ng, drain, gate, source = device
+    ws = w / ng
+    cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": ng})
+    drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
+    gates = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, GATPOLY)]
+    stripes = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, METAL1)
+               if box.height() >= ws - 0.01]
+    active = shapes_of(cell, drawing.layout, ACTIV)[0].moved(x, 0)
+
+    # gate bar below the diffusion, strap down to the gate's track
+    middle = (gates[0].left + gates[-1].right) / 2
+    drawing.box(GATPOLY, min(gates[0].left, middle - 0.15), -0.52,
+                max(gates[-1].right, middle + 0.15), -0.12)
+    columns = max(1, int((gates[-1].right - gates[0].left - 0.14 + 0.18) / 0.34))
+    drawing.via("GatPoly", "Metal1", middle, -0.37, columns=columns)
+    drawing.box(METAL1, middle - 0.3, -0.45, middle + 0.3, -0.29)
+    drawing.via("Metal1", "Metal2", middle, -0.37)
+    drawing.box(METAL2, middle - 0.15, -0.47, middle + 0.15, tracks[gate] - 0.2)
+    drawing.via("Metal2", "Metal3", middle, tracks[gate], rows=2)
+
+    # source bar above the diffusion, to the rail or down the left side
+    sources, drains = stripes[0::2], stripes[1::2]
+    drawing.box(METAL1, sources[0].left, ws + 0.25, sources[-1].right, ws + 0.55)
+    for stripe in sources:
+        drawing.box(METAL1, stripe.left, ws - 0.1, stripe.right, ws + 0.3)
+    if source in ("vcc", "vss"):
+        drawing.box(METAL1, sources[0].left, ws + 0.25, sources[-1].right, rail + 0.2)
+    else:
+        strap = active.left - 0.45
+        drawing.box(METAL1, strap - 0.15, ws + 0.25, sources[0].right, ws + 0.55)
+        drawing.via("Metal1", "Metal2", strap, ws + 0.4)
+        drawing.box(METAL2, strap - 0.15, ws + 0.5, strap + 0.15, tracks[source] - 0.2)
+        drawing.via("Metal2", "Metal3", strap, tracks[source], rows=2)
+
+    # drain bar across the middle, strap down the right side
+    strap = active.right + 0.45
+    for stripe in drains:
+        drawing.via("Metal1", "Metal2", stripe.center().x, ws / 2)
+    drawing.box(METAL2, drains[0].center().x - 0.1, ws / 2 - 0.1, strap + 0.15, ws / 2 + 0.1)
+    drawing.box(METAL2, strap - 0.15, ws / 2 + 0.1, strap + 0.15, tracks[drain] - 0.2)
+    drawing.via("Metal2", "Metal3", strap, tracks[drain], rows=2)
+    return active.right + 1.5
+
+
+def bias_npn(drawing, x, dummy, tracks):
+    """Replica with collector and base on vbp and emitter to the right, or a dummy shorted to vss."""
+    drawing.place("npn13G2", {"Nx": BIAS["replica_nx"]}, x, 0)
+    for side in (-1, 1):
+        drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, x + side * 2.9 - 0.25, -3.13)
+    if dummy:
+        drawing.box(METAL1, x - 2.9, 1.03, x + 0.9, 1.23)
+        drawing.box(METAL1, x - 2.9, -1.24, x + 0.9, -1.04)
+        drawing.box(METAL1, x - 0.3, 0.6, x + 0.3, 1.1)
+        return
+    drawing.via("Metal1", "Metal2", x, 1.13, columns=3)
+    drawing.via("Metal1", "Metal2", x, -1.14, columns=3)
+    drawing.box(METAL2, x + 0.3, 1.03, x + 1.5, 1.23)
+    drawing.box(METAL2, x + 0.3, -1.24, x + 1.5, -1.04)
+    drawing.box(METAL2, x + 1.2, -1.24, x + 1.5, 1.23)
+    drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, tracks["vbp"] - 0.2)
+    drawing.via("Metal2", "Metal3", x, tracks["vbp"], columns=2)
+
+    # emitter resistor to the right of the ring, its far end on the ring's tie
+    res_w, res_l = BIAS["replica_r"]
+    drawing.via("Metal2", "Metal3", x, 0, columns=3, rows=3)
+    left = x + 4.0
+    drawing.place("rppd", {"w": um(res_w), "l": um(res_l), "b": 0}, left, -0.7)
+    drawing.box(METAL3, x - 0.5, -0.3, left + res_w / 2 + 0.3, 0.3)
+    drawing.box(METAL1, left + 0.02, -0.7 + res_l + 0.13, left + res_w - 0.02, 0.45)
+    drawing.box(METAL1, left + 0.02, -0.7 + res_l + 0.13, left + res_w - 0.02, -0.7 + res_l + 0.43)
+    drawing.via("Metal1", "Metal3", left + res_w / 2, -0.7 + res_l + 0.28, columns=2, rows=2)
+    drawing.box(METAL3, left + res_w / 2 - 0.3, 0, left + res_w / 2 + 0.3, -0.7 + res_l + 0.28)
+    drawing.box(METAL1, x + 2.75, -1.13, left + res_w - 0.02, -0.83)
+
+
+def draw_bias(folder):
+    drawing = Drawing("teklo_bias")
+    tracks = {net: -1.4 - 0.8 * k for k, net in enumerate(BIAS_TRACKS)}
+    rail = 3.08
+
+    # pMOS row in one well, its tap on vcc above
+    x = 1.0
+    for device in BIAS_PMOS:
+        x = bias_mos(drawing, "pmos", device, x, rail, tracks)
+    pmos_end = x
+    drawing.place("ntap1", {"w": um(pmos_end), "l": um(1.0)}, 0, rail)
+    drawing.box(NWELL, -0.5, -0.6, pmos_end + 0.3, rail + 1.24)
+    drawing.pin(METAL1, "vcc", 0.1, rail + 0.2, pmos_end - 0.1, rail + 0.8)
+
+    # nMOS row, its tap on vss above
+    x = pmos_end + 2.0
+    start = x - 0.8
+    for device in BIAS_NMOS:
+        x = bias_mos(drawing, "nmos", device, x, rail, tracks)
+
+    # dummy and replica, then the hold capacitor below the tracks
+    dummy = x + 3.0
+    replica = dummy + 5.8
+    bias_npn(drawing, dummy, True, tracks)
+    bias_npn(drawing, replica, False, tracks)
+    drawing.place("ptap1", {"w": um(dummy - 3.8 - start), "l": um(0.5)}, start, rail)
+    drawing.pin(METAL1, "vss", start, rail + 0.05, replica + 3.15, rail + 0.45)
+    drawing.box(METAL1, dummy - 3.15, -3.1, replica + 3.15, -2.7)
+
+    hold_w, hold_l = BIAS["hold"]
+    cap_x, cap_top = start + 1.0, tracks[BIAS_TRACKS[-1]] - 1.5
+    drawing.place("cmim", {"w": um(hold_w), "l": um(hold_l)}, cap_x, cap_top - hold_l)
+    drawing.box(METAL5, cap_x - 1.6, cap_top - 2.0, cap_x - 0.6, rail + 0.3)
+    drawing.box(METAL5, cap_x - 1.6, cap_top - 2.0, cap_x, cap_top - 1.0)
+    drawing.via("Metal1", "Metal5", cap_x - 1.1, rail + 0.25, columns=2, rows=2)
+    drawing.box(TOPMETAL1, cap_x + hold_w - 2.5, cap_top - 1.0, cap_x + hold_w - 0.5,
+                tracks["vbp"] + 0.82)
+    drawing.via("Metal3", "TopMetal1", cap_x + hold_w - 1.5, tracks["vbp"], columns=2, rows=2)
+
+    # tracks from the first to the last tap of each net
+    taps = {}
+    for net, y in tracks.items():
+        taps[net] = [left for left in (0.0,)]
+    end = replica + 0.5
+    for net, y in tracks.items():
+        right = end if net == "vbp" else x
+        if net in BIAS_PORTS:
+            drawing.pin(METAL3, net, 0.2, y - 0.2, right, y + 0.2)
+        else:
+            drawing.box(METAL3, 0.2, y - 0.2, right, y + 0.2)
+    drawing.write(folder)
+
+
 def main():
     folder = os.environ.get("TEKLO_GDS", "build/layout")
     os.makedirs(folder, exist_ok=True)
@@ -244,6 +405,8 @@ def main():
     draw_varactors(folder)
     print("drawing teklo_pair")
     draw_pair(folder)
+    print("drawing teklo_bias")
+    draw_bias(folder)
 
 
 main()
