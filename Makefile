@@ -13,9 +13,9 @@ LEAVES := teklo_varactors teklo_pair teklo_bias teklo_follower teklo_detector te
 NETLISTS := $(LEAVES:%=build/%.spice)
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl test sim signoff crossings clean
+.PHONY: all netlists rtl layout plots test sim signoff crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # leaf netlists from xschem
 netlists: $(NETLISTS)
@@ -34,8 +34,20 @@ build/teklo_seq.vvp: rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
 	@mkdir -p build
 	iverilog -g2012 -s teklo_seq_cosim -o $@ rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
 
+# drawn core from the kit's PCells, one KLayout process
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+DRAWN := teklo_varactors teklo_pair teklo_bias
+layout: $(DRAWN:%=build/layout/%.gds)
+
+$(DRAWN:%=build/layout/%.gds) &: layout/teklo_core.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/teklo_core.py
+
+# pictures of the drawn cells for the documents
+plots: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
+
 # the test command of the README
-test: netlists rtl
+test: netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing, for example make sim BENCH=wake CORNER=ss_hot
@@ -43,7 +55,7 @@ sim: netlists rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off of every configuration
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

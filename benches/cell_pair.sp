@@ -1,0 +1,27 @@
+TEKLO pair conductance bench
+
+* collectors at vcc through the tank, driven differentially
+Vta ta 0 dc {vdd} ac 0.5
+Vtb tb 0 dc {vdd} ac 0.5 180
+Voff off 0 0
+
+* fixed base bias from a diode like the bias cell's replica, 500 uA
+Vvcc vcc 0 {vdd}
+Iref vcc vbp 500u
+XQref vbp vbp eref 0 npn13G2 Nx=1
+XRref eref 0 0 rppd w=1e-6 l=1.33e-6 m=1 b=0
+Cref vbp 0 10p
+
+Xdut ta tb vbp off 0 teklo_pair
+
+.control
+set num_threads=1
+op
+let itail = -(i(vta) + i(vtb))*1e3
+echo "itail_ma = $&itail"
+ac lin 1 60e9 60e9
+let y = -i(vta)/(v(ta) - v(tb))
+let g = -real(y)*1e3
+echo "gneg_ms = $&g"
+.endc
+.end
