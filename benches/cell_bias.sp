@@ -2,13 +2,13 @@ TEKLO bias bench
 
 .include $ROOT/benches/teklo_fixture.sp
 
-* supply through the package path, enabled, reference from the bench mirror
+* feed the supply through the package path, enable, and take iref from the bench mirror
 Vsup sup 0 {vdd}
 Xrail sup vcc bench_rail
 Ven en 0 {vdd}
 Xiref iref vcc 0 bench_iref
 
-* vbp loaded by the pair as drawn: two 2.1 kOhm feeds, two Nx=2 devices on a 20 Ohm tail
+* load vbp with the pair's feeds, two Nx=2 devices and their 20 Ohm tail
 Xdut vcc 0 iref en vbp vbn vccs off teklo_bias
 XRfa vbp ba 0 rhigh w=0.5e-6 l=0.6e-6 m=1 b=0
 XRfb vbp bb 0 rhigh w=0.5e-6 l=0.6e-6 m=1 b=0

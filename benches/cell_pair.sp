@@ -1,11 +1,11 @@
 TEKLO pair conductance bench
 
-* collectors at vcc through the tank, driven differentially
+* drive the collectors differentially at vcc, as the tank does
 Vta ta 0 dc {vdd} ac 0.5
 Vtb tb 0 dc {vdd} ac 0.5 180
 Voff off 0 0
 
-* fixed base bias from a diode like the bias cell's replica, 500 uA
+* bias the bases from a 500 uA diode like the bias cell's replica
 Vvcc vcc 0 {vdd}
 Iref vcc vbp 500u
 XQref vbp vbp eref 0 npn13G2 Nx=1

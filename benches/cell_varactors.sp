@@ -1,12 +1,12 @@
 TEKLO varactor section bench
 
-* strip nodes of section 1 at vcc, driven differentially
+* drive the strip nodes of section 1 differentially at vcc
 Vsa sa 0 dc {vdd} ac 0.5
 Vsb sb 0 dc {vdd} ac 0.5 180
 Vtune vtune_src 0 0
 Rtune vtune_src vtune 1k
 
-* other strip nodes held at vcc
+* hold the other strip nodes at vcc
 Xvar sa vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc
 + sb vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vcc vtune 0 teklo_varactors
 Vvcc vcc 0 {vdd}
@@ -17,7 +17,7 @@ op
 let vtop = v(vcc)
 set vtop = "$&vtop"
 
-* C and Q at 60 GHz at Vtune = 0, then at vcc
+* read C and Q at 60 GHz at Vtune = 0, then at vcc
 foreach k 0 1
   let kk = $k
   set point = low

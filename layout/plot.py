@@ -7,7 +7,7 @@ CELLS = ["teklo_varactors", "teklo_pair", "teklo_bias"]
 LAYERS = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
 SCALE = 24
 
-# render each cell with the kit's layer colours, one pixel per 1/SCALE um
+# render each cell in the kit's layer colours, SCALE pixels per um
 for cell in CELLS:
     source = os.path.join("build/layout", cell + ".gds")
     target = os.path.join("doc", cell + ".png")

@@ -4,12 +4,12 @@ import sys
 
 import pya
 
-# device lists, schematic values
+# device sizes from the schematics
 VARACTORS = {"sections": 16, "fingers": 6, "w": 1.5, "l": 0.13}
 PAIR = {
     "nx": 2,                  # QA1, QB1, drawn as two halves each
     "coupler": (8.0, 8.0),    # CCA1, CCB1 cap_cmim w, l
-    "tail": (4.0, 1.0, 4),    # REA1, REA2, REB1, REB2 rppd w, l, count
+    "tail": (4.0, 1.0),       # REA1, REA2, REB1, REB2 rppd w, l, two at each end
     "feed": (0.5, 0.6),       # RBA1, RBB1 rhigh w, l
     "pulldown": (1.0, 0.13),  # MDA1, MDB1 sg13_lv_nmos w, l
 }
@@ -40,13 +40,11 @@ BIAS_TRACKS = ["iref", "en", "off", "on", "vbn", "pg", "vccs", "vbp"]
 BIAS_PORTS = {"vcc", "vss", "iref", "en", "vbp", "vbn", "vccs", "off"}
 
 # layers
-ACTIV, GATPOLY, CONT, NSD, METAL1, PSD, VIA1, METAL2, VIA2, METAL3 = (
-    (1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (14, 0), (19, 0), (10, 0), (29, 0), (30, 0))
-NWELL = (31, 0)
-VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1 = (49, 0), (50, 0), (66, 0), (67, 0), (125, 0), (126, 0)
+ACTIV, GATPOLY, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (8, 0), (10, 0), (30, 0)
+NWELL, METAL5, TOPMETAL1 = (31, 0), (67, 0), (126, 0)
 PIN = 2
 
-# section geometry in um
+# varactor section pitch and tie width in um
 PITCH = 5.0
 TAP = 0.5
 
@@ -103,12 +101,12 @@ def varactor_group(drawing, x, flip, strip):
                   x, sign * base, 0, flip)
     width = 0.81 + (fingers - 1) * 0.51
 
-    # source and drain fingers down to the vtune bar
+    # run the source and drain fingers down to the vtune bar
     for k in range(fingers + 1):
         left = x + 0.07 + 0.51 * k
         drawing.box(METAL1, left, 0, left + 0.16, sign * (base + 0.2))
 
-    # gate bar with its contacts, then the strip pad
+    # join the gates by a contacted bar, then via up to the strip pad
     top = base + w
     gate_y = sign * (top + 0.27)
     first, last = x + 0.34, x + 0.34 + 0.51 * (fingers - 1) + 0.13
@@ -127,7 +125,7 @@ def draw_varactors(folder):
     sections = VARACTORS["sections"]
     height = 0.0
 
-    # one section per pitch: a strip node above, b below, vtune strap between
+    # place one section per pitch, strip a above, strip b below, a vtune strap between
     for section in range(sections):
         x = section * PITCH + TAP + 0.6
         width, height = varactor_group(drawing, x, False, "a%d" % (section + 1))
@@ -135,7 +133,7 @@ def draw_varactors(folder):
         drawing.box(METAL1, x, -0.25, x + width, 0.25)
         drawing.via("Metal1", "Metal3", x + width / 2, 0, columns=6, rows=1)
 
-    # substrate ties between sections, joined by vss rails above and below the pads
+    # tie the substrate between sections and join the ties by vss rails
     rail = height + 0.4
     for section in range(sections + 1):
         x = section * PITCH
@@ -144,7 +142,7 @@ def draw_varactors(folder):
     drawing.box(METAL1, 0, rail - 0.2, length, rail + 0.3)
     drawing.pin(METAL1, "vss", 0, -rail - 0.3, length, -rail + 0.2)
 
-    # vtune bus across every strap
+    # join every strap into the vtune bus
     drawing.pin(METAL3, "vtune", 0, -0.3, length, 0.3)
     drawing.write(folder)
 
@@ -160,8 +158,8 @@ def pair_column(drawing, side, mirror, left, buses):
     def place(pcell, params, x, y, flip=False):
         drawing.place(pcell, params, x_of(x), y, 180 if mirror else 0, bool(mirror) != flip)
 
-    # two tail resistors, emitter ends inward
-    tail_w, tail_l, count = PAIR["tail"]
+    # place two tail resistors with their emitter ends inward
+    tail_w, tail_l = PAIR["tail"]
     x = left + 0.2
     place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, 1.0)
     place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, -1.0, True)
@@ -170,7 +168,7 @@ def pair_column(drawing, side, mirror, left, buses):
     box(METAL1, x + 0.02, 1.0 + tail_l + 0.13, x + tail_w - 0.02, 3.5)
     box(METAL1, x + 0.02, -3.5, x + tail_w - 0.02, -1.0 - tail_l - 0.13)
 
-    # base feed from vbp
+    # feed the base from vbp
     feed_w, feed_l = PAIR["feed"]
     x, y = left + 0.6, -13.0
     place("rhigh", {"w": um(feed_w), "l": um(feed_l), "b": 0}, x, y)
@@ -180,7 +178,7 @@ def pair_column(drawing, side, mirror, left, buses):
     box(METAL1, x + 0.02, y - 0.3, x + feed_w - 0.02, buses["vbp"] - 0.3)
     drawing.via("Metal1", "Metal3", x_of(x + feed_w / 2), buses["vbp"], columns=2, rows=2)
 
-    # base pull-down, gate contact on top, source down to the vss rail
+    # pull the base down, gate contact on top, source to the vss rail
     down_w, down_l = PAIR["pulldown"]
     x, y = left + 2.6, buses["rail"] + 0.8
     place("nmos", {"w": um(down_w), "l": um(down_l), "ng": 1}, x, y)
@@ -196,7 +194,7 @@ def pair_column(drawing, side, mirror, left, buses):
     box(METAL2, x + 1.3, y + 0.4, x + 1.6, buses["b" + side] + 0.3)
     drawing.via("Metal2", "Metal3", x_of(x + 1.45), buses["b" + side], rows=2)
 
-    # vss rail at the bottom, tied up to the ring rails
+    # tie the bottom vss rail up to the ring rails
     place("ptap1", {"w": um(4.4), "l": um(0.5)}, left, buses["rail"] - 0.25)
     box(METAL2, left - 1.0, buses["rail"] - 0.2, left - 0.4, 3.5)
     for y in (buses["rail"], -3.3, 3.3):
@@ -213,7 +211,7 @@ def draw_pair(folder):
     buses = {"ta": 6.5, "tb": 4.3, "ba": -6.0, "bb": -4.3,
              "vbp": -17.4, "off": -18.6, "rail": -22.0}
 
-    # ABBA row, collectors up, bases down, emitters on the tail bus
+    # place the ABBA row, collectors up, bases down, emitters on the tail bus
     row = [("a", 0.0), ("b", pitch), ("b", 2 * pitch), ("a", 3 * pitch)]
     for side, x in row:
         drawing.place("npn13G2", {"Nx": nx}, x, 0)
@@ -226,13 +224,13 @@ def draw_pair(folder):
         drawing.via("Metal2", "Metal3", x, base, columns=2)
         drawing.via("Metal2", "Metal3", x, 0, columns=3, rows=3)
 
-    # substrate ties on the ring sides, joined above and below the row
+    # tie the ring sides to the substrate and join them above and below the row
     for k in range(5):
         drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, -3.15 + k * pitch, -3.13)
     drawing.box(METAL1, left, 2.9, right, 3.5)
     drawing.pin(METAL1, "vss", left, -3.5, right, -2.9)
 
-    # tank and base buses only as long as their taps, tail and control buses full width
+    # keep tank and base buses as short as their taps, tail and control buses full width
     span = {"ta": (-0.4, 2 * centre + 2.4), "tb": (-2.4, 2 * pitch + 0.4),
             "ba": (left + 0.2, 3 * pitch + 0.4), "bb": (pitch - 0.4, right - 0.2)}
     for net in ("ta", "tb"):
@@ -243,7 +241,7 @@ def draw_pair(folder):
         drawing.pin(METAL3, net, left, buses[net] - 0.3, right, buses[net] + 0.3)
     drawing.box(METAL3, left + 1.5, -0.6, right - 1.5, 0.6)
 
-    # cross-couplers below the row, bottom plates up to the far tank bus
+    # mirror the couplers below the row, bottom plates up to the far tank bus
     cap_w, cap_l = PAIR["coupler"]
     top = -8.0
     for side, x, other in (("a", centre - 1.5 - cap_w, "tb"), ("b", centre + 1.5, "ta")):
@@ -256,7 +254,7 @@ def draw_pair(folder):
         drawing.box(TOPMETAL1, middle - 1.0, top - 0.6, middle + 1.0, tab + 0.82)
         drawing.via("Metal3", "TopMetal1", middle, tab, columns=2, rows=2)
 
-    # tail, feed and pull-down columns at both ends
+    # draw the tail, feed and pull-down columns at both ends
     pair_column(drawing, "a", None, left, buses)
     pair_column(drawing, "b", 2 * centre, left, buses)
     drawing.write(folder)
@@ -279,7 +277,7 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
                if box.height() >= ws - 0.01]
     active = shapes_of(cell, drawing.layout, ACTIV)[0].moved(x, 0)
 
-    # gate bar below the diffusion, strap down to the gate's track
+    # contact the gates below the diffusion and strap down to the gate's track
     middle = (gates[0].left + gates[-1].right) / 2
     drawing.box(GATPOLY, min(gates[0].left, middle - 0.15), -0.52,
                 max(gates[-1].right, middle + 0.15), -0.12)
@@ -290,7 +288,7 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
     drawing.box(METAL2, middle - 0.15, -0.47, middle + 0.15, tracks[gate] - 0.2)
     drawing.via("Metal2", "Metal3", middle, tracks[gate], rows=2)
 
-    # source bar above the diffusion, to the rail or down the left side
+    # join the sources above the diffusion, to the rail or down the left side
     sources, drains = stripes[0::2], stripes[1::2]
     drawing.box(METAL1, sources[0].left, ws + 0.25, sources[-1].right, ws + 0.55)
     for stripe in sources:
@@ -304,7 +302,7 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
         drawing.box(METAL2, strap - 0.15, ws + 0.5, strap + 0.15, tracks[source] - 0.2)
         drawing.via("Metal2", "Metal3", strap, tracks[source], rows=2)
 
-    # drain bar across the middle, strap down the right side
+    # join the drains across the middle and strap down the right side
     strap = active.right + 0.45
     for stripe in drains:
         drawing.via("Metal1", "Metal2", stripe.center().x, ws / 2)
@@ -332,7 +330,7 @@ def bias_npn(drawing, x, dummy, tracks):
     drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, tracks["vbp"] - 0.2)
     drawing.via("Metal2", "Metal3", x, tracks["vbp"], columns=2)
 
-    # emitter resistor to the right of the ring, its far end on the ring's tie
+    # place the emitter resistor right of the ring, its far end on the ring's tie
     res_w, res_l = BIAS["replica_r"]
     drawing.via("Metal2", "Metal3", x, 0, columns=3, rows=3)
     left = x + 4.0
@@ -350,7 +348,7 @@ def draw_bias(folder):
     tracks = {net: -1.4 - 0.8 * k for k, net in enumerate(BIAS_TRACKS)}
     rail = 3.08
 
-    # pMOS row in one well, its tap on vcc above
+    # place the pMOS row in one well, its tap on vcc above
     x = 1.0
     for device in BIAS_PMOS:
         x = bias_mos(drawing, "pmos", device, x, rail, tracks)
@@ -359,13 +357,13 @@ def draw_bias(folder):
     drawing.box(NWELL, -0.5, -0.6, pmos_end + 0.3, rail + 1.24)
     drawing.pin(METAL1, "vcc", 0.1, rail + 0.2, pmos_end - 0.1, rail + 0.8)
 
-    # nMOS row, its tap on vss above
+    # place the nMOS row, its tap on vss above
     x = pmos_end + 2.0
     start = x - 0.8
     for device in BIAS_NMOS:
         x = bias_mos(drawing, "nmos", device, x, rail, tracks)
 
-    # dummy and replica, then the hold capacitor below the tracks
+    # place the dummy and the replica, then the hold capacitor below the tracks
     dummy = x + 3.0
     replica = dummy + 5.8
     bias_npn(drawing, dummy, True, tracks)
@@ -384,10 +382,7 @@ def draw_bias(folder):
                 tracks["vbp"] + 0.82)
     drawing.via("Metal3", "TopMetal1", cap_x + hold_w - 1.5, tracks["vbp"], columns=2, rows=2)
 
-    # tracks from the first to the last tap of each net
-    taps = {}
-    for net, y in tracks.items():
-        taps[net] = [left for left in (0.0,)]
+    # run the tracks under both rows, vbp on to the replica
     end = replica + 0.5
     for net, y in tracks.items():
         right = end if net == "vbp" else x

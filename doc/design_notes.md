@@ -56,6 +56,34 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Varactor fingers cost CPU.** Six repeated single-finger instances per strip node put 192 PSP devices with the RF network into every transient, and the tune run at tt had not finished after 20 CPU minutes (the first cut, with one finger per node, took 17). The six fingers are now one kit sg13_lv_nmos line with m=6. The varactor bench reads the same C and Q to five digits either way (11.407 fF and 5.655 at Vtune = 0, tt), and the varactors carry no mismatch row. The m= rule of the project is kept for the project's own subcircuits.
 
+## Layout
+
+The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 2 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_NMOS and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run.
+
+| Cell | Drawn | Area from LVS (um2) |
+|---|---|---|
+| teklo_varactors | 16 sections at a 5 um pitch, each with a six-finger sg13_lv_nmos per strip node (gates to a Metal2 pin, sources and drains to one vtune strap), substrate ties between sections | 644.5 |
+| teklo_pair | four npn13G2 of Nx=1 in ABBA, the two cap_cmim couplers mirrored below the row, two rppd tail resistors and one rhigh feed with its pull-down at each end | 1066.2 |
+| teklo_bias | one pMOS row in a common well and one nMOS row sharing a channel of Metal3 tracks, then a shorted npn13G2 dummy beside the replica with its rppd, and the 10 um cap_cmim below the tracks | 1748.1 |
+
+The core is 3458.8 um2 in all.
+
+LVS merges what the schematic writes as one device. Each varactor node is drawn as one PCell of six 1.5 um fingers (w=9u, ng=6), which Magic extracts as six devices of w=1.5u and netgen matches against the schematic's m=6 line. Each pair transistor is drawn as two Nx=1 halves, which signoff matches against the schematic's Nx=2 device under its own name. In the bias, parallel schematic units are drawn as the fingers of one PCell (MN1 and MN2 as ng=2, MR1 to MR12 as ng=12). The dummy npn13G2 has every terminal on vss and is dropped by LVS.
+
+**Varactor bulks on an untied substrate.** The first array failed LVS with the 32 varactor bulks on a net of their own. The ptap1 PCell insets its Metal1 from its diffusion, so the substrate ties stopped 0.03 um short of the vss rails. The rails now overlap the ties (signoff extract teklo_varactors).
+
+**Open-end wiring too heavy.** With every bus of the pair drawn across the whole cell, extraction gave 5.0 fF between ta and tb, and the coupler's bottom-plate strap ran over a collector strap of the opposite side. The tank and base buses now end at their last tap, the bottom-plate straps run outside the transistor row, and the couplers are 3 um apart. The pair now carries 0.71 fF between ta and tb, 4.53 fF from ta to vss and 3.45 fF from tb to vss (signoff extract teklo_pair). ta carries 1.1 fF more than tb because its bus reaches the far coupler strap. The schematic's estimate in spice/teklo_core.sp was 1.5 fF a side and 0.5 fF across.
+
+**Pair DRC.** The first pair had Metal1, Metal2 and Metal4 islands under the minimum area at single via stacks (M1.d, M2.d, M4.d), ring rails 0.14 um from the ties' Metal1 (M1.b), base pull-downs drawn on top of their own buses (M2.b) and a 0.2 um notch between a coupler plate and its strap (M5.b). The via stacks now have two rows, the rails overlap the ties, the pull-downs sit below the control buses and the straps abut the plates.
+
+**Bias DRC.** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
+
+**Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (hand run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. In the macro's gneg bench at tt with the three cells drawn (scratch configuration, schematic follower, detector and comparator, the core's wire loads still in), f_low by AC rose from 55.7 to 58.2 GHz and the low-end line loss fell from 7.6 to 5.1 mS. Not fixed: the line must be re-centred on the extracted varactors.
+
+**Pair conductance after extraction.** The pair's cell bench (benches/cell_pair.sp, bases fed from a 500 uA npn13G2 diode) reads 12.52 mS at tt against 13.43 mS on the schematic, and 8.24 mS at ss_hot against 8.78 mS, about 7% less at every corner because of the open-end wiring.
+
+**vbp headroom at ss_cold.** The bias cell bench (benches/cell_bias.sp) reads vcc less vbp of 0.099 V at ss_cold against the 0.13 V that the pMOS feed needs, 0.193 V at ss_hot and 0.205 V at tt. The extracted and schematic netlists agree to five digits, so this is the first-cut bias sizing, not the layout. Not fixed here: the bias is being resized.
+
 ## Open failures
 
 **.noise does not converge.** The pn bench's noise analysis stops with "Too many iterations without convergence" at its operating point, although the op and ac analyses of the same deck converge. Raising itl1 and moving the noise analysis ahead of the loss run did not help. The phase-noise row (a stretch row) has no figure.
