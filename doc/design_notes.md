@@ -78,7 +78,19 @@ LVS merges what the schematic writes as one device. Each varactor node is drawn 
 
 **Bias DRC.** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
 
-**Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (hand run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. In the macro's gneg bench at tt with the three cells drawn (scratch configuration, schematic follower, detector and comparator, the core's wire loads still in), f_low by AC rose from 55.7 to 58.2 GHz and the low-end line loss fell from 7.6 to 5.1 mS. Not fixed: the line must be re-centred on the extracted varactors.
+**Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (hand run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. Not fixed: the line must be re-centred on the extracted varactors.
+
+The macro's gneg bench shows what this does to the band. The table compares the drawn varactors, pair and bias with their schematics (`signoff sim` of benches/gneg.sp with --samples 0 on a scratch copy of signoff/teklo.toml that adds the three layouts, follower, detector and comparator on their schematics, and the core's estimated wire loads still in spice/teklo_core.sp). f_low is read by AC, which at tt reads about 1.2 GHz below the transient.
+
+| Corner | f_low by AC (GHz), drawn / schematic | f_high by AC (GHz) | ratio_low | ratio_high | pair capacitance at Vtune = 0 (fF) |
+|---|---|---|---|---|---|
+| tt | 58.16 / 55.66 | 66.20 / 65.38 | 2.22 / 1.62 | 4.04 / 3.19 | 31.2 / 25.5 |
+| ss_hot | 57.64 / 55.48 | 64.66 / 64.09 | 1.16 / 0.89 | 1.82 / 1.55 | 31.4 / 25.6 |
+| ss_cold | 57.89 / 55.60 | 65.39 / 64.74 | 1.92 / 1.36 | 3.56 / 2.73 | 29.9 / 24.0 |
+| ff_cold | 58.70 / 55.89 | 67.75 / 66.66 | 3.51 / 2.45 | 7.27 / 5.33 | 30.1 / 24.4 |
+| ff_hot | 58.51 / 55.83 | 67.18 / 66.21 | 2.16 / 1.62 | 3.87 / 3.17 | 31.2 / 25.7 |
+
+The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GHz from the transient) is expected to fail at every corner on the drawn core. The conductance ratios rise because the extracted varactors lose less (line and varactor loss at Vtune = 0 falls from 7.6 to 5.1 mS at tt), not because the pair gains. The extracted array also holds 192 single-finger varactors with the RF network where the schematic holds 32 lines of m=6, which is the cost that the tune run met before (see "Varactor fingers cost CPU" above).
 
 **Pair conductance after extraction.** The pair's cell bench (benches/cell_pair.sp, bases fed from a 500 uA npn13G2 diode) reads 12.52 mS at tt against 13.43 mS on the schematic, and 8.24 mS at ss_hot against 8.78 mS, about 7% less at every corner because of the open-end wiring.
 
