@@ -363,27 +363,26 @@ def draw_bias(folder):
     for device in BIAS_NMOS:
         x = bias_mos(drawing, "nmos", device, x, rail, tracks)
 
-    # place the dummy and the replica, then the hold capacitor below the tracks
+    # place the dummy and the replica, then the hold capacitor beyond the replica's resistor
     dummy = x + 3.0
     replica = dummy + 5.8
     bias_npn(drawing, dummy, True, tracks)
     bias_npn(drawing, replica, False, tracks)
     drawing.place("ptap1", {"w": um(dummy - 3.8 - start), "l": um(0.5)}, start, rail)
-    drawing.pin(METAL1, "vss", start, rail + 0.05, replica + 3.15, rail + 0.45)
+    drawing.pin(METAL1, "vss", start, rail + 0.05, replica + 6.4, rail + 0.45)
     drawing.box(METAL1, dummy - 3.15, -3.1, replica + 3.15, -2.7)
 
     hold_w, hold_l = BIAS["hold"]
-    cap_x, cap_top = start + 1.0, tracks[BIAS_TRACKS[-1]] - 1.5
+    cap_x, cap_top = replica + 7.0, rail + 1.3
     drawing.place("cmim", {"w": um(hold_w), "l": um(hold_l)}, cap_x, cap_top - hold_l)
-    drawing.box(METAL5, cap_x - 1.6, cap_top - 2.0, cap_x - 0.6, rail + 0.3)
-    drawing.box(METAL5, cap_x - 1.6, cap_top - 2.0, cap_x, cap_top - 1.0)
-    drawing.via("Metal1", "Metal5", cap_x - 1.1, rail + 0.25, columns=2, rows=2)
-    drawing.box(TOPMETAL1, cap_x + hold_w - 2.5, cap_top - 1.0, cap_x + hold_w - 0.5,
-                tracks["vbp"] + 0.82)
-    drawing.via("Metal3", "TopMetal1", cap_x + hold_w - 1.5, tracks["vbp"], columns=2, rows=2)
+    drawing.box(METAL5, cap_x - 1.4, rail - 0.3, cap_x, rail + 0.8)
+    drawing.via("Metal1", "Metal5", cap_x - 1.0, rail + 0.25, columns=2, rows=2)
+    drawing.box(TOPMETAL1, cap_x + hold_w / 2 - 1.0, tracks["vbp"] - 0.82,
+                cap_x + hold_w / 2 + 1.0, cap_top - hold_l + 1.0)
+    drawing.via("Metal3", "TopMetal1", cap_x + hold_w / 2, tracks["vbp"], columns=2, rows=2)
+    end = cap_x + hold_w / 2 + 0.5
 
-    # run the tracks under both rows, vbp on to the replica
-    end = replica + 0.5
+    # run the tracks under both rows, vbp on to the hold capacitor
     for net, y in tracks.items():
         right = end if net == "vbp" else x
         if net in BIAS_PORTS:

@@ -64,9 +64,9 @@ The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layou
 |---|---|---|
 | teklo_varactors | 16 sections at a 5 um pitch, each with a six-finger sg13_lv_nmos per strip node (gates to a Metal2 pin, sources and drains to one vtune strap), substrate ties between sections | 644.5 |
 | teklo_pair | four npn13G2 of Nx=1 in ABBA, the two cap_cmim couplers mirrored below the row, two rppd tail resistors and one rhigh feed with its pull-down at each end | 1066.2 |
-| teklo_bias | one pMOS row in a common well and one nMOS row sharing a channel of Metal3 tracks, then a shorted npn13G2 dummy beside the replica with its rppd, and the 10 um cap_cmim below the tracks | 1748.1 |
+| teklo_bias | one pMOS row in a common well and one nMOS row sharing a channel of Metal3 tracks, then a shorted npn13G2 dummy beside the replica, the replica's rppd and the 10 um cap_cmim on vbp | 1114.1 |
 
-The core is 3458.8 um2 in all.
+The core is 2824.8 um2 in all. The bias first held its capacitor below the tracks, which left the cell 23.4 um tall and 1748.1 um2 in area. The capacitor now sits at the end of the row, beside the replica's resistor.
 
 LVS merges what the schematic writes as one device. Each varactor node is drawn as one PCell of six 1.5 um fingers (w=9u, ng=6), which Magic extracts as six devices of w=1.5u and netgen matches against the schematic's m=6 line. Each pair transistor is drawn as two Nx=1 halves, which signoff matches against the schematic's Nx=2 device under its own name. In the bias, parallel schematic units are drawn as the fingers of one PCell (MN1 and MN2 as ng=2, MR1 to MR12 as ng=12). The dummy npn13G2 has every terminal on vss and is dropped by LVS.
 
