@@ -97,7 +97,7 @@ def varactor_group(drawing, x, flip, strip):
     fingers, w = VARACTORS["fingers"], VARACTORS["w"]
     sign = -1 if flip else 1
     base = 0.6
-    drawing.place("nmos", {"w": um(fingers * w), "l": um(VARACTORS["l"]), "ng": fingers},
+    drawing.place("nmos", {"w": um(fingers * w), "l": um(VARACTORS["l"]), "ng": str(fingers)},
                   x, sign * base, 0, flip)
     width = 0.81 + (fingers - 1) * 0.51
 
@@ -181,7 +181,7 @@ def pair_column(drawing, side, mirror, left, buses):
     # pull the base down, gate contact on top, source to the vss rail
     down_w, down_l = PAIR["pulldown"]
     x, y = left + 2.6, buses["rail"] + 0.8
-    place("nmos", {"w": um(down_w), "l": um(down_l), "ng": 1}, x, y)
+    place("nmos", {"w": um(down_w), "l": um(down_l), "ng": "1"}, x, y)
     box(GATPOLY, x + 0.34, y + down_w, x + 0.34 + down_l, y + down_w + 0.3)
     drawing.via("GatPoly", "Metal1", x_of(x + 0.405), y + down_w + 0.35)
     box(METAL1, x + 0.255, y + down_w + 0.2, x + 0.555, y + down_w + 0.5)
@@ -270,7 +270,7 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
     """One MOS with gate bar and straps down to the tracks; sources on the rail join it directly."""
     name, w, l, ng, drain, gate, source = device
     ws = w / ng
-    cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": ng})
+    cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
     drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
     gates = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, GATPOLY)]
     stripes = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, METAL1)
