@@ -72,13 +72,13 @@ LVS merges what the schematic writes as one device. Each varactor node is drawn 
 
 **Varactor bulks on an untied substrate.** The first array failed LVS with the 32 varactor bulks on a net of their own. The ptap1 PCell insets its Metal1 from its diffusion, so the substrate ties stopped 0.03 um short of the vss rails. The rails now overlap the ties (signoff extract teklo_varactors).
 
-**Open-end wiring too heavy.** With every bus of the pair drawn across the whole cell, extraction gave 5.0 fF between ta and tb, and the coupler's bottom-plate strap ran over a collector strap of the opposite side. The tank and base buses now end at their last tap, the bottom-plate straps run outside the transistor row, and the couplers are 3 um apart. The pair now carries 0.71 fF between ta and tb, 4.53 fF from ta to vss and 3.45 fF from tb to vss (signoff extract teklo_pair). ta carries 1.1 fF more than tb because its bus reaches the far coupler strap. The schematic's estimate in spice/teklo_core.sp was 1.5 fF a side and 0.5 fF across.
+**Open-end wiring too heavy.** With every bus of the pair drawn across the whole cell, extraction gave 5.0 fF between ta and tb, and the coupler's bottom-plate strap ran over a collector strap of the opposite side. The tank and base buses now end at their last tap, the bottom-plate straps run outside the transistor row, and the couplers are 3 um apart. The pair now carries 0.71 fF between ta and tb, 4.53 fF from ta to vss and 3.45 fF from tb to vss (signoff extract teklo_pair). ta carries 1.1 fF more than tb, because its bus lies 2.2 um further from the row, so the A collector straps and its coupler strap are longer. Giving both tank buses the same span raised ta to tb to 1.07 fF and still left 0.9 fF between their loads to vss (signoff extract teklo_pair), so the shorter buses were kept. The schematic's estimate in spice/teklo_core.sp was 1.5 fF a side and 0.5 fF across.
 
 **Pair DRC.** The first pair had Metal1, Metal2 and Metal4 islands under the minimum area at single via stacks (M1.d, M2.d, M4.d), ring rails 0.14 um from the ties' Metal1 (M1.b), base pull-downs drawn on top of their own buses (M2.b) and a 0.2 um notch between a coupler plate and its strap (M5.b). The via stacks now have two rows, the rails overlap the ties, the pull-downs sit below the control buses and the straps abut the plates.
 
 **Bias DRC.** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
 
-**Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (hand run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. Not fixed: the line must be re-centred on the extracted varactors.
+**Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (ngspice run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. Not fixed: the line must be re-centred on the extracted varactors.
 
 The macro's gneg bench shows what this does to the band. The table compares the drawn varactors, pair and bias with their schematics (`signoff sim` of benches/gneg.sp with --samples 0 on a scratch copy of signoff/teklo.toml that adds the three layouts, follower, detector and comparator on their schematics, and the core's estimated wire loads still in spice/teklo_core.sp). f_low is read by AC, which at tt reads about 1.2 GHz below the transient.
 
@@ -92,9 +92,9 @@ The macro's gneg bench shows what this does to the band. The table compares the 
 
 The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GHz from the transient) is expected to fail at every corner on the drawn core. The conductance ratios rise because the extracted varactors lose less (line and varactor loss at Vtune = 0 falls from 7.6 to 5.1 mS at tt), not because the pair gains. The extracted array also holds 192 single-finger varactors with the RF network where the schematic holds 32 lines of m=6, which is the cost that the tune run met before (see "Varactor fingers cost CPU" above).
 
-**Pair conductance after extraction.** The pair's cell bench (benches/cell_pair.sp, bases fed from a 500 uA npn13G2 diode) reads 12.52 mS at tt against 13.43 mS on the schematic, and 8.24 mS at ss_hot against 8.78 mS, about 7% less at every corner because of the open-end wiring.
+**Pair conductance after extraction.** The pair's cell bench (benches/cell_pair.sp, bases fed from a 500 uA npn13G2 diode) reads 12.52 mS at tt against 13.43 mS on the schematic, and 8.24 mS at ss_hot against 8.78 mS, about 7% less at every corner, with the wiring capacitance of the bases and of the open end.
 
-**vbp headroom at ss_cold.** The bias cell bench (benches/cell_bias.sp) reads vcc less vbp of 0.099 V at ss_cold against the 0.13 V that the pMOS feed needs, 0.193 V at ss_hot and 0.205 V at tt. The extracted and schematic netlists agree to five digits, so this is the first-cut bias sizing, not the layout. Not fixed here: the bias is being resized.
+**vbp headroom at ss_cold.** The bias cell bench (benches/cell_bias.sp) reads vcc less vbp of 0.099 V at ss_cold against the 0.13 V that the pMOS feed needs, 0.193 V at ss_hot and 0.205 V at tt. The extracted and schematic netlists agree to five digits, so this is the first-cut bias sizing, not the layout. Not fixed here: the bias sizes are still to be revised.
 
 ## Open failures
 
