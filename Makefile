@@ -13,7 +13,7 @@ LEAVES := teklo_varactors teklo_pair teklo_bias teklo_follower teklo_detector te
 NETLISTS := $(LEAVES:%=build/%.spice)
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout plots test sim signoff crossings clean
+.PHONY: all netlists rtl layout folded plots test sim signoff crossings clean
 
 all: netlists rtl layout
 
@@ -41,6 +41,17 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 $(DRAWN:%=build/layout/%.gds) &: layout/teklo_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/teklo_core.py
+
+# varactor array as extracted, with each node's six fingers folded into one m=6 line
+# The 192 single fingers with their RF networks cost the tune decks about six times the
+# CPU of the 32 lines that the schematic holds; the folded netlist keeps every wiring
+# capacitor that Magic extracted.
+folded: build/folded/teklo_varactors.spice
+
+build/folded/teklo_varactors.spice: build/layout/teklo_varactors.gds build/teklo_varactors.spice layout/fold.py
+	@mkdir -p build/folded
+	signoff extract signoff/teklo_varactors.toml teklo_varactors
+	$(PYTHON) layout/fold.py build/extracted/teklo_varactors.spice $@
 
 # pictures of the drawn cells for the documents
 plots: layout
