@@ -91,7 +91,7 @@ set f0b = "$&f0b"
 set slope = "$&slope"
 
 * pair noise current at the resonance
-noise v(nout) vtune lin 2 $f0 $f0b
+noise v(nout) iac lin 2 $f0 $f0b
 setplot noise1
 let inoise = onoise_spectrum[0]
 set inoise = "$&inoise"

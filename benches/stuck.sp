@@ -5,6 +5,20 @@ TEKLO bench with a tank that never starts
 
 .param tenable=2n
 
+* a power-down after the timeout, during which the bench charges the detector's
+* hold node, then a second enable with the pair still held off
+.param tdown=360n
+.param tcharge=1n
+.param tkeep=2n
+.param treenable={tdown+10n}
+.param tend={treenable+100n}
+* about the held peak at tt and Vtune = 0 (0.63 V in the tune run of 2026-12-23)
+.param vheld=0.6
+.csparam tenable={tenable}
+.csparam tdown={tdown}
+.csparam treenable={treenable}
+.csparam tend={tend}
+
 * supplies and reference
 Vvcc vcc_src 0 {vdd}
 Xrail_vcc vcc_src vcc bench_rail
@@ -14,8 +28,9 @@ Xiref iref vcc_src 0 bench_iref
 Vtune vtune_src 0 {vdd/2}
 Rtune vtune_src vtune 1k
 
-* pd falls at tenable, reset released, 100 MHz clock
-Vpd pd_in 0 pwl(0 {vddd} {tenable} {vddd} {tenable+50p} 0)
+* pd falls at tenable, rises at tdown and falls again at treenable, reset released, 100 MHz clock
+Vpd pd_in 0 pwl(0 {vddd} {tenable} {vddd} {tenable+50p} 0 {tdown} 0 {tdown+50p} {vddd}
++ {treenable} {vddd} {treenable+50p} 0)
 Vrst rst_in 0 {vddd}
 Vclk clk_in 0 pulse(0 {vddd} 0.3n 50p 50p 4.95n 10n)
 Xdrv_pd pd_in pd vddd 0 bench_driver
@@ -32,18 +47,26 @@ Xmix_n outn 0 mixer_load
 Rhold_a xdut.xcore.xpair.ba 0 10
 Rhold_b xdut.xcore.xpair.bb 0 10
 
+* charge the hold node to vheld through 100 Ohm while pd is high, as a run before the
+* power-down leaves it, then let go 7 ns before the enable
+Vcharge charge 0 pwl(0 0 {tdown+tcharge} 0 {tdown+tcharge+50p} 1 {tdown+tcharge+tkeep} 1
++ {tdown+tcharge+tkeep+50p} 0)
+Bcharge 0 xdut.det I = v(charge)*({vheld} - v(xdut.det))/100
+
 .control
 set num_threads=1
-save v(xdut.osc_ok) v(ready) v(timeout) v(vddd) v(xdut.ta) v(xdut.tb)
+save v(xdut.osc_ok) v(ready) v(timeout) v(vddd) v(xdut.ta) v(xdut.tb) v(xdut.det) v(xdut.ref)
 
 * run past the timeout at 34 clock edges from the enable
-tran 2p 360n 0 20p
+stop when time > $&tdown
+tran 2p $&tend 0 20p
 
 * osc_ok and ready low throughout, timeout high at the end
-meas tran ok_max max v(xdut.osc_ok) from=3n to=360n
-meas tran ready_max max v(ready) from=3n to=360n
-meas tran tank_max max v(xdut.ta) from=3n to=360n
-meas tran tank_min min v(xdut.ta) from=3n to=360n
+let tfrom = tenable + 1n
+meas tran ok_max max v(xdut.osc_ok) from=$&tfrom to=$&tdown
+meas tran ready_max max v(ready) from=$&tfrom to=$&tdown
+meas tran tank_max max v(xdut.ta) from=$&tfrom to=$&tdown
+meas tran tank_min min v(xdut.ta) from=$&tfrom to=$&tdown
 let last = length(time) - 1
 let half = v(vddd)[last]/2
 let no_ok = ok_max lt half
@@ -55,5 +78,22 @@ echo "osc_ok_max_v = $&ok_max"
 echo "ready_max_v = $&ready_max"
 echo "tank_swing_mv = $&tank_swing_mv"
 echo "stuck_ok = $&stuck_ok"
+
+* power-down with a charged hold node, then the second enable
+delete all
+resume
+meas tran det_held find v(xdut.det) at=$&treenable
+let tfrom = treenable + 1n
+meas tran det_ok_max max v(xdut.osc_ok) from=$&tfrom to=$&tend
+meas tran det_ready_max max v(ready) from=$&tfrom to=$&tend
+meas tran det_ref find v(xdut.ref) at=$&tend
+let last = length(time) - 1
+let half = v(vddd)[last]/2
+let restart_ok = (det_ok_max lt half) * (det_ready_max lt half)
+echo "held_det_v = $&det_held"
+echo "restart_ref_v = $&det_ref"
+echo "restart_osc_ok_max_v = $&det_ok_max"
+echo "restart_ready_max_v = $&det_ready_max"
+echo "restart_ok = $&restart_ok"
 .endc
 .end

@@ -71,22 +71,103 @@ def test_unequal_periods_in_both_orders(case):
     assert amplitude == pytest.approx(0.320, rel=2e-3)
 
 
-AMPLITUDES = {"amp_310.txt": (56.0, 310.0), "amp_360.txt": (60.0, 360.0), "amp_420.txt": (65.0, 420.0)}
+# Tuning decks: the case's pre-step output amplitude (mV), frequency (GHz), and its step's
+# overshoot (%) and settling (ns) where it has one; settling is whole cycles plus the 2 ps
+# between the step and the next cycle
+POINTS = {
+    "step_up.txt": (310.0, 56.0, 20.0, 10 / 56.0 + 0.002),
+    "step_down.txt": (420.0, 65.0, 15.0, 8 / 65.0 + 0.002),
+    "step_smooth.txt": (360.0, 60.0, 0.0, 4 / 60.0 + 0.002),
+    "flat_360.txt": (360.0, 60.0, None, None),
+    "flat_310.txt": (310.0, 56.0, None, None),
+}
+
+# Each order puts the least amplitude, the worst step and the highest peaks at another point
+ORDERS = [
+    {"low": "step_up.txt", "mid": "flat_360.txt", "high": "step_down.txt"},
+    {"low": "step_down.txt", "mid": "flat_310.txt", "high": "step_smooth.txt"},
+    {"low": "step_smooth.txt", "mid": "flat_360.txt", "high": "step_up.txt"},
+]
+PEAKS = [(1.41, 1.52, 0.91), (1.55, 1.38, 0.87), (1.39, 1.47, 1.02)]
 
 
-@pytest.mark.parametrize("order", list(itertools.permutations(AMPLITUDES)))
-def test_tune_command_in_every_order(tmp_path, order):
-    stage(tmp_path, dict(zip(["tune_low.txt", "tune_mid.txt", "tune_high.txt"], order)))
+def stage_points(folder, order, rotation):
+    for index, point in enumerate(["low", "mid", "high"]):
+        place = folder / point
+        place.mkdir()
+        shutil.copy(CASES / order[point], place / "tune_wave.txt")
+        vce, strip, gate = PEAKS[(index + rotation) % 3]
+        lines = [f"vce_max_v = {vce}", f"strip_vss_max_v = {strip}", f"strip_vtune_max_v = {gate}"]
+        if point == "mid":
+            lines += ["idd_ma = 15.5", "iref_margin_v = 0.42"]
+        (place / "run.log").write_text("Circuit: tune\n" + "\n".join(lines) + "\n")
+
+
+def test_step_of_known_response():
+    for case, (amplitude, frequency, overshoot, settling) in POINTS.items():
+        figures = teklo_wave.measure_point(CASES / case, overshoot is not None)
+        print(f"{case}: {figures}")
+        assert figures["frequency"] == pytest.approx(frequency * 1e9, rel=1e-4)
+        assert figures["amplitude"] == pytest.approx(amplitude * 1e-3, rel=2e-3)
+        if overshoot is not None:
+            assert figures["overshoot"] == pytest.approx(overshoot, abs=0.05)
+            assert figures["settling"] == pytest.approx(settling * 1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("rotation", [0, 1, 2])
+@pytest.mark.parametrize("order", ORDERS)
+def test_tune_command_picks_the_worst_in_every_order(tmp_path, order, rotation):
+    stage_points(tmp_path, order, rotation)
     result = run_tool("tune", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert sorted(values) == sorted(["f_low_ghz", "f_mid_ghz", "f_high_ghz", "amp_low_mv", "amp_mid_mv",
-                                     "amp_high_mv", "amp_min_mv"])
-    for point, case in zip(["low", "mid", "high"], order):
-        frequency, amplitude = AMPLITUDES[case]
+    for point in ["low", "mid", "high"]:
+        amplitude, frequency, _, _ = POINTS[order[point]]
         assert values[f"f_{point}_ghz"] == pytest.approx(frequency, abs=0.01)
         assert values[f"amp_{point}_mv"] == pytest.approx(amplitude, abs=0.5)
     assert values["amp_min_mv"] == pytest.approx(310.0, abs=0.5)
+    assert values["idd_ma"] == pytest.approx(15.5)
+    assert values["iref_margin_v"] == pytest.approx(0.42)
+    assert values["vce_max_v"] == pytest.approx(1.55)
+    assert values["strip_vss_max_v"] == pytest.approx(1.52)
+    assert values["strip_vtune_max_v"] == pytest.approx(1.02)
+    assert values["strip_peak_v"] == pytest.approx(1.52)
+    steps = {"up": POINTS[order["low"]], "down": POINTS[order["high"]]}
+    for step, (_, _, overshoot, settling) in steps.items():
+        assert values[f"step_{step}_overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
+        assert values[f"step_{step}_settle_ns"] == pytest.approx(settling, abs=0.002)
+    assert values["step_overshoot_pct"] == pytest.approx(max(step[2] for step in steps.values()), abs=0.05)
+    assert values["step_settle_ns"] == pytest.approx(max(step[3] for step in steps.values()), abs=0.002)
+
+
+@pytest.mark.parametrize("case, stepped, message", [
+    ("flat_360.txt", True, "no Vtune step"),
+    ("step_up.txt", False, "a Vtune step"),
+    ("sine_60ghz.txt", True, "3 columns, expected time, output, tank and Vtune source"),
+])
+def test_point_with_the_wrong_step_fails(case, stepped, message):
+    with pytest.raises(teklo_wave.WaveformError, match=message):
+        teklo_wave.measure_point(CASES / case, stepped)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "high" / "tune_wave.txt").unlink(), "high/tune_wave.txt: no such file"),
+    (lambda folder: shutil.copy(CASES / "garbled_value.txt", folder / "mid" / "tune_wave.txt"),
+     "mid/tune_wave.txt:21: unparsed line"),
+    (lambda folder: (folder / "low" / "run.log").write_text("vce_max_v = 1.41\nstrip_vss_max_v = 1.5\n"),
+     "low/run.log: no figure strip_vtune_max_v"),
+    (lambda folder: (folder / "mid" / "run.log").write_text(
+        "vce_max_v = 1.4\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 1.0\nidd_ma = 1x5\niref_margin_v = 0.4\n"),
+     "unparsed figure line 'idd_ma = 1x5'"),
+    (lambda folder: (folder / "high" / "run.log").unlink(), "high/run.log: no such file"),
+])
+def test_bad_tune_input_fails_without_figures(tmp_path, damage, message):
+    stage_points(tmp_path, ORDERS[0], 0)
+    damage(tmp_path)
+    result = run_tool("tune", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == "", "a figure was printed for a bad input"
+    assert message in result.stderr
 
 
 # The expected figures are where the envelope enters the 10% band for good, less
@@ -111,13 +192,6 @@ def test_pd_edge_at_half_vddd():
 
 
 @pytest.mark.parametrize("bench, mapping, message", [
-    ("tune", {"tune_low.txt": "sine_60ghz.txt", "tune_mid.txt": "sine_60ghz.txt"}, "tune_high.txt: no such file"),
-    ("tune", {"tune_low.txt": "sine_60ghz.txt", "tune_mid.txt": "garbled_value.txt",
-              "tune_high.txt": "sine_60ghz.txt"}, "tune_mid.txt:21: unparsed line"),
-    ("tune", {"tune_low.txt": "cut_mid_line.txt", "tune_mid.txt": "sine_60ghz.txt",
-              "tune_high.txt": "sine_60ghz.txt"}, "tune_low.txt:770: 2 columns where the header names 3"),
-    ("tune", {"tune_low.txt": "sine_60ghz.txt", "tune_mid.txt": "sine_60ghz.txt",
-              "tune_high.txt": "short_12_cycles.txt"}, "11 cycles after the start of oscillation"),
     ("wake", {}, "wake.txt: no such file"),
     ("wake", {"wake.txt": "wake_growing.txt"}, "not settled"),
     ("wake", {"wake.txt": "wake_no_edge.txt"}, "no falling edge of pd"),
@@ -136,3 +210,41 @@ def test_no_run_folder_fails(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_tune_deck_carries_the_run_and_the_halving_change(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = teklo_wave.tune_deck_text(ROOT, "low", step="0.065p", reltol="3e-5").splitlines()
+    print("\n".join(text[:3]))
+    assert text[0].startswith("TEKLO tune bench")
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".param tune_step=0.065p" in text
+    assert text[text.index(".control") + 1] == "option reltol=3e-5"
+    assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
+    assert any(line.startswith(".subckt teklo_seqio") for line in text), "the macro was not inlined"
+
+
+def test_tune_deck_without_the_run_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(teklo_wave.WaveformError, match="SIGNOFF_HEADER"):
+        teklo_wave.tune_deck_text(ROOT, "mid")
+
+
+@pytest.mark.parametrize("script, message", [
+    ("echo 'Error: no such vector vd'", "tune_mid: exit 0\n  Error: no such vector vd"),
+    ("exit 1", "tune_low: exit 1"),
+])
+def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text(f"#!/bin/sh\nif [ \"$(basename \"$PWD\")\" = {message.split(':')[0][5:]} ]; then {script}; fi\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    with pytest.raises(teklo_wave.WaveformError) as failure:
+        teklo_wave.simulate_tune(ROOT, tmp_path / "run", 2)
+    print(failure.value)
+    assert message in str(failure.value)

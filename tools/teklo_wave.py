@@ -5,6 +5,8 @@ import argparse
 import bisect
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,12 @@ WINDOW_CYCLES = 20
 SETTLE_BAND = 0.10
 HYSTERESIS = 0.2
 TUNE_POINTS = ("low", "mid", "high")
+STEPS = {"low": "up", "high": "down"}
+TUNE_DECK = "benches/tune_{point}.sp"
+TUNE_WAVE = "tune_wave.txt"
+DECK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
+MID_FIGURES = ("idd_ma", "iref_margin_v")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
 class WaveformError(Exception):
@@ -171,6 +179,66 @@ def measure_tune(path):
     return final_window(path, time, signal, cycles)
 
 
+def step_time(time, level):
+    """Time at which a stepped column passes halfway between its first and last values, or None."""
+    first, last = level[0], level[-1]
+    if abs(last - first) < 0.1:
+        return None
+    for index in range(1, len(time)):
+        if abs(level[index] - first) > 0.5 * abs(last - first):
+            midway = 0.5 * (first + last)
+            return crossing_time(time[index - 1], level[index - 1], time[index], level[index], midway)
+    return None
+
+
+def measure_point(path, stepped):
+    """Figures of one tuning deck's waveform.
+
+    The point is read over the last 20 cycles of the output before the Vtune step (or
+    before the end), and the step response is taken from the tank's cycle amplitudes.
+    """
+    names, columns = read_waveform(path)
+    if len(columns) != 4:
+        raise WaveformError(f"{path}: {len(columns)} columns, expected time, output, tank and Vtune source")
+    time, output, tank, source = columns
+    edge = step_time(time, source)
+    if stepped and edge is None:
+        raise WaveformError(f"{path}: no Vtune step in column '{names[3]}'")
+    if not stepped and edge is not None:
+        raise WaveformError(f"{path}: a Vtune step in column '{names[3]}' where none belongs")
+
+    # Read the point before the step
+    cycles = cycles_of(time, output)
+    if not cycles:
+        raise WaveformError(f"{path}: no oscillation in column '{names[1]}'")
+    if edge is not None:
+        cycles = [cycle for cycle in cycles if cycle[1] <= edge]
+    frequency, amplitude = final_window(path, time, output, cycles)
+    figures = {"frequency": frequency, "amplitude": amplitude}
+    if edge is None:
+        return figures
+
+    # Step response of the tank amplitude
+    cycles = cycles_of(time, tank)
+    before = [cycle for cycle in cycles if cycle[1] <= edge]
+    after = [cycle for cycle in cycles if cycle[0] >= edge]
+    _, old = final_window(path, time, tank, before)
+    new_frequency, new = final_window(path, time, tank, after)
+    figures.update(step_response(edge, old, new, 1.0 / new_frequency, after))
+    return figures
+
+
+def step_response(edge, old, new, period, cycles):
+    """Overshoot in percent of the new amplitude, and seconds from the step into the 10% band for good."""
+    direction = 1.0 if new >= old else -1.0
+    beyond = max([direction * (amplitude - new) for _, _, amplitude in cycles] + [0.0])
+    settled = edge
+    for begin, end, amplitude in cycles:
+        if abs(amplitude - new) > SETTLE_BAND * new or end - begin > 1.5 * period:
+            settled = end
+    return {"overshoot": 100.0 * beyond / new, "settling": settled - edge, "old": old, "new": new}
+
+
 def falling_edge(time, level, supply):
     for index in range(1, len(time)):
         before = level[index - 1] - 0.5 * supply[index - 1]
@@ -215,23 +283,143 @@ def signoff_dir(argument):
     return Path(folder)
 
 
+def deck_figures(path, names):
+    """Figures that a deck echoed into its log, each exactly once."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise WaveformError(f"{path}: no such file") from None
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            name, value = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                raise WaveformError(f"{path}: unparsed figure line '{line.strip()}'") from None
+            if name in found or not math.isfinite(number):
+                raise WaveformError(f"{path}: figure line '{line.strip()}' repeated or not finite")
+            found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise WaveformError(f"{path}: no figure {', '.join(missing)}")
+    return found
+
+
 def run_tune(folder):
     errors = []
-    figures = {}
+    points = {}
+    logs = {}
     for point in TUNE_POINTS:
-        path = folder / f"tune_{point}.txt"
-        print(f"measuring {path}", file=sys.stderr)
+        wave = folder / point / TUNE_WAVE
+        print(f"measuring {wave}", file=sys.stderr)
         try:
-            figures[point] = measure_tune(path)
+            points[point] = measure_point(wave, point in STEPS)
+            names = DECK_FIGURES + (MID_FIGURES if point == "mid" else ())
+            logs[point] = deck_figures(folder / point / "run.log", names)
         except WaveformError as error:
             errors.append(str(error))
     if errors:
         raise WaveformError("\n".join(errors))
 
-    lines = [f"f_{point}_ghz = {figures[point][0] * 1e-9:.4f}" for point in TUNE_POINTS]
-    lines += [f"amp_{point}_mv = {figures[point][1] * 1e3:.2f}" for point in TUNE_POINTS]
-    lines.append(f"amp_min_mv = {min(figures[point][1] for point in TUNE_POINTS) * 1e3:.2f}")
+    lines = [f"f_{point}_ghz = {points[point]['frequency'] * 1e-9:.4f}" for point in TUNE_POINTS]
+    lines += [f"amp_{point}_mv = {points[point]['amplitude'] * 1e3:.2f}" for point in TUNE_POINTS]
+    lines.append(f"amp_min_mv = {min(points[point]['amplitude'] for point in TUNE_POINTS) * 1e3:.2f}")
+    lines += [f"{name} = {logs['mid'][name]:.4f}" for name in MID_FIGURES]
+
+    # Voltage peaks, the highest of the three runs
+    for name in DECK_FIGURES:
+        lines.append(f"{name} = {max(logs[point][name] for point in TUNE_POINTS):.4f}")
+    strip = max(logs[point][name] for point in TUNE_POINTS for name in DECK_FIGURES[1:])
+    lines.append(f"strip_peak_v = {strip:.4f}")
+
+    # Amplitude steps, and the worst of the two
+    for point, step in STEPS.items():
+        response = points[point]
+        lines.append(f"step_{step}_from_mv = {response['old'] * 1e3:.2f}")
+        lines.append(f"step_{step}_to_mv = {response['new'] * 1e3:.2f}")
+        lines.append(f"step_{step}_overshoot_pct = {response['overshoot']:.2f}")
+        lines.append(f"step_{step}_settle_ns = {response['settling'] * 1e9:.3f}")
+    lines.append(f"step_overshoot_pct = {max(points[point]['overshoot'] for point in STEPS):.2f}")
+    lines.append(f"step_settle_ns = {max(points[point]['settling'] for point in STEPS) * 1e9:.3f}")
     return lines
+
+
+def project_lines(root, path, depth=0):
+    """Lines of a project file with $ROOT set and the project's own includes inlined.
+
+    ngspice expands $ROOT in an include path but not inside a model's strings, such
+    as the sequencer image of d_cosim, so the text is expanded here as signoff does.
+    """
+    if depth > 8:
+        raise WaveformError(f"{path}: includes nest too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        line = line.replace("$ROOT", str(root))
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(root)):
+            lines += project_lines(root, fields[1], depth + 1)
+        else:
+            lines.append(line)
+    return lines
+
+
+def tune_deck_text(root, point, step=None, reltol=None):
+    """A tuning deck with the run's models and cells, and any halving-test change."""
+    deck = Path(root) / TUNE_DECK.format(point=point)
+    lines = project_lines(root, deck)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
+    text = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        if step is not None and line.startswith(".param tune_step="):
+            line = f".param tune_step={step}"
+        text.append(line)
+        if reltol is not None and line.strip() == ".control":
+            text.append(f"option reltol={reltol}")
+    if step is not None and f".param tune_step={step}" not in text:
+        raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
+    return "\n".join(text) + "\n"
+
+
+def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
+    """Run the tuning decks, at most jobs at once, each in its own folder."""
+    step = os.environ.get("TEKLO_TUNE_STEP")
+    reltol = os.environ.get("TEKLO_TUNE_RELTOL")
+    environment = dict(os.environ, ROOT=str(root))
+    waiting = list(points)
+    running = {}
+    failures = []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            point = waiting.pop(0)
+            place = folder / point
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "run.sp").write_text(tune_deck_text(root, point, step, reltol))
+            log = open(place / "run.log", "w")
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+            log.close()
+            running[process.pid] = (point, process)
+            print(f"started tune_{point} in {place}", file=sys.stderr)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        point, process = running.pop(pid)
+        code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
+        cpu = usage.ru_utime + usage.ru_stime
+        print(f"tune_{point} exit {code}, {cpu / 60:.2f} CPU min", file=sys.stderr)
+        (folder / point / "cpu.txt").write_text(f"{cpu:.1f}\n")
+        log = (folder / point / "run.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines() if line.lower().startswith(("error", "warning: singular"))]
+        if code != 0 or errors:
+            failures.append(f"tune_{point}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
+    if failures:
+        raise WaveformError("\n".join(failures))
 
 
 def run_wake(folder):
@@ -244,10 +432,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Frequency, amplitude and wake-up time from TEKLO bench waveforms.")
     parser.add_argument("bench", choices=("tune", "wake"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--run", action="store_true", help="run the tuning decks before measuring them")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TEKLO_TUNE_JOBS", "3")),
+                        help="tuning decks run at once (default $TEKLO_TUNE_JOBS or 3)")
+    parser.add_argument("--points", default=",".join(TUNE_POINTS),
+                        help="tuning decks to run, for a halving test (default low,mid,high)")
     arguments = parser.parse_args(argv)
 
     try:
         folder = signoff_dir(arguments.dir)
+        if arguments.run:
+            if arguments.bench != "tune":
+                raise WaveformError("--run applies to the tune bench only")
+            points = arguments.points.split(",")
+            if not points or not set(points) <= set(TUNE_POINTS):
+                raise WaveformError(f"--points takes some of {', '.join(TUNE_POINTS)}")
+            simulate_tune(Path(__file__).resolve().parent.parent, folder, max(1, arguments.jobs), points)
         lines = run_tune(folder) if arguments.bench == "tune" else run_wake(folder)
     except WaveformError as error:
         print(f"teklo_wave: {error}", file=sys.stderr)

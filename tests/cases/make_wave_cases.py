@@ -90,6 +90,25 @@ def wake_case(name, envelope, pd_edges, frequency=4e9, stop=20e-9, supply=1.2):
     write(name, ["time", "diff", "v(pd)", "v(vddd)"], [times, diff, pd, [supply] * len(times)])
 
 
+def point_case(name, frequency, tank_segments, output_scale, step_cycle=None, levels=(0.0, 1.2)):
+    """A tuning deck's record: output, tank and Vtune source, stepped 2 ps before cycle step_cycle."""
+    segments = [(cycles, frequency, amplitude) for cycles, amplitude in tank_segments]
+    starts, amplitudes = cycle_plan(segments)
+    stop = starts[-1] + 0.3 / frequency
+    times = time_steps(stop, 1.0 / (frequency * 32))
+    starts.append(starts[-1] + 1.0 / frequency)
+    amplitudes.append(amplitudes[-1])
+    tank = stepped_sine(times, starts, amplitudes)
+    output = [output_scale * value for value in tank]
+    if step_cycle is None:
+        source = [levels[0]] * len(times)
+    else:
+        edge = starts[step_cycle] - 2e-12
+        source = [levels[0] if now < edge - 0.5e-12 else levels[1] if now > edge + 0.5e-12
+                  else levels[0] + (levels[1] - levels[0]) * (now - edge + 0.5e-12) / 1e-12 for now in times]
+    write(name, ["time", "vd", "vdt", "vstep"], [times, output, tank, source])
+
+
 def logistic(now, start, final, initial, tau):
     if now < start:
         return 0.0
@@ -127,6 +146,19 @@ def main():
     lines[20] = " 1.000000000e-11  0.1O23  1.200000000e+00"
     (HERE / "garbled_value.txt").write_text("\n".join(lines) + "\n")
     print("wrote garbled_value.txt")
+
+    # Tuning decks: 30 settled cycles, then a step of the tank amplitude
+    # Up at 56 GHz, 0.20 to 0.30 V with a 20% peak, outside the 10% band for 10 cycles
+    point_case("step_up.txt", 56e9, [(30, 0.20), (3, 0.22), (3, 0.26), (2, 0.36), (2, 0.335), (3, 0.32),
+                                     (25, 0.30)], 1.55, step_cycle=30)
+    # Down at 65 GHz, 0.30 to 0.20 V with a 15% dip, outside the band for 8 cycles
+    point_case("step_down.txt", 65e9, [(30, 0.30), (3, 0.26), (3, 0.17), (2, 0.175), (2, 0.19), (25, 0.20)],
+               1.40, step_cycle=30, levels=(1.2, 0.0))
+    # Up at 60 GHz, 0.24 to 0.30 V with no overshoot, outside the band for 4 cycles
+    point_case("step_smooth.txt", 60e9, [(30, 0.24), (4, 0.26), (30, 0.295)], 1.50, step_cycle=30)
+    # Without a step at 60 and 56 GHz
+    point_case("flat_360.txt", 60e9, [(40, 0.24)], 1.50, levels=(0.6, 0.6))
+    point_case("flat_310.txt", 56e9, [(40, 0.24)], 31.0 / 24.0, levels=(0.6, 0.6))
 
     # pd low, a power-down pulse, then the enable at 2.025 ns
     pulse = [(0.0, 0.0), (0.5e-9, 0.0), (0.55e-9, 1.0), (2.0e-9, 1.0), (2.05e-9, 0.0)]
