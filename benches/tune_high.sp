@@ -79,6 +79,10 @@ save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.xcore.xpair.e) v(vtune) v(vtun
 let tnext = tstart + 1n
 stop when time > $&tnext
 tran $&tune_step $&tlimit 0 $&tune_step
+if time[length(time) - 1] lt tnext
+  echo "error: the transient stopped before the first check"
+  quit 1
+end
 let amp_prev = 0
 let done = 0
 while done = 0
@@ -102,6 +106,10 @@ while done = 0
     delete all
     stop when time > $&tnext
     resume
+    if time[length(time) - 1] lt tnext
+      echo "error: the transient stopped before a check"
+      quit 1
+    end
   end
 end
 let read_ns = tnext*1e9
@@ -127,6 +135,10 @@ while done = 0
   delete all
   stop when time > $&tnext
   resume
+  if time[length(time) - 1] lt tnext
+    echo "error: the transient stopped after the Vtune step"
+    quit 1
+  end
   let vdt = v(xdut.ta) - v(xdut.tb)
   let tfrom = tnext - window
   meas tran top max vdt from=$&tfrom to=$&tnext

@@ -215,12 +215,13 @@ def test_no_run_folder_fails(tmp_path):
 def test_tune_deck_carries_the_run_and_the_halving_change(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    text = teklo_wave.tune_deck_text(ROOT, "low", step="0.065p", reltol="3e-5").splitlines()
+    text = teklo_wave.tune_deck_text(ROOT, "high", step="0.065p", reltol="1e-5").splitlines()
     print("\n".join(text[:3]))
     assert text[0].startswith("TEKLO tune bench")
     assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".param tune_step=0.065p" in text
-    assert text[text.index(".control") + 1] == "option reltol=3e-5"
+    assert text[text.index(".control") + 1] == "option reltol=1e-5"
+    assert [line for line in text if line.startswith("option reltol")] == ["option reltol=1e-5"]
     assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
     assert any(line.startswith(".subckt teklo_seqio") for line in text), "the macro was not inlined"
 

@@ -365,7 +365,7 @@ def project_lines(root, path, depth=0):
     return lines
 
 
-def tune_deck_text(root, point, step=None, reltol=None):
+def tune_deck_text(root, point, step=None, reltol=None, method=None):
     """A tuning deck with the run's models and cells, and any halving-test change."""
     deck = Path(root) / TUNE_DECK.format(point=point)
     lines = project_lines(root, deck)
@@ -377,9 +377,13 @@ def tune_deck_text(root, point, step=None, reltol=None):
     for line in lines[1:]:
         if step is not None and line.startswith(".param tune_step="):
             line = f".param tune_step={step}"
+        if reltol is not None and line.strip().startswith("option reltol="):
+            continue
         text.append(line)
         if reltol is not None and line.strip() == ".control":
             text.append(f"option reltol={reltol}")
+        if method is not None and line.strip() == ".control":
+            text.append(f"option method={method}")
     if step is not None and f".param tune_step={step}" not in text:
         raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
     return "\n".join(text) + "\n"
@@ -389,6 +393,7 @@ def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
     """Run the tuning decks, at most jobs at once, each in its own folder."""
     step = os.environ.get("TEKLO_TUNE_STEP")
     reltol = os.environ.get("TEKLO_TUNE_RELTOL")
+    method = os.environ.get("TEKLO_TUNE_METHOD")
     environment = dict(os.environ, ROOT=str(root))
     waiting = list(points)
     running = {}
@@ -398,7 +403,7 @@ def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
             point = waiting.pop(0)
             place = folder / point
             place.mkdir(parents=True, exist_ok=True)
-            (place / "run.sp").write_text(tune_deck_text(root, point, step, reltol))
+            (place / "run.sp").write_text(tune_deck_text(root, point, step, reltol, method))
             log = open(place / "run.log", "w")
             process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                        stderr=subprocess.STDOUT, env=environment)

@@ -56,8 +56,21 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Varactor fingers cost CPU.** Six repeated single-finger instances per strip node put 192 PSP devices with the RF network into every transient, and the tune run at tt had not finished after 20 CPU minutes (the first cut, with one finger per node, took 17). The six fingers are now one kit sg13_lv_nmos line with m=6. The varactor bench reads the same C and Q to five digits either way (11.407 fF and 5.655 at Vtune = 0, tt), and the varactors carry no mismatch row. The m= rule of the project is kept for the project's own subcircuits.
 
+**Tune points read while Vtune settled.** The single tune deck stepped Vtune through its 1 kOhm source every 2.5 ns and read f_mid while the varactor array still charged, so f_mid rose from 59.9 to 60.9 GHz over the last 0.7 ns of its step (runs/2026-12-23-step). Each tuning point is now its own deck (benches/tune_low.sp, tune_mid.sp and tune_high.sp), started from its own operating point, so Vtune has settled before the kick. A deck runs in chunks of 0.5 ns and reads its point once the tank's half swing has moved by under 0.3% over a chunk. At tt the points then read 56.912, 61.527 and 65.870 GHz (runs/2026-12-23-tune, run a).
+
+**The sequencer image again.** Because the Icarus image runs once an ngspice process, three decks cannot share a process, and because the locked rows read tune.f_low_ghz and amp_min_mv over all three points, they cannot be three benches either (benches share no results). The tune bench is therefore a command, `python3 tools/teklo_wave.py tune --run`, which writes each deck with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, expands $ROOT in the project's own includes as signoff does (ngspice expands it in an include path but not in the d_cosim image name), runs the three decks and reads them.
+
+**Halving test of the tune decks.** At tt, tightening reltol from 1e-4 to 3e-5 moved f_low, f_mid and f_high by 0.023%, 0.057% and 0.228%, and cutting the step limit from 0.13 ps to 0.045 ps (half the mean step that gear takes in oscillation) moved them by 0.070%, 0.054% and 0.205%. Every amplitude moved by under 0.3% (runs/2026-12-23-tune, runs a to c). The low and mid decks keep reltol=1e-4 and the 0.13 ps limit. The tank settles at the first point in 3.5 to 7 ns after the start pulse, so the settling checks, not a fixed time, end each reading.
+
+**Tolerance changes between stop and resume do nothing.** An `option reltol` given between a `stop` and a `resume` left the step count of a scratch oscillator deck unchanged (242 steps for 4 ns whether reltol went from 1e-3 to 1e-6 at 2 ns or stayed at 1e-3, against 537 with 1e-6 from the start), so a loose start-up with a tight reading window is not possible in one transient. An `alter` of a DC source between stop and resume does act, and the decks use it for the Vtune step.
+
+**Strip peak over 1.6 V at tt.** With the fixed bias of the first cut the strip (the varactor gates at the open end) peaks at 1.780 V against vss and 1.513 V against vtune at tt, in the start-up and Vtune-step runs of tune (runs/2026-12-23-tune, run a), against the sg13_lv model cards' 1.6 V. The tank swings 0.53 V a side once Vtune reaches vcc and the loss halves. The row varactor_peak judges it, and the amplitude loop is the fix.
+
+**Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to 0.6 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.600 V at the enable and osc_ok rose to 1.20 V on a dead tank, so restart_ok = 0 (stuck, tt, 2026-12-23). Ready did not rise within the 100 ns that the bench watches. The present detector's hold node has no discharge path while off is high. The fix is a discharge switch on the hold node driven by off.
+
+**.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. At tt pn_1mhz_dbc reads -92.59 dBc/Hz (pn, tt, 2026-12-23).
+
 ## Open failures
 
-**.noise does not converge.** The pn bench's noise analysis stops with "Too many iterations without convergence" at its operating point, although the op and ac analyses of the same deck converge. Raising itl1 and moving the noise analysis ahead of the loss run did not help. The phase-noise row (a stretch row) has no figure.
+**f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz. The strip swings 0.53 V a side there with the fixed bias, so the varactors pass through their abrupt C-V step in every cycle. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
 
-**Tune frequency not converged to 0.1%.** The step rule asks that halving the step move the frequency by under 0.1%. At tt the tune deck's f_high moved by 0.08% when its step limit was halved, but by 0.24% when reltol went from 1e-4 to 3e-5 (65.896 to 66.053 GHz), because gear's own step control, not the limit, sets the step. Looser settings moved it by 0.4 to 0.8%, so the tune deck keeps reltol=1e-4. The same runs show f_mid still rising at the end of its 2.5 ns step (from 59.9 to 60.9 GHz over the last 0.7 ns), since the varactor array charges through the 1 kOhm vtune source (runs/2026-12-23-step). Not yet fixed. One run per Vtune point, each starting from its own operating point, removes the settling, and a tighter tolerance or step is to be chosen by the same test.
