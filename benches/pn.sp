@@ -91,6 +91,8 @@ set f0b = "$&f0b"
 set slope = "$&slope"
 
 * pair noise current at the resonance
+* The input source must have an ac value, or ngspice aborts the noise analysis, so it is
+* the tank's test current. The output noise does not depend on the input.
 noise v(nout) iac lin 2 $f0 $f0b
 setplot noise1
 let inoise = onoise_spectrum[0]
@@ -133,6 +135,7 @@ echo "pn_gloss_ms = $&gloss_ms"
 echo "pn_q_loaded = $&qloaded"
 echo "pn_noise_factor = $&noise_factor"
 echo "pn_tank_peak_mv = $&vpeak_mv"
+echo "Leeson estimate at 1 MHz offset from the pair noise current and the loaded Q"
 echo "pn_1mhz_dbc = $&pn_1mhz_dbc"
 .endc
 .end

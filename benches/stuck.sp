@@ -12,8 +12,9 @@ TEKLO bench with a tank that never starts
 .param tkeep=2n
 .param treenable={tdown+10n}
 .param tend={treenable+100n}
-* about the held peak at tt and Vtune = 0 (0.63 V in the tune run of 2026-12-23)
-.param vheld=0.6
+* vcc less 0.3 V, above the 0.63 V that a running tank leaves at tt and Vtune = 0
+* (tune run of 2026-12-23) and above the reference at every corner
+.param vheld={vdd-0.3}
 .csparam tenable={tenable}
 .csparam tdown={tdown}
 .csparam treenable={treenable}

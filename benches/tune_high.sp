@@ -13,7 +13,9 @@ TEKLO tune bench at Vtune = vcc, then a step to 0
 .param tstart=2n
 .param ikick={ceq*1m/tkick}
 
-* time step limit, chosen by the halving test in doc/design_notes.md
+* time step limit, as in the low and mid decks
+* Refining the step or reltol raises f_high by about 0.2% each time, so this deck
+* misses the halving test and reads the band's high end on its low side.
 .param tune_step=0.13p
 
 * settling checks: a chunk between checks, the window of each check, the latest start
@@ -115,7 +117,7 @@ end
 let read_ns = tnext*1e9
 echo "read_ns = $&read_ns"
 
-* detector and reference levels where the point is read
+* print the detector and reference levels where the point is read
 let tfrom = tnext - window
 meas tran det_avg avg v(xdut.det) from=$&tfrom to=$&tnext
 meas tran ref_avg avg v(xdut.ref) from=$&tfrom to=$&tnext
@@ -157,7 +159,7 @@ let vdt = v(xdut.ta) - v(xdut.tb)
 let vstep = v(vtune_src)
 wrdata tune_wave.txt vd vdt vstep
 
-* voltage peaks over the whole run, start-up included
+* report the voltage peaks over the whole run, start-up included
 let vce_a = vecmax(v(xdut.ta) - v(xdut.xcore.xpair.e))
 let vce_b = vecmax(v(xdut.tb) - v(xdut.xcore.xpair.e))
 let vce_max = (vce_a + vce_b + abs(vce_a - vce_b))/2

@@ -109,14 +109,14 @@ end
 let read_ns = tnext*1e9
 echo "read_ns = $&read_ns"
 
-* detector and reference levels where the point is read
+* print the detector and reference levels where the point is read
 let tfrom = tnext - window
 meas tran det_avg avg v(xdut.det) from=$&tfrom to=$&tnext
 meas tran ref_avg avg v(xdut.ref) from=$&tfrom to=$&tnext
 echo "det_v = $&det_avg"
 echo "ref_v = $&ref_avg"
 
-* active current and iref pin over the last two chunks
+* measure the active current and the iref pin over the last two chunks
 let tfrom = tnext - 2*chunk
 meas tran iavg avg i(vvcc_meter) from=$&tfrom to=$&tnext
 let idd_ma = iavg*1000
@@ -131,7 +131,7 @@ let vdt = v(xdut.ta) - v(xdut.tb)
 let vstep = v(vtune_src)
 wrdata tune_wave.txt vd vdt vstep
 
-* voltage peaks over the whole run, start-up included
+* report the voltage peaks over the whole run, start-up included
 let vce_a = vecmax(v(xdut.ta) - v(xdut.xcore.xpair.e))
 let vce_b = vecmax(v(xdut.tb) - v(xdut.xcore.xpair.e))
 let vce_max = (vce_a + vce_b + abs(vce_a - vce_b))/2

@@ -58,7 +58,7 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Tune points read while Vtune settled.** The single tune deck stepped Vtune through its 1 kOhm source every 2.5 ns and read f_mid while the varactor array still charged, so f_mid rose from 59.9 to 60.9 GHz over the last 0.7 ns of its step (runs/2026-12-23-step). Each tuning point is now its own deck (benches/tune_low.sp, tune_mid.sp and tune_high.sp), started from its own operating point, so Vtune has settled before the kick. A deck runs in chunks of 0.5 ns and reads its point once the tank's half swing has moved by under 0.3% over a chunk. At tt the points then read 56.912, 61.527 and 65.870 GHz (runs/2026-12-23-tune, run a).
 
-**The sequencer image again.** Because the Icarus image runs once an ngspice process, three decks cannot share a process, and because the locked rows read tune.f_low_ghz and amp_min_mv over all three points, they cannot be three benches either (benches share no results). The tune bench is therefore a command, `python3 tools/teklo_wave.py tune --run`, which writes each deck with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, expands $ROOT in the project's own includes as signoff does (ngspice expands it in an include path but not in the d_cosim image name), runs the three decks and reads them.
+**The sequencer image again.** Because the Icarus image runs once an ngspice process, three decks cannot share a process, and because the locked rows read tune.f_low_ghz and amp_min_mv over all three points, they cannot be three benches either (benches share no results). The tune bench is therefore a command, `python3 tools/teklo_wave.py tune --run`, which writes each deck with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, expands $ROOT in the project's own includes as signoff does (ngspice expands it in an include path but not in the d_cosim image name), runs the three decks at once and reads them. signoff starts each bench at each corner as one job from its pool, in the order of the configuration, and gives a job no core count, so a tune job takes three cores while it runs (TEKLO_TUNE_JOBS=1 runs the decks one after another). That keeps the longest tune process near 9 CPU minutes, against 16 minutes for the three in a row at tt and 19 at ss_cold, so the last jobs of a CI run end together.
 
 **Halving test of the tune decks.** At tt, tightening reltol from 1e-4 to 3e-5 moved f_low, f_mid and f_high by 0.023%, 0.057% and 0.228%, and cutting the step limit from 0.13 ps to 0.045 ps (half the mean step that gear takes in oscillation) moved them by 0.070%, 0.054% and 0.205%. Every amplitude moved by under 0.3% (runs/2026-12-23-tune, runs a to c). The low and mid decks keep reltol=1e-4 and the 0.13 ps limit. The tank settles at the first point in 3.5 to 7 ns after the start pulse, so the settling checks, not a fixed time, end each reading.
 
@@ -66,11 +66,11 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Strip peak over 1.6 V at tt.** With the fixed bias of the first cut the strip (the varactor gates at the open end) peaks at 1.780 V against vss and 1.513 V against vtune at tt, in the start-up and Vtune-step runs of tune (runs/2026-12-23-tune, run a), against the sg13_lv model cards' 1.6 V. The tank swings 0.53 V a side once Vtune reaches vcc and the loss halves. The row varactor_peak judges it, and the amplitude loop is the fix.
 
-**Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to 0.6 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.600 V at the enable and osc_ok rose to 1.20 V on a dead tank, so restart_ok = 0 (stuck, tt, 2026-12-23). Ready did not rise within the 100 ns that the bench watches. The present detector's hold node has no discharge path while off is high. The fix is a discharge switch on the hold node driven by off.
+**Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to vcc less 0.3 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.899 V at the enable, osc_ok rose to 1.20 V on a dead tank and ready rose to 1.20 V, so restart_ok = 0, and at ff_hot (1.019 V held) ready rose as well (stuck runs at tt and ff_hot, 2026-12-23). A first version charged the node to a fixed 0.6 V, which lies under the comparator's reference at ff_hot (0.72 V), so that corner passed without testing anything. The present detector's hold node has no discharge path while off is high. The fix is a discharge switch on the hold node driven by off.
 
-**.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. At tt pn_1mhz_dbc reads -92.59 dBc/Hz (pn, tt, 2026-12-23).
+**.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
 
 ## Open failures
 
-**f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz. The strip swings 0.53 V a side there with the fixed bias, so the varactors pass through their abrupt C-V step in every cycle. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
+**f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz, and method=trap reads 65.849 GHz at the 0.13 ps limit and 65.959 GHz at 0.065 ps (runs f and g). The strip swings 0.53 V a side there with the fixed bias, and the varactors, which then pass through their abrupt C-V step in every cycle, are suspected to need the finer steps, but this is not confirmed. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
 

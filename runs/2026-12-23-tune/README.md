@@ -1,6 +1,6 @@
 # Tune decks, halving tests and bench cost of 2026-12-23
 
-These runs are `signoff sim` runs on the schematic netlists of the first cut (fixed bias, no amplitude loop), made while the tune bench was split into one deck per Vtune point (commit 99a2794 and its successor on the benches branch). At most two ngspice processes ran at once, so each deck ran on a core of its own. The CPU times are each ngspice process's own user and system time, which the tune command writes into cpu.txt beside each deck's log.
+These runs are `signoff sim` runs on the schematic netlists of the first cut (fixed bias, no amplitude loop), made while the tune bench was split into one deck per Vtune point. Runs a to g used the decks of commit 99a2794 or the step end test of 50 mV that followed it, and run h the decks as committed with this file, whose later changes (checks that stop a deck whose transient ends early, printed detector levels, comments) move no reading. At most two ngspice processes ran at once, so each deck ran on a core of its own. The CPU times are each ngspice process's own user and system time, which the tune command writes into cpu.txt beside each deck's log.
 
 ## Tune decks
 
@@ -23,8 +23,10 @@ Run a is the deck as committed (project reltol=1e-4, 0.13 ps step limit). Run a 
 | c | step limit 0.045 ps | 56.9515 | 61.5599 | 66.0049 | 424.65 | 485.60 | 605.37 |
 | d | reltol=1e-5, high deck | | | 66.1615 | | | 606.36 |
 | e | reltol=3e-6, high deck | | | aborted | | | |
+| f | method=trap, high deck | | | 65.8493 | | | 604.38 |
+| g | method=trap, step limit 0.065 ps, high deck | | | 65.9590 | | | 605.08 |
 
-From run a, run b moves f_low by 0.023%, f_mid by 0.057% and f_high by 0.228%. Run c moves them by 0.070%, 0.054% and 0.205%. Every amplitude moves by under 0.3%. The low and mid decks pass the test at the committed settings. The high deck does not: f_high rises by about 0.15 GHz for each factor of three in reltol (runs a, b and d) and shows no sign of converging, and at reltol=3e-6 (run e) the transient aborted at 1.3 fs with "Timestep too small" on node vtune. Every change that refines the run raises f_high, so the committed figure is the low side of the error and band_high (at least 63.0 GHz) is judged pessimistically.
+From run a, run b moves f_low by 0.023%, f_mid by 0.057% and f_high by 0.228%. Run c moves them by 0.070%, 0.054% and 0.205%. Every amplitude moves by under 0.3%. The low and mid decks pass the test at the committed settings. The high deck does not: f_high rises by about 0.15 GHz for each factor of three in reltol (runs a, b and d) and shows no sign of converging, and at reltol=3e-6 (run e) the transient aborted at 1.3 fs with "Timestep too small" on node vtune. With method=trap (runs f and g) the high deck reads 65.849 GHz, and halving its step limit raises that by 0.167%, so the trapezoidal rule does not meet the test either. Every change that refines the run raises f_high, so the committed figure is the low side of the error and band_high (at least 63.0 GHz) is judged pessimistically.
 
 | Run | Step up overshoot (%) | Step up settling (ns) | Step down overshoot (%) | Step down settling (ns) |
 |---|---|---|---|---|
@@ -32,12 +34,16 @@ From run a, run b moves f_low by 0.023%, f_mid by 0.057% and f_high by 0.228%. R
 | b | 0 | 1.025 | 4.82 | 0.557 |
 | c | 0 | 1.023 | 4.76 | 0.557 |
 | d | | | 6.15 | 0.550 |
+| f | | | 2.81 | 0.566 |
+| g | | | 3.87 | 0.560 |
 
 The step up (run a) takes the tank from 624 to 1064 mV differential and the step down from 1061 to 615 mV. The step down's small dip under its new value grows as the run is refined, which is the same sensitivity as f_high's, because it starts from the Vtune = vcc point.
 
 ## Figures of the committed decks
 
-| Figure | tt (run a) | ss_cold |
+Run h repeats run a with the committed decks. Its readings equal run a's to the last digit, and only the step figures moved, because the runs now end once Vtune is within 50 mV of its new value.
+
+| Figure | tt (run h) | ss_cold |
 |---|---|---|
 | f_low_ghz | 56.912 | 56.352 |
 | f_mid_ghz | 61.527 | 63.140 |
@@ -45,21 +51,23 @@ The step up (run a) takes the tank from 624 to 1064 mV differential and the step
 | amp_min_mv | 425.63 | 209.74 |
 | idd_ma | 16.589 | 11.065 |
 | iref_margin_v | 0.4872 | 0.3132 |
-| vce_max_v | 1.5604 | 1.3967 |
-| strip_vss_max_v | 1.7797 | 1.5727 |
+| vce_max_v | 1.5585 | 1.3967 |
+| strip_vss_max_v | 1.7780 | 1.5727 |
 | strip_vtune_max_v | 1.5130 | 1.3076 |
-| step_up_overshoot_pct, step_up_settle_ns | 0, 1.025 | 0, 0.828 |
-| step_down_overshoot_pct, step_down_settle_ns | 3.33, 0.565 | 24.35, 1.318 |
+| step_up_overshoot_pct, step_up_settle_ns | 0, 1.010 | 0, 0.828 |
+| step_down_overshoot_pct, step_down_settle_ns | 3.41, 0.565 | 24.35, 1.318 |
 
 At ss_cold the tank reads its points 6 to 7 ns after the start pulse, and the step down (vcc to 0) drains the tank from 917 to about 245 mV before the pair refills it to 324 mV, a dip of 24% under the new value. The decks cost 324.5, 328.8 and 493.9 CPU seconds there (low, mid, high), 19.1 minutes in all.
 
-The commands were `make netlists rtl`, then `signoff sim signoff/teklo.toml tune --corner tt --out build/tune_tt` with TEKLO_TUNE_JOBS=2 for run a, TEKLO_TUNE_RELTOL=3e-5 or TEKLO_TUNE_STEP=0.045p with TEKLO_TUNE_JOBS=1 for runs b and c, `python3 tools/teklo_wave.py tune --run --points high` with TEKLO_TUNE_RELTOL set, in the header and netlist of run a, for runs d and e, and `signoff sim signoff/teklo.toml tune --corner ss_cold` with TEKLO_TUNE_JOBS=1.
+The commands were `make netlists rtl`, then `signoff sim signoff/teklo.toml tune --corner tt --out build/tune_tt` with TEKLO_TUNE_JOBS=2 for run a, TEKLO_TUNE_RELTOL=3e-5 or TEKLO_TUNE_STEP=0.045p with TEKLO_TUNE_JOBS=1 for runs b and c, `python3 tools/teklo_wave.py tune --run --points high` with TEKLO_TUNE_RELTOL, TEKLO_TUNE_METHOD or TEKLO_TUNE_STEP set, in the header and netlist of run a, for runs d to g, and `signoff sim signoff/teklo.toml tune --corner ss_cold` with TEKLO_TUNE_JOBS=1.
 
 ## Other benches
 
 | Bench, corner | Figures |
 |---|---|
-| stuck, tt | stuck_ok = 1 (osc_ok at most 0.37 mV before the power-down), held_det_v = 0.600, restart_osc_ok_max_v = 1.20, restart_ready_max_v = 0.16 mV, restart_ok = 0 |
+| stuck, tt | stuck_ok = 1 (osc_ok at most 0.37 mV before the power-down), held_det_v = 0.899, restart_ref_v = 0.471, restart_osc_ok_max_v = 1.20, restart_ready_max_v = 1.20, restart_ok = 0 |
+| stuck, ff_hot | stuck_ok = 1, held_det_v = 1.019, restart_ref_v = 0.721, restart_osc_ok_max_v = 1.32, restart_ready_max_v = 1.32, restart_ok = 0 |
+| stuck, tt and ff_hot, hold node charged to 0.6 V | restart_ok = 0 at tt (osc_ok 1.20 V, ready stayed low), restart_ok = 1 at ff_hot, where 0.6 V lies under the reference (0.721 V) |
 | pn, tt | pn_1mhz_dbc = -92.59, f0 59.59 GHz, loaded Q 6.11, noise factor 6.21, tank peak 765 mV |
 | pn, ss_hot | pn_1mhz_dbc = -82.05, f0 60.76 GHz, loaded Q 6.38, noise factor 4.32, tank peak 221 mV |
 | pn, ss_cold | pn_1mhz_dbc = -92.61, f0 63.68 GHz, loaded Q 9.91, noise factor 7.99, tank peak 661 mV |
@@ -77,6 +85,9 @@ The pn figures are Leeson estimates. At ss_hot the tank is still growing at the 
 | tune_high | a | 12.5 | 434.7 | 34.8 |
 | tune_low | b (reltol=3e-5) | 8.5 | 377.4 | 44.4 |
 | tune_high | b (reltol=3e-5) | 9.5 | 504.1 | 53.1 |
+| tune_low | h | 8.5 | 347.3 | 40.9 |
+| tune_mid | h | 6.0 | 190.0 | 31.7 |
+| tune_high | h | 9.5 | 422.9 | 44.5 |
 | wake | 2026-12-23 (reltol=1e-2, ready at 38.49 ns, wakeup_ns = 5.157) | 45.5 | 507 | 11.1 |
 | stuck | 2026-12-23 | 470 | 191 | 0.41 |
 | pn | 2026-12-23 | 3 of transient, with op, ac and noise | 120 | |
@@ -89,15 +100,15 @@ signoff runs each bench at each corner as one job, from a pool of as many jobs a
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Five corners (CPU min) |
 |---|---|---|---|---|---|---|
-| tune (three decks) | 13.8 | 9.7 | 19.1 | 18.0 | 14.0 | 75 |
+| tune (three decks) | 16.0 | 11.2 | 19.1 | 21.0 | 16.3 | 84 |
 | wake | 8.5 | 6.8 | 9.5 | 10.5 | 6.9 | 42 |
 | stuck | 3.2 | 3.5 | 3.3 | 2.8 | 3.0 | 16 |
 | pn | 2.0 | 0.7 | 2.1 | 2.5 | 1.8 | 9 |
 | gneg with 30 mismatch samples | 1.7 | 0.1 | 0.1 | 0.1 | 0.1 | 2 |
 | pd | | | | | 0.2 | 0.2 |
 | make test | | | | | | 1 |
-| All | | | | | | 145 |
+| All | | | | | | 154 |
 
-The tune figure at tt is run a with the committed 50 mV end test (about 2.5 ns less of the low and high decks at 40 s per ns), and at ss_hot, ff_cold and ff_hot it is tt scaled by the old tune deck's corner ratio (0.70, 1.31 and 1.02). CI therefore costs about 145 CPU minutes, under the 180 of the budget. On eight cores the run cannot end before 145/8, about 18 minutes, and its longest single process is the wake run at ff_cold (10.5 minutes), so CI should take about 20 minutes, under 30. On two cores it should take about 75 minutes, under 100. The wake bench still sets the longest process, because it must run to ready plus 5 ns (about 45 ns), while no tune deck lasts more than about 8.5 CPU minutes.
+The tune figure at tt is run h, and at ss_hot, ff_cold and ff_hot it is tt scaled by the old tune deck's corner ratio (0.70, 1.31 and 1.02). CI therefore costs about 154 CPU minutes, under the 180 of the budget. On eight cores the run cannot end before 154/8, about 19 minutes, and its longest single process is the wake run at ff_cold (10.5 minutes), so CI should take about 21 minutes, under 30. On two cores it should take about 80 minutes, under 100. The wake bench still sets the longest process, because it must run to ready plus 5 ns (about 45 ns), while no tune deck should last more than about 9 CPU minutes (the high deck at ff_cold).
 
-With the amplitude loop the pair's bias ramps over about 5 ns from the enable, which adds about 3 ns of oscillation before each tuning point can be read, or about 2 CPU minutes a deck and 30 minutes over the five corners. That would bring CI to about 175 CPU minutes, near the limit. The cheapest saving left is the first 2 ns of each tune deck, which run at the 0.13 ps step limit before anything moves (about 15,500 steps, a sixth of a deck), and which a shorter wait before the start pulse would cut once the loop's ramp sets the start.
+With the amplitude loop the pair's bias ramps over about 5 ns from the enable, which adds about 3 ns of oscillation before each tuning point can be read, or about 2 CPU minutes a deck and 30 minutes over the five corners. That would bring CI to about 185 CPU minutes, just over the limit, and on eight cores to about 25 minutes. The cheapest saving left is the first 2 ns of each tune deck, which run at the 0.13 ps step limit before anything moves (about 15,500 steps, a sixth of a deck), and which a shorter wait before the start pulse would cut once the loop's ramp sets the start.
