@@ -17,7 +17,7 @@ Xiref_w iref_w vcc_src 0 bench_iref
 Xen_w en_in en_w vddd 0 bench_driver
 Rtune_w vtune_src vtune_w 1k
 Xcore_w ta tb vcc_w 0 vtune_w vbp_w off_w teklo_core
-Xbias_w vcc_w 0 iref_w en_w vbp_w vbn_w vccs_w off_w teklo_bias
+Xbias_w vcc_w 0 iref_w en_w det_w ref_w vbp_w vbn_w vccs_w off_w teklo_bias
 Xfol_w ta tb outp_w outn_w vcc_w vccs_w vbn_w off_w 0 teklo_follower
 Xmixp_w outp_w 0 mixer_load
 Xmixn_w outn_w 0 mixer_load
@@ -40,7 +40,7 @@ Il lb la dc 0 ac 1
 Xrail_f vcc_src vcc_f bench_rail
 Xiref_f iref_f vcc_src 0 bench_iref
 Xen_f en_in en_f vddd 0 bench_driver
-Xbias_f vcc_f 0 iref_f en_f vbp_f vbn_f vccs_f off_f teklo_bias
+Xbias_f vcc_f 0 iref_f en_f 0 0 vbp_f vbn_f vccs_f off_f teklo_bias
 Xfol_f fa fb outp_f outn_f vcc_f vccs_f vbn_f off_f 0 teklo_follower
 Xmixp_f outp_f 0 mixer_load
 Xmixn_f outn_f 0 mixer_load
@@ -53,7 +53,7 @@ If fb fa dc 0 ac 1
 Xrail_d vcc_src vcc_d bench_rail
 Xiref_d iref_d vcc_src 0 bench_iref
 Xen_d en_in en_d vddd 0 bench_driver
-Xbias_d vcc_d 0 iref_d en_d vbp_d vbn_d vccs_d off_d teklo_bias
+Xbias_d vcc_d 0 iref_d en_d det_d ref_d vbp_d vbn_d vccs_d off_d teklo_bias
 Xdet_d da db vccs_d vbn_d det_d ref_d off_d 0 teklo_detector
 Rdc_da da vcc_d 100meg
 Rdc_db db vcc_d 100meg
@@ -65,6 +65,55 @@ option numdgt=8
 op
 let vtop = v(vcc_src)
 set vtop = "$&vtop"
+
+* bias of the whole core
+let vbp_headroom_mv = (v(vcc_w) - v(vbp_w))*1000
+let vbp_v = v(vbp_w)
+let replica_ua = abs(@n.xbias_w.xmp2.nsg13_lv_pmos[ids])*1e6
+let pair_ma = 2*@q.xcore_w.xpair.xqa1.qnpn13g2[ic]*1000
+echo "vbp_v = $&vbp_v"
+echo "vbp_headroom_mv = $&vbp_headroom_mv"
+echo "replica_ua = $&replica_ua"
+echo "pair_ma = $&pair_ma"
+
+* saturation margin of each current source, vds less vdsat
+* The loop sink carries no current at the operating point. The follower pull-downs
+* run in triode at the slow corners by design, and the comparator's second stage
+* pulls up as a switch while osc_ok is low, so none of them is listed.
+let margin_mr1_mv = (abs(@n.xbias_w.xmr1.nsg13_lv_nmos[vds]) - abs(@n.xbias_w.xmr1.nsg13_lv_nmos[vdss]))*1000
+echo "margin_mr1_mv = $&margin_mr1_mv"
+let margin_mp2_mv = (abs(@n.xbias_w.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmp2.nsg13_lv_pmos[vdss]))*1000
+echo "margin_mp2_mv = $&margin_mp2_mv"
+let margin_mt1_mv = (abs(@n.xbias_w.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmt1.nsg13_lv_pmos[vdss]))*1000
+echo "margin_mt1_mv = $&margin_mt1_mv"
+let margin_mo1_mv = (abs(@n.xbias_w.xmo1.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmo1.nsg13_lv_pmos[vdss]))*1000
+echo "margin_mo1_mv = $&margin_mo1_mv"
+let margin_det_mh1_mv = (abs(@n.xdet_w.xmh1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmh1.nsg13_lv_nmos[vdss]))*1000
+echo "margin_det_mh1_mv = $&margin_det_mh1_mv"
+let margin_det_mr1_mv = (abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vdss]))*1000
+echo "margin_det_mr1_mv = $&margin_det_mr1_mv"
+let margin_det_mr3_mv = (abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vdss]))*1000
+echo "margin_det_mr3_mv = $&margin_det_mr3_mv"
+let margin_fol_mb1_mv = (abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vds]) - abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vdss]))*1000
+echo "margin_fol_mb1_mv = $&margin_fol_mb1_mv"
+let margin_fol_mb3_mv = (abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vds]) - abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vdss]))*1000
+echo "margin_fol_mb3_mv = $&margin_fol_mb3_mv"
+let margin_cmp_m1_mv = (abs(@n.xcmp_w.xm1.nsg13_lv_nmos[vds]) - abs(@n.xcmp_w.xm1.nsg13_lv_nmos[vdss]))*1000
+echo "margin_cmp_m1_mv = $&margin_cmp_m1_mv"
+let margin_cmp_m3_mv = (abs(@n.xcmp_w.xm3.nsg13_lv_pmos[vds]) - abs(@n.xcmp_w.xm3.nsg13_lv_pmos[vdss]))*1000
+echo "margin_cmp_m3_mv = $&margin_cmp_m3_mv"
+let margin_min_mv = margin_mr1_mv
+let margin_min_mv = (margin_min_mv + margin_mp2_mv - abs(margin_min_mv - margin_mp2_mv))/2
+let margin_min_mv = (margin_min_mv + margin_mt1_mv - abs(margin_min_mv - margin_mt1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_mo1_mv - abs(margin_min_mv - margin_mo1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_det_mh1_mv - abs(margin_min_mv - margin_det_mh1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_det_mr1_mv - abs(margin_min_mv - margin_det_mr1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_det_mr3_mv - abs(margin_min_mv - margin_det_mr3_mv))/2
+let margin_min_mv = (margin_min_mv + margin_fol_mb1_mv - abs(margin_min_mv - margin_fol_mb1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_fol_mb3_mv - abs(margin_min_mv - margin_fol_mb3_mv))/2
+let margin_min_mv = (margin_min_mv + margin_cmp_m1_mv - abs(margin_min_mv - margin_cmp_m1_mv))/2
+let margin_min_mv = (margin_min_mv + margin_cmp_m3_mv - abs(margin_min_mv - margin_cmp_m3_mv))/2
+echo "margin_min_mv = $&margin_min_mv"
 
 * Vtune = 0, then Vtune = vcc
 foreach k 0 1
@@ -140,5 +189,44 @@ let rl = $ratio_low
 let rh = $ratio_high
 let ratio_min = (rl + rh - abs(rl - rh))/2
 echo "ratio_min = $&ratio_min"
+
+* 11 Vtune points from 0 to vcc, each part taken alone as above
+* the least is kept in a variable, because each ac makes a new plot
+set ratio_sweep_min = 1e6
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  let vt = $vtop*$k/10
+  alter vtune dc = $&vt
+  ac lin 401 40e9 80e9
+  let yw = 1/(v(ta) - v(tb))
+  let yl = 1/(v(la) - v(lb))
+  let yf = 1/(v(fa) - v(fb))
+  let yd = 1/(v(da) - v(db))
+  let bw = imag(yw)
+  let gw = real(yw)
+  let gl = real(yl)
+  let gf = real(yf)
+  let gd = real(yd)
+  let f0 = -1
+  meas ac f0 when bw=0 rise=1
+  if f0 < 0
+    echo "gneg: no resonance at Vtune point $k"
+    quit 1
+  end
+  meas ac g_total find gw at=f0
+  meas ac g_line find gl at=f0
+  meas ac g_fol find gf at=f0
+  meas ac g_det find gd at=f0
+  let g_pair = g_total - g_line - g_fol - g_det
+  let g_loss = g_line + (g_fol + abs(g_fol))/2 + (g_det + abs(g_det))/2
+  let ratio = -g_pair/g_loss
+  let fghz = f0/1e9
+  echo "f_sweep_{$k}_ghz = $&fghz"
+  echo "ratio_sweep_{$k} = $&ratio"
+  let least = $ratio_sweep_min
+  if ratio < least
+    set ratio_sweep_min = "$&ratio"
+  end
+end
+echo "ratio_sweep_min = $ratio_sweep_min"
 .endc
 .end

@@ -4,7 +4,7 @@ TEKLO output cells bench
 
 * stand-in tank, 63 GHz
 * The bench inductor resonates the cells' own capacitance with a fixed end
-* capacitance, so a 170 Ohm source can reach the tank swing. The source
+* capacitance, so a 100 Ohm source can reach the tank swing. The source
 * amplitude is then set from an AC run so that v(ta) has the stated peak.
 .param fosc=63e9
 .param ctank=150f
@@ -23,7 +23,7 @@ Xrail_vddd vddd_src vddd bench_rail
 Xiref iref vcc_src 0 bench_iref
 Ven_in en_in 0 {vddd}
 Xdrv_en en_in en vddd 0 bench_driver
-Xbias vcc 0 iref en vbp vbn vccs off teklo_bias
+Xbias vcc 0 iref en det ref vbp vbn vccs off teklo_bias
 
 * meters of each cell's supply current
 Vm_fol_vcc vcc vcc_fol 0
@@ -31,11 +31,11 @@ Vm_fol_vccs vccs vccs_fol 0
 Vm_det_vccs vccs vccs_det 0
 Vm_cmp_vcc vcc vcc_cmp 0
 
-* tank drive, antiphase sources through 170 Ohm
+* tank drive, antiphase sources through 100 Ohm, low enough that the follower's negative input conductance cannot make the stand-in tank oscillate
 Vsp sp 0 dc {vdd} ac 1 sin({vdd} {samp} {fosc})
 Vsn sn 0 dc {vdd} ac 1 180 sin({vdd} {-samp} {fosc})
-Rsp sp ta 170
-Rsn sn tb 170
+Rsp sp ta 100
+Rsn sn tb 100
 Ltp ta vcc {ltank}
 Ltn tb vcc {ltank}
 Ctp ta 0 {ctank}
@@ -127,9 +127,14 @@ echo "det_rise_high_mv = $&det_rise_high_mv"
 echo "osc_ok_ns = $&osc_ok_ns"
 echo "trip_high_ok = $&trip_high_ok"
 
-* large-signal tank gain at 0.28 V, the follower's small-signal
+* tank swing that the amplitude loop holds, 0.35 V a side at 1.08 V
+* and 0.2 V at 1.32 V, straight between
+let full = 0.35 - (vsup - 1.08)*0.625
+set full_text = "$&full"
+
+* large-signal tank gain at that swing, the follower's small-signal
 * negative conductance makes the AC figure read high
-let a = 0.28/$gain_text
+let a = $full_text/$gain_text
 set amp_text = "$&a"
 alterparam samp = $amp_text
 reset
@@ -139,8 +144,8 @@ meas tran cal_min min v(ta) from=1.1825n to=1.5n
 let gain_cal = (cal_max - cal_min)/2/$amp_text
 set gain_full = "$&gain_cal"
 
-* 0.28 V per side, follower amplitude and current
-let a = 0.28/$gain_full
+* held swing, follower amplitude, transfer and current
+let a = $full_text/$gain_full
 set amp_text = "$&a"
 alterparam samp = $amp_text
 reset
@@ -159,6 +164,8 @@ let follower_ma = (ifol_c + ifol_s)*1000
 let emitter_min_mv = ve_min*1000
 echo "tank_mv = $&tank_mv"
 echo "out_amp_mv = $&out_amp_mv"
+let follower_gain = out_amp_mv/(2*tank_mv)
+echo "follower_gain = $&follower_gain"
 echo "emitter_min_mv = $&emitter_min_mv"
 echo "follower_ma = $&follower_ma"
 

@@ -9,8 +9,8 @@
 * resonator, varactors and pair
 Xcore ta tb vcc vss vtune vbp off teklo_core
 
-* bias, switched rail and enable
-Xbias vcc vss iref bias_en vbp vbn vccs off teklo_bias
+* bias, switched rail, enable and amplitude loop
+Xbias vcc vss iref bias_en det ref vbp vbn vccs off teklo_bias
 
 * outputs and oscillation qualifier
 Xfollower ta tb outp outn vcc vccs vbn off vss teklo_follower

@@ -5,8 +5,8 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.85 pH per strip (3.7 pH loop) against six varactor pairs per section
-.param lstrip=1.85p
+* 1.37 pH per strip (2.74 pH loop), re-centred for the 64 fF of the Nx=8 pair
+.param lstrip=1.37p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f

@@ -114,30 +114,30 @@ C {sg13g2_pr/cap_cpara.sym} 720 440 0 0 {name=CWN4 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 720 410 0 0 {name=l64 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 720 470 0 0 {name=l65 sig_type=std_logic lab=vss}
 T {* cross-over to the sink gate} 780 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 440 0 0 {name=MB1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 440 0 0 {name=MB1 l=0.25u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=1.36p ad=0.68p ps=9.36u pd=4.68u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1160 410 0 1 {name=l66 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1120 440 0 0 {name=l67 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1160 470 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 440 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {* 50 uA from vbn} 1200 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MB2 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MB2 l=0.25u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=l70 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1540 440 0 0 {name=l71 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1580 410 0 1 {name=l72 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 1580 440 0 1 {name=l73 sig_type=std_logic lab=vccs}
 T {* mirror input} 1620 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 440 0 0 {name=MB3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 440 0 0 {name=MB3 l=0.25u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=6.12p ad=5.44p ps=42.12u pd=37.44u m=@m" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {devices/lab_pin.sym} 2000 470 0 1 {name=l74 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 1960 440 0 0 {name=l75 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2000 410 0 1 {name=l76 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 2000 440 0 1 {name=l77 sig_type=std_logic lab=vccs}
 T {* 4 x 50 uA into the gpd diode} 2040 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MB4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=0.68p ad=0.34p ps=5.36u pd=2.68u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l78 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l79 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {* one 1 um finger of the sinks} 360 650 0 0 0.20 0.20 {}
+T {* two 1 um fingers, the 40 um sinks carry 20 times MB3} 360 650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 700 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l82 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l83 sig_type=std_logic lab=off}
