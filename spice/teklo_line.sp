@@ -5,8 +5,8 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.37 pH per strip (2.74 pH loop), re-centred for the 64 fF of the Nx=8 pair
-.param lstrip=1.37p
+* 1.49 pH per strip (2.98 pH loop), re-centred for the 64 fF of the Nx=8 pair and the large-signal shift
+.param lstrip=1.49p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f

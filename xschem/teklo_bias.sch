@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1580 -50 0 0 {name=l61 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1540 -80 0 0 {name=l62 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1580 -110 0 0 {name=l63 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1580 -80 0 0 {name=l64 sig_type=std_logic lab=vcc}
-T {* feed mirror input at 300 uA, half of MP2} 1620 -130 0 0 0.20 0.20 {}
+T {* feed mirror input at 300 uA, 0.56 of MP2} 1620 -130 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -80 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2000 -50 0 0 {name=l65 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1960 -80 0 0 {name=l66 sig_type=std_logic lab=on}
@@ -122,12 +122,12 @@ C {devices/lab_pin.sym} 700 180 0 0 {name=l74 sig_type=std_logic lab=on}
 C {devices/lab_pin.sym} 740 150 0 0 {name=l75 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 740 180 0 0 {name=l76 sig_type=std_logic lab=vcc}
 T {* MP2 gate to vcc in power-down, its leakage sets pd current} 780 130 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 180 0 0 {name=MP2 l=0.25u w=320u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=55.08p ad=54.4p ps=379.1u pd=374.4u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 180 0 0 {name=MP2 l=0.25u w=288u ng=144 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=49.64p ad=48.96p ps=341.6u pd=337u}
 C {devices/lab_pin.sym} 1160 210 0 0 {name=l77 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l78 sig_type=std_logic lab=pgr}
 C {devices/lab_pin.sym} 1160 150 0 0 {name=l79 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1160 180 0 0 {name=l80 sig_type=std_logic lab=vcc}
-T {* 600 uA replica feed, wide for a low saturation voltage} 1200 130 0 0 0.20 0.20 {}
+T {* 540 uA replica feed, wide for a low saturation voltage} 1200 130 0 0 0.20 0.20 {}
 C {sg13g2_pr/npn13G2.sym} 1560 180 0 0 {name=QR1 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=l81 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1540 180 0 0 {name=l82 sig_type=std_logic lab=brp}
@@ -138,10 +138,10 @@ C {sg13g2_pr/rhigh.sym} 1980 180 0 0 {name=RBR w=0.5e-6 l=5.4e-6 model=rhigh bod
 C {devices/lab_pin.sym} 1980 150 0 0 {name=l85 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1980 210 0 0 {name=l86 sig_type=std_logic lab=brp}
 T {* eight times the pair's base feed} 2040 130 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 2400 180 0 0 {name=RR1 w=10e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 180 0 0 {name=RR1 w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2400 150 0 0 {name=l87 sig_type=std_logic lab=er}
 C {devices/lab_pin.sym} 2400 210 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {* 33 Ohm, 17 mV at 500 uA} 2460 130 0 0 0.20 0.20 {}
+T {* 165 Ohm, sixteen times the pair tail} 2460 130 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 320 410 0 0 {name=l89 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l90 sig_type=std_logic lab=off}

@@ -20,10 +20,10 @@ C {sg13g2_pr/cap_cmim.sym} 720 -600 0 0 {name=CCA1 model=cap_cmim w=10e-6 l=10e-
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l5 sig_type=std_logic lab=ba}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l6 sig_type=std_logic lab=tb}
 T {* 150 fF, large against the base input} 780 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/rppd.sym} 1140 -600 0 0 {name=REA1 w=80e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 -600 0 0 {name=REA1 w=16e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 -630 0 0 {name=l7 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 1140 -570 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {* tail, two of these give 2.1 Ohm, 17 mV at 8 mA} 1200 -650 0 0 0.20 0.20 {}
+T {* tail, two of these give 10 Ohm, 80 mV at 8 mA, which limits the class-C peak current} 1200 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 1560 -600 0 0 {name=RBA1 w=0.5e-6 l=0.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1560 -630 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1560 -570 0 0 {name=l10 sig_type=std_logic lab=ba}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 2420 -600 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 -340 0 0 {name=CCB1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l19 sig_type=std_logic lab=bb}
 C {devices/lab_pin.sym} 300 -310 0 0 {name=l20 sig_type=std_logic lab=ta}
-C {sg13g2_pr/rppd.sym} 720 -340 0 0 {name=REB1 w=80e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -340 0 0 {name=REB1 w=16e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -370 0 0 {name=l21 sig_type=std_logic lab=e}
 C {devices/lab_pin.sym} 720 -310 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1140 -340 0 0 {name=RBB1 w=0.5e-6 l=0.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
