@@ -36,7 +36,7 @@ The entries in this section come from `signoff sim` runs of 2026-12-23 on the sc
 
 **Pair too weak at ss_hot.** The start-up ratio at ss_hot, least over 11 Vtune points, grew with the pair current and the coupler: 1.45 with Nx=5 and 4.0 mA (replica starved), 1.32 with Nx=6, 5.7 mA and 97 fF couplers, 1.54 with Nx=6, 5.7 mA and 150 fF, 1.99 with Nx=8, 7.7 mA and 150 fF, and 2.34 with Nx=8 and 250 fF couplers. The kept design (Nx=8, 150 fF, 540 uA replica) reads 1.88 at ss_hot, 2.93 at ss_cold, 3.29 at tt, 4.68 at ff_cold and 2.48 at ff_hot, and 3.19 in the worst of 30 mismatch samples at tt (gneg, `--samples 30`, run with a 600 uA replica). The pair delivers about 40% of -gm/2, because its input capacitance at 0.5 mA a unit is a third of the coupler. The 250 fF coupler adds 10 fF to the end and cut the tuning ratio f_high/f_low from 1.113 to 1.106 at ss_hot, so it was not kept. 2.5 at ss_hot needs about 30% more pair current, which would put the active current at tt over 25 mA with the followers as they are. Open: ratio_sweep_min 1.88 at ss_hot.
 
-**Band cannot be centred at every corner.** The Nx=8 pair doubled the pair's end capacitance (25 to 64 fF), which moved the band from 55.5 to 64.1 GHz down to 49.2 to 54.9 GHz at ss_hot. The line was re-centred to 1.37 pH a strip, and then to 1.45 pH, because the tune transient reads the low end 1.5 to 2 GHz above AC at these swings (tune, tt: 59.59 GHz against 57.52 GHz by AC). At 1.45 pH the tune bench reads 57.17 to 64.19 GHz at ss_hot and 58.31 to 66.64 GHz at tt, so band_low, met at tt by the first cut, was missed there. The line now has 1.49 pH. The tuning ratio f_high/f_low is now 1.112 at ss_hot and 1.142 at ff_hot by AC, while the corner spread of the cap corner moves the whole band by 3.8% (f_low 56.90 GHz at ss_hot, 59.06 GHz at ff_hot). No value of lstrip meets f_low at most 57.5 GHz at the fast corners and f_high at least 63.5 GHz at ss_hot together. Open: the least fixed capacitance at the open end (pair 64 fF, follower 23 fF, detector 6 fF) must come down, or the varactor array must tune further.
+**Band cannot be centred at every corner.** The Nx=8 pair doubled the pair's end capacitance (25 to 64 fF), which moved the band from 55.5 to 64.1 GHz down to 49.2 to 54.9 GHz at ss_hot. The line was re-centred to 1.37 pH a strip, and then to 1.45 pH, because the tune transient reads the low end 1.5 to 2 GHz above AC at these swings (tune, tt: 59.59 GHz against 57.52 GHz by AC). At 1.45 pH the tune bench reads 57.17 to 64.19 GHz at ss_hot and 58.31 to 66.64 GHz at tt, so band_low, met at tt by the first cut, was missed there. With 1.49 pH the tune bench reads 57.58 to 65.70 GHz at tt and 56.48 to 63.26 GHz at ss_hot, which meets both band rows at both corners but misses the plan's 63.5 GHz at ss_hot. The fast corners were not run by the tune bench at this step. The tuning ratio f_high/f_low is now 1.112 at ss_hot and 1.142 at ff_hot by AC, while the corner spread of the cap corner moves the whole band by 3.8% (f_low 56.90 GHz at ss_hot, 59.06 GHz at ff_hot). No value of lstrip meets f_low at most 57.5 GHz at the fast corners and f_high at least 63.5 GHz at ss_hot together. Open: the least fixed capacitance at the open end (pair 64 fF, follower 23 fF, detector 6 fF) must come down, or the varactor array must tune further.
 
 **The bias ramp first took 12 ns.** With 100 uA into the mirror's pMOS diode and a 59 kOhm gate resistor, pg slewed at 40 mV/ns into about 2.5 pF of gates, and vbp reached only 0.58 V 12 ns after the enable (scratch tune, ss_hot). The tank never started before the Vtune step. The mirror diode now takes 300 uA, the vbn units are a quarter of their former gate area, and a 70 Ohm rppd replaces the gate resistor, so the pg slew itself sets the ramp. vbp now reaches half its final value about 3 ns after the enable and its final value after about 5 ns (scratch ramp deck of bias, pair and detector, ss_hot).
 
