@@ -58,15 +58,15 @@ plots: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
 
 # the test command of the README
-test: netlists rtl layout
+test: netlists rtl layout folded
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing, for example make sim BENCH=wake CORNER=ss_hot
-sim: netlists rtl
+sim: netlists rtl layout folded
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off of every configuration
-signoff: netlists rtl layout
+signoff: netlists rtl layout folded
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

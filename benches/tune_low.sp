@@ -8,7 +8,7 @@ TEKLO tune bench at Vtune = 0, then a step to vcc
 .param vend={vdd}
 
 * charge of the 1 mV differential start, C_eq of the open end
-.param ceq=146f
+.param ceq=191f
 .param tkick=100p
 .param tstart=2n
 .param ikick={ceq*1m/tkick}
@@ -55,8 +55,15 @@ Xdut vcc 0 vddd vtune iref outp outn clk rst_n pd ready timeout teklo
 Xmix_p outp 0 mixer_load
 Xmix_n outn 0 mixer_load
 
-* start charge into the open end, once after the operating point
-Ikick xdut.tb xdut.ta pulse(0 {ikick} {tstart} 1p 1p {tkick} 1)
+* start charge every 0.5 ns from tstart until the tank passes 10 mV, because the
+* pair's bias ramps over about 5 ns and a single early kick decays before it has gain
+* (a bench latch: lat charges while the tank exceeds 10 mV and gates the kicks off)
+Vkick kick 0 pulse(0 1 {tstart} 1p 1p {tkick} 0.5n)
+* the charge current fades as lat nears 1 V, so the latch never chatters
+Blatch 0 lat I = (abs(v(xdut.ta) - v(xdut.tb)) > 0.01) ? 1m*(1 - v(lat)) : 0
+Clatch lat 0 1p
+Rlatch lat 0 1g
+Bkick xdut.tb xdut.ta I = (v(lat) < 0.5) ? {ikick}*v(kick) : 0
 
 .csparam vend={vend}
 .csparam tstart={tstart}

@@ -4,7 +4,7 @@ TEKLO wake-up bench
 .include $ROOT/benches/teklo_fixture.sp
 
 * charge of the 1 mV differential start, C_eq of the open end
-.param ceq=125f
+.param ceq=165f
 .param tkick=100p
 .param ikick={ceq*1m/tkick}
 .param tenable=2n

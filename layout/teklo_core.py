@@ -5,7 +5,7 @@ import sys
 import pya
 
 # device sizes from the schematics
-VARACTORS = {"sections": 16, "fingers": 6, "w": 1.5, "l": 0.13}
+VARACTORS = {"sections": 16, "fingers": 6, "w": 2.5, "l": 0.13}
 PAIR = {
     "nx": 2,                  # QA1, QB1, drawn as two halves each
     "coupler": (8.0, 8.0),    # CCA1, CCB1 cap_cmim w, l

@@ -5,8 +5,9 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.49 pH per strip (2.98 pH loop), re-centred for the 64 fF of the Nx=8 pair and the large-signal shift
-.param lstrip=1.49p
+* 1.37 pH per strip (2.74 pH loop), centred on the extracted varactors of 2.5 um fingers
+* with the 60 fF of the Nx=8 pair, between f_low at ff_hot and f_high at ss_hot
+.param lstrip=1.37p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f
