@@ -5,9 +5,10 @@ import pya
 
 CELLS = ["teklo_varactors", "teklo_pair", "teklo_bias"]
 LAYERS = os.path.join(os.environ.get("KLAYOUT_PATH", ""), "tech", "sg13g2.lyp")
-SCALE = 24
+SCALE = 20
+WIDEST = 2000
 
-# render each cell in the kit's layer colours, SCALE pixels per um
+# render each cell in the kit's layer colours, SCALE pixels per um or narrower for a long cell
 for cell in CELLS:
     source = os.path.join("build/layout", cell + ".gds")
     target = os.path.join("doc", cell + ".png")
@@ -20,6 +21,7 @@ for cell in CELLS:
     view.set_config("text-visible", "true")
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    width, height = int(box.width() * SCALE) + 40, int(box.height() * SCALE) + 40
+    scale = min(SCALE, WIDEST / box.width())
+    width, height = int(box.width() * scale) + 40, int(box.height() * scale) + 40
     view.save_image(target, width, height)
     print("wrote %s, %d x %d pixels" % (target, width, height))

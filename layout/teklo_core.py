@@ -7,9 +7,9 @@ import pya
 # device sizes from the schematics
 VARACTORS = {"sections": 16, "fingers": 6, "w": 1.5, "l": 0.13}
 PAIR = {
-    "nx": 2,                  # QA1, QB1, drawn as two halves each
-    "coupler": (8.0, 8.0),    # CCA1, CCB1 cap_cmim w, l
-    "tail": (4.0, 1.0),       # REA1, REA2, REB1, REB2 rppd w, l, two at each end
+    "nx": 8,                  # QA1, QB1, drawn as two halves each
+    "coupler": (10.0, 10.0),  # CCA1, CCB1 cap_cmim w, l
+    "tail": (16.0, 1.0),      # REA1, REB1 rppd w, l, one at each end
     "feed": (0.5, 0.6),       # RBA1, RBB1 rhigh w, l
     "pulldown": (1.0, 0.13),  # MDA1, MDB1 sg13_lv_nmos w, l
 }
@@ -17,27 +17,53 @@ PAIR = {
 BIAS_PMOS = [
     ("MI1", 2.0, 0.13, 2, "off", "en", "vcc"),
     ("MI3", 1.0, 0.13, 1, "on", "off", "vcc"),
-    ("MP3", 0.5, 0.13, 1, "pg", "on", "vcc"),
     ("MS1", 8.0, 0.13, 4, "vbn", "off", "iref"),
-    ("MP1", 20.0, 0.13, 10, "pg", "pg", "vcc"),
-    ("MP2", 20.0, 0.13, 10, "vbp", "pg", "vcc"),
-    ("MH1", 20.0, 0.13, 10, "vccs", "off", "vcc"),
+    ("MP3", 2.0, 0.13, 1, "pg", "on", "vcc"),
+    ("MP4", 2.0, 0.13, 1, "pgr", "on", "vcc"),
+    ("MP1", 160.0, 0.25, 80, "pg", "pg", "vcc"),
+    ("MP2", 288.0, 0.25, 144, "vbp", "pgr", "vcc"),
+    ("MH1", 32.0, 0.25, 16, "vccs", "off", "vcc"),
+    ("MO1", 17.6, 0.25, 8, "refl", "pg", "vcc"),
+    ("MT1", 106.0, 0.25, 53, "lt", "pg", "vcc"),
+]
+# MLA and MLB in halves, A B B A in their own well on lt
+BIAS_LOOP = [
+    ("MLA", 20.0, 0.25, 10, "vss", "det", "lt"),
+    ("MLB", 20.0, 0.25, 10, "lo", "refl", "lt"),
+    ("MLB", 20.0, 0.25, 10, "lo", "refl", "lt"),
+    ("MLA", 20.0, 0.25, 10, "vss", "det", "lt"),
 ]
 BIAS_NMOS = [
     ("MI2", 1.0, 0.13, 1, "off", "en", "vss"),
     ("MI4", 0.5, 0.13, 1, "on", "off", "vss"),
     ("MG1", 1.0, 0.13, 1, "vbn", "off", "vss"),
-    ("MN1-2", 4.0, 0.5, 2, "vbn", "vbn", "vss"),
-    ("MR1-12", 24.0, 0.5, 12, "pg", "vbn", "vss"),
+    ("MN1-2", 8.0, 0.25, 4, "vbn", "vbn", "vss"),
+    ("MR1-6", 24.0, 0.25, 12, "pg", "vbn", "sr"),
+    ("MLZ", 4.0, 0.25, 2, "lo", "vbn", "sr"),
+    ("MRS", 80.0, 0.13, 40, "sr", "on", "vss"),
+    ("MLD", 4.0, 0.5, 2, "lo", "lo", "vss"),
+    ("MLS", 32.0, 0.5, 16, "vbp", "lg", "vss"),
+    ("MLG", 0.5, 0.13, 1, "lg", "off", "vss"),
     ("MV1", 1.0, 0.13, 1, "vbp", "off", "vss"),
+]
+# name, kind, w, l, series pieces, top net, other net
+BIAS_RES = [
+    ("RRP", "rppd", 2.0, 0.5, 1, "pg", "pgr"),
+    ("RLF", "rhigh", 0.5, 1.6, 1, "lo", "lg"),
+    ("ROS", "rppd", 0.5, 20.0, 2, "refl", "ref"),
+    ("RVS", "rppd", 0.5, 48.0, 4, "refl", "vss"),
+    ("RBR", "rhigh", 0.5, 5.4, 1, "vbp", "brp"),
 ]
 BIAS = {
     "replica_nx": 1,                # QR1, with a shorted dummy beside it
-    "replica_r": (1.0, 1.33),       # RR1 rppd w, l
+    "replica_r": (2.0, 1.0),        # RR1 rppd w, l
     "hold": (10.0, 10.0),           # CV1 cap_cmim w, l
+    "filter": (8.0, 8.0),           # CLF cap_cmim w, l
+    "ramp": (5.0, 5.0),             # CRP cap_cmim w, l
 }
-BIAS_TRACKS = ["iref", "en", "off", "on", "vbn", "pg", "vccs", "vbp"]
-BIAS_PORTS = {"vcc", "vss", "iref", "en", "vbp", "vbn", "vccs", "off"}
+BIAS_TRACKS = ["iref", "en", "off", "on", "vbn", "sr", "pg", "refl", "det", "ref",
+               "lt", "lo", "vss", "vccs", "brp", "pgr", "lg", "vbp"]
+BIAS_PORTS = {"vcc", "iref", "en", "det", "ref", "vbp", "vbn", "vccs", "off"}
 
 # layers
 ACTIV, GATPOLY, METAL1, METAL2, METAL3 = (1, 0), (5, 0), (8, 0), (10, 0), (30, 0)
@@ -147,28 +173,35 @@ def draw_varactors(folder):
     drawing.write(folder)
 
 
-def pair_column(drawing, side, mirror, left, buses):
-    """Tail resistors, base feed and base pull-down of one side, drawn for the left end."""
+def pair_column(drawing, side, mirror, buses):
+    """Tail resistor beside the ring, then base feed and pull-down below the outer device."""
     def x_of(x):
         return mirror - x if mirror else x
 
     def box(spec, x1, y1, x2, y2):
         drawing.box(spec, x_of(x1), y1, x_of(x2), y2)
 
-    def place(pcell, params, x, y, flip=False):
-        drawing.place(pcell, params, x_of(x), y, 180 if mirror else 0, bool(mirror) != flip)
+    def place(pcell, params, x, y, flip=False, rotation=0):
+        turn = (180 - rotation) % 360 if mirror else rotation
+        drawing.place(pcell, params, x_of(x), y, turn, bool(mirror) != flip)
 
-    # place two tail resistors with their emitter ends inward
+    # stand the tail resistor beside the ring, vss bar inward, emitter bar outward
     tail_w, tail_l = PAIR["tail"]
-    x = left + 0.2
-    place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, 1.0)
-    place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, -1.0, True)
-    box(METAL1, x + 0.02, -0.87, x + tail_w - 0.02, 0.87)
-    drawing.via("Metal1", "Metal3", x_of(x + tail_w / 2), 0, columns=6, rows=2)
-    box(METAL1, x + 0.02, 1.0 + tail_l + 0.13, x + tail_w - 0.02, 3.5)
-    box(METAL1, x + 0.02, -3.5, x + tail_w - 0.02, -1.0 - tail_l - 0.13)
+    ring = buses["ring"]
+    x = ring - 1.21
+    place("rppd", {"w": um(tail_w), "l": um(tail_l), "b": 0}, x, -tail_w / 2, rotation=90)
+    outer = x - tail_l - 0.28
+    box(METAL1, outer - 0.15, -tail_w / 2 - 0.3, outer + 0.15, tail_w / 2 + 0.3)
+    drawing.via("Metal1", "Metal3", x_of(outer), 0, columns=1, rows=int(tail_w / 0.5))
+    box(METAL3, outer - 0.2, -tail_w / 2, outer + 0.2, tail_w / 2)
+    box(METAL3, outer - 0.2, -0.6, ring + 2.0, 0.6)
+    inner = x + 0.28
+    box(METAL1, inner - 0.15, -tail_w / 2 - 0.3, inner + 0.15, tail_w / 2 + 0.3)
+    for y in (-3.2, 3.2):
+        box(METAL1, inner - 0.15, y - 0.3, ring + 1.0, y + 0.3)
 
     # feed the base from vbp
+    left = ring + 0.9
     feed_w, feed_l = PAIR["feed"]
     x, y = left + 0.6, -13.0
     place("rhigh", {"w": um(feed_w), "l": um(feed_l), "b": 0}, x, y)
@@ -205,44 +238,48 @@ def pair_column(drawing, side, mirror, left, buses):
 def draw_pair(folder):
     drawing = Drawing("teklo_pair")
     nx = PAIR["nx"] // 2
-    pitch = 5.8
+    span = 1.85 * (nx - 1)
+    pitch = span + 5.8
     centre = 1.5 * pitch
-    left, right = -8.6, 3 * pitch + 8.6
-    buses = {"ta": 6.5, "tb": 4.3, "ba": -6.0, "bb": -4.3,
-             "vbp": -17.4, "off": -18.6, "rail": -22.0}
+    ring = -span / 2 - 3.15
+    left, right = ring - 2.9, 3 * pitch - ring + 2.9
+    buses = {"ta": 4.3, "tb": 6.5, "ba": -6.0, "bb": -4.3,
+             "vbp": -20.0, "off": -21.2, "rail": -24.6, "ring": ring}
+    cap_w, cap_l = PAIR["coupler"]
+    strap_a = centre - 1.5 - cap_w - 1.6
 
     # place the ABBA row, collectors up, bases down, emitters on the tail bus
     row = [("a", 0.0), ("b", pitch), ("b", 2 * pitch), ("a", 3 * pitch)]
+    columns = int(span / 0.41) + 3
     for side, x in row:
-        drawing.place("npn13G2", {"Nx": nx}, x, 0)
-        drawing.via("Metal1", "Metal2", x, 1.13, columns=3)
-        drawing.via("Metal1", "Metal2", x, -1.14, columns=3)
+        drawing.place("npn13G2", {"Nx": nx}, x - span / 2, 0)
+        drawing.via("Metal1", "Metal2", x, 1.24, columns=columns)
+        drawing.via("Metal1", "Metal2", x, -1.14, columns=columns)
         collector, base = buses["t" + side], buses["b" + side]
-        drawing.box(METAL2, x - 0.3, 1.03, x + 0.3, collector + 0.3)
+        drawing.box(METAL2, x - 0.5, 1.1, x + 0.5, collector + 0.3)
         drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, base - 0.3)
         drawing.via("Metal2", "Metal3", x, collector, columns=2)
         drawing.via("Metal2", "Metal3", x, base, columns=2)
-        drawing.via("Metal2", "Metal3", x, 0, columns=3, rows=3)
+        drawing.via("Metal2", "Metal3", x, 0, columns=columns, rows=3)
 
     # tie the ring sides to the substrate and join them above and below the row
     for k in range(5):
-        drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, -3.15 + k * pitch, -3.13)
-    drawing.box(METAL1, left, 2.9, right, 3.5)
-    drawing.pin(METAL1, "vss", left, -3.5, right, -2.9)
+        drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, ring + k * pitch, -3.13)
+    drawing.box(METAL1, ring, 2.9, 3 * pitch - ring, 3.5)
+    drawing.pin(METAL1, "vss", ring, -3.5, 3 * pitch - ring, -2.9)
 
     # keep tank and base buses as short as their taps, tail and control buses full width
-    span = {"ta": (-0.4, 2 * centre + 2.4), "tb": (-2.4, 2 * pitch + 0.4),
-            "ba": (left + 0.2, 3 * pitch + 0.4), "bb": (pitch - 0.4, right - 0.2)}
+    extent = {"ta": (-0.6, 3 * pitch + 0.6), "tb": (strap_a, 2 * pitch + 0.6),
+              "ba": (ring + 1.3, 3 * pitch + 0.4), "bb": (pitch - 0.4, 3 * pitch - ring - 1.3)}
     for net in ("ta", "tb"):
-        drawing.pin(METAL3, net, span[net][0], buses[net] - 0.2, span[net][1], buses[net] + 0.2)
+        drawing.pin(METAL3, net, extent[net][0], buses[net] - 0.2, extent[net][1], buses[net] + 0.2)
     for net in ("ba", "bb"):
-        drawing.box(METAL3, span[net][0], buses[net] - 0.2, span[net][1], buses[net] + 0.2)
+        drawing.box(METAL3, extent[net][0], buses[net] - 0.2, extent[net][1], buses[net] + 0.2)
     for net in ("vbp", "off"):
-        drawing.pin(METAL3, net, left, buses[net] - 0.3, right, buses[net] + 0.3)
-    drawing.box(METAL3, left + 1.5, -0.6, right - 1.5, 0.6)
+        drawing.pin(METAL3, net, ring - 0.2, buses[net] - 0.3, 3 * pitch - ring + 0.2, buses[net] + 0.3)
+    drawing.box(METAL3, ring, -0.6, 3 * pitch - ring, 0.6)
 
     # mirror the couplers below the row, bottom plates up to the far tank bus
-    cap_w, cap_l = PAIR["coupler"]
     top = -8.0
     for side, x, other in (("a", centre - 1.5 - cap_w, "tb"), ("b", centre + 1.5, "ta")):
         drawing.place("cmim", {"w": um(cap_w), "l": um(cap_l)}, x, top - cap_l)
@@ -254,9 +291,9 @@ def draw_pair(folder):
         drawing.box(TOPMETAL1, middle - 1.0, top - 0.6, middle + 1.0, tab + 0.82)
         drawing.via("Metal3", "TopMetal1", middle, tab, columns=2, rows=2)
 
-    # draw the tail, feed and pull-down columns at both ends
-    pair_column(drawing, "a", None, left, buses)
-    pair_column(drawing, "b", 2 * centre, left, buses)
+    # draw the tail, feed and pull-down at both ends
+    pair_column(drawing, "a", None, buses)
+    pair_column(drawing, "b", 3 * pitch, buses)
     drawing.write(folder)
 
 
@@ -312,8 +349,49 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
     return active.right + 1.5
 
 
+def bias_resistor(drawing, resistor, x, tracks):
+    """Series pieces standing under the tracks, first end strapped on the left, last on the right."""
+    name, kind, w, l, pieces, first, last = resistor
+    length = l / pieces
+    pitch = w + 1.2
+    top = 0.3
+    bottom = top - length - 0.56
+    for k in range(pieces):
+        left = x + k * pitch
+        drawing.place(kind, {"w": um(w), "l": um(length), "b": 0}, left, top - 0.28 - length)
+
+        # join neighbouring pieces at alternate ends
+        if k + 1 < pieces:
+            y = bottom if k % 2 == 0 else top
+            drawing.box(METAL1, left + 0.02, y - 0.15, left + pitch + w - 0.02, y + 0.15)
+
+    # strap the first piece's top to its track on the left
+    strap = x - 0.5
+    drawing.box(METAL1, strap - 0.15, top - 0.15, x + w - 0.02, top + 0.15)
+    drawing.via("Metal1", "Metal2", strap, top)
+    drawing.box(METAL2, strap - 0.15, top + 0.1, strap + 0.15, tracks[first] - 0.2)
+    drawing.via("Metal2", "Metal3", strap, tracks[first], rows=2)
+
+    # strap the last piece's free end on the right
+    end = x + (pieces - 1) * pitch
+    y = top if pieces % 2 == 0 else bottom
+    strap = end + w + 0.5
+    drawing.box(METAL1, end + 0.02, y - 0.15, strap + 0.15, y + 0.15)
+    drawing.via("Metal1", "Metal2", strap, y)
+    drawing.box(METAL2, strap - 0.15, min(y, tracks[last]) - 0.2, strap + 0.15, max(y, tracks[last]) + 0.2)
+    drawing.via("Metal2", "Metal3", strap, tracks[last], rows=2)
+    return strap + 1.5
+
+
+def bias_tie(drawing, x, net, y, tracks):
+    """Metal2 from a tap rail down to its track."""
+    drawing.via("Metal1", "Metal2", x, y)
+    drawing.box(METAL2, x - 0.15, tracks[net] - 0.2, x + 0.15, y + 0.1)
+    drawing.via("Metal2", "Metal3", x, tracks[net], rows=2)
+
+
 def bias_npn(drawing, x, dummy, tracks):
-    """Replica with collector and base on vbp and emitter to the right, or a dummy shorted to vss."""
+    """Replica with collector on vbp, base on brp and emitter to the right, or a dummy shorted to vss."""
     drawing.place("npn13G2", {"Nx": BIAS["replica_nx"]}, x, 0)
     for side in (-1, 1):
         drawing.place("ptap1", {"w": um(0.5), "l": um(6.71)}, x + side * 2.9 - 0.25, -3.13)
@@ -322,13 +400,15 @@ def bias_npn(drawing, x, dummy, tracks):
         drawing.box(METAL1, x - 2.9, -1.24, x + 0.9, -1.04)
         drawing.box(METAL1, x - 0.3, 0.6, x + 0.3, 1.1)
         return
+
+    # take the collector round the right side down to vbp, the base straight down to brp
     drawing.via("Metal1", "Metal2", x, 1.13, columns=3)
     drawing.via("Metal1", "Metal2", x, -1.14, columns=3)
     drawing.box(METAL2, x + 0.3, 1.03, x + 1.5, 1.23)
-    drawing.box(METAL2, x + 0.3, -1.24, x + 1.5, -1.04)
-    drawing.box(METAL2, x + 1.2, -1.24, x + 1.5, 1.23)
-    drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, tracks["vbp"] - 0.2)
-    drawing.via("Metal2", "Metal3", x, tracks["vbp"], columns=2)
+    drawing.box(METAL2, x + 1.2, tracks["vbp"] - 0.2, x + 1.5, 1.23)
+    drawing.via("Metal2", "Metal3", x + 1.35, tracks["vbp"], rows=2)
+    drawing.box(METAL2, x - 0.3, -1.24, x + 0.3, tracks["brp"] - 0.2)
+    drawing.via("Metal2", "Metal3", x, tracks["brp"], columns=2)
 
     # place the emitter resistor right of the ring, its far end on the ring's tie
     res_w, res_l = BIAS["replica_r"]
@@ -336,17 +416,37 @@ def bias_npn(drawing, x, dummy, tracks):
     left = x + 4.0
     drawing.place("rppd", {"w": um(res_w), "l": um(res_l), "b": 0}, left, -0.7)
     drawing.box(METAL3, x - 0.5, -0.3, left + res_w / 2 + 0.3, 0.3)
-    drawing.box(METAL1, left + 0.02, -0.7 + res_l + 0.13, left + res_w - 0.02, 0.45)
     drawing.box(METAL1, left + 0.02, -0.7 + res_l + 0.13, left + res_w - 0.02, -0.7 + res_l + 0.43)
     drawing.via("Metal1", "Metal3", left + res_w / 2, -0.7 + res_l + 0.28, columns=2, rows=2)
     drawing.box(METAL3, left + res_w / 2 - 0.3, 0, left + res_w / 2 + 0.3, -0.7 + res_l + 0.28)
     drawing.box(METAL1, x + 2.75, -1.13, left + res_w - 0.02, -0.83)
+    return left + res_w
+
+
+def bias_cap(drawing, size, x, rail, net, tracks, plate_right=False):
+    """MIM hanging from the rail, bottom plate to the rail, top plate down to its track."""
+    cap_w, cap_l = size
+    top = rail + 1.3
+    drawing.place("cmim", {"w": um(cap_w), "l": um(cap_l)}, x, top - cap_l)
+    strap = x + cap_w if plate_right else x - 1.4
+    drawing.box(METAL5, strap, rail - 0.3, strap + 1.4, rail + 0.8)
+    drawing.via("Metal1", "Metal5", strap + (1.0 if plate_right else 0.4), rail + 0.25,
+                columns=2, rows=2)
+    middle = x + cap_w / 2
+    drawing.box(TOPMETAL1, middle - 1.0, tracks[net] - 0.82, middle + 1.0, top - cap_l + 1.0)
+    drawing.via("Metal3", "TopMetal1", middle, tracks[net], columns=2, rows=2)
+    return middle
 
 
 def draw_bias(folder):
     drawing = Drawing("teklo_bias")
     tracks = {net: -1.4 - 0.8 * k for k, net in enumerate(BIAS_TRACKS)}
     rail = 3.08
+    reach = {}
+
+    # hang the pg filter capacitor left of the pMOS row, its bottom plate on vcc
+    ramp_w = BIAS["ramp"][0]
+    reach["pgr"] = bias_cap(drawing, BIAS["ramp"], -ramp_w - 2.9, rail, "pgr", tracks, True) - 1.2
 
     # place the pMOS row in one well, its tap on vcc above
     x = 1.0
@@ -355,40 +455,57 @@ def draw_bias(folder):
     pmos_end = x
     drawing.place("ntap1", {"w": um(pmos_end), "l": um(1.0)}, 0, rail)
     drawing.box(NWELL, -0.5, -0.6, pmos_end + 0.3, rail + 1.24)
-    drawing.pin(METAL1, "vcc", 0.1, rail + 0.2, pmos_end - 0.1, rail + 0.8)
+    drawing.pin(METAL1, "vcc", -2.4, rail + 0.2, pmos_end - 0.1, rail + 0.8)
 
-    # place the nMOS row, its tap on vss above
-    x = pmos_end + 2.0
+    # place the loop pair A B B A in its own well, tapped to lt through the first source strap
+    start = pmos_end + 2.5
+    x = start + 1.0
+    for device in BIAS_LOOP:
+        x = bias_mos(drawing, "pmos", device, x, rail, tracks)
+    loop_end = x
+    drawing.place("ntap1", {"w": um(loop_end - start), "l": um(1.0)}, start, rail)
+    drawing.box(NWELL, start - 0.5, -0.6, loop_end + 0.3, rail + 1.24)
+    drawing.box(METAL1, start + 0.1, rail + 0.2, loop_end - 0.1, rail + 0.8)
+    tie = start + 1.0 - 0.45
+    drawing.box(METAL2, tie - 0.15, 2.0, tie + 0.15, rail + 0.6)
+    drawing.via("Metal1", "Metal2", tie, rail + 0.5)
+
+    # place the nMOS row and the resistors, its tap on vss above
+    x = loop_end + 2.0
     start = x - 0.8
+    bias_tie(drawing, x, "vss", rail + 0.25, tracks)
+    x += 1.5
     for device in BIAS_NMOS:
         x = bias_mos(drawing, "nmos", device, x, rail, tracks)
+    x += 0.5
+    for resistor in BIAS_RES:
+        x = bias_resistor(drawing, resistor, x, tracks)
+    row_end = x
 
-    # place the dummy and the replica, then the hold capacitor beyond the replica's resistor
+    # place the dummy and the replica, then the hold and loop filter capacitors
     dummy = x + 3.0
     replica = dummy + 5.8
     bias_npn(drawing, dummy, True, tracks)
-    bias_npn(drawing, replica, False, tracks)
+    right = bias_npn(drawing, replica, False, tracks)
     drawing.place("ptap1", {"w": um(dummy - 3.8 - start), "l": um(0.5)}, start, rail)
-    drawing.pin(METAL1, "vss", start, rail + 0.05, replica + 6.4, rail + 0.45)
     drawing.box(METAL1, dummy - 3.15, -3.1, replica + 3.15, -2.7)
+    cap_x = right + 2.0
+    reach["vbp"] = bias_cap(drawing, BIAS["hold"], cap_x, rail, "vbp", tracks) + 0.5
+    cap_x += BIAS["hold"][0] + 2.5
+    reach["lg"] = bias_cap(drawing, BIAS["filter"], cap_x, rail, "lg", tracks) + 0.5
+    reach["brp"] = replica + 0.6
+    drawing.pin(METAL1, "vss", start, rail + 0.05, cap_x - 0.5, rail + 0.45)
 
-    hold_w, hold_l = BIAS["hold"]
-    cap_x, cap_top = replica + 7.0, rail + 1.3
-    drawing.place("cmim", {"w": um(hold_w), "l": um(hold_l)}, cap_x, cap_top - hold_l)
-    drawing.box(METAL5, cap_x - 1.4, rail - 0.3, cap_x, rail + 0.8)
-    drawing.via("Metal1", "Metal5", cap_x - 1.0, rail + 0.25, columns=2, rows=2)
-    drawing.box(TOPMETAL1, cap_x + hold_w / 2 - 1.0, tracks["vbp"] - 0.82,
-                cap_x + hold_w / 2 + 1.0, cap_top - hold_l + 1.0)
-    drawing.via("Metal3", "TopMetal1", cap_x + hold_w / 2, tracks["vbp"], columns=2, rows=2)
-    end = cap_x + hold_w / 2 + 0.5
-
-    # run the tracks under both rows, vbp on to the hold capacitor
+    # run the tracks under the rows, out to the capacitors and the replica where they need to
     for net, y in tracks.items():
-        right = end if net == "vbp" else x
+        left = reach["pgr"] if net == "pgr" else 0.2
+        end = reach.get(net, row_end)
+        if net == "pgr":
+            end = row_end
         if net in BIAS_PORTS:
-            drawing.pin(METAL3, net, 0.2, y - 0.2, right, y + 0.2)
+            drawing.pin(METAL3, net, left, y - 0.2, end, y + 0.2)
         else:
-            drawing.box(METAL3, 0.2, y - 0.2, right, y + 0.2)
+            drawing.box(METAL3, left, y - 0.2, end, y + 0.2)
     drawing.write(folder)
 
 
