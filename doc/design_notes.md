@@ -58,29 +58,53 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 ## Layout
 
-The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 2 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_NMOS and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run.
+The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 3 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files, at 20 pixels per um or narrower where a cell is longer than 100 um. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_LOOP, BIAS_NMOS, BIAS_RES and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run.
 
-| Cell | Drawn | Area from LVS (um2) |
+| Cell | Drawn | Size (um) | Area from LVS (um2) |
+|---|---|---|---|
+| teklo_varactors | 16 sections at a 5 um pitch, each with a six-finger sg13_lv_nmos per strip node (gates to a Metal2 pin, sources and drains to one vtune strap), substrate ties between sections | 80.6 x 8.0 | 644.5 |
+| teklo_pair | four npn13G2 of Nx=4 in ABBA on a shared substrate ring, the two 10 um cap_cmim couplers mirrored below the row, one 16 um rppd tail standing beside the ring at each end, and each side's rhigh feed and pull-down below its outer device | 51.5 x 33.2 | 1710.1 |
+| teklo_bias | one row of pMOS in a vcc well, the loop pair in its own well on lt, the nMOS, the resistors standing under a channel of 18 Metal3 tracks, a shorted npn13G2 dummy beside the replica, and the cap_cmim on vbp and lg at the end of the row (the pg filter cap_cmim at its start) | 390.3 x 20.8 | 8117.2 |
+
+The core is 10471.8 um2 in all, of which the bias is three quarters. The bias is one row, so its channel runs the whole 390 um although most tracks serve a few devices. The pMOS feed (MP2, 144 fingers of 2 um) alone is 91 um long, and MP1, MT1 and MRS add another 104 um.
+
+LVS merges what the schematic writes as one device. Each varactor node is drawn as one PCell of six 1.5 um fingers (w=9u, ng=6), which Magic extracts as six devices of w=1.5u and netgen matches against the schematic's m=6 line. Each pair transistor is drawn as two Nx=4 halves, which signoff matches against the schematic's Nx=8 device under its own name (the same held for two Nx=1 halves of the first pair's Nx=2). In the bias, parallel schematic units are drawn as the fingers of one PCell (MN1 and MN2 as ng=4, MR1 to MR6 as ng=12), and the loop pair MLA and MLB as two ng=10 halves each in the order A B B A. ROS and RVS are drawn as two and four series rppd of 10 um and 12 um, which LVS merges into the schematic's 20 um and 48 um. The dummy npn13G2 has every terminal on vss and is dropped by LVS. The Rfloat lines in the extracted netlists are the resistor bodies, which Magic writes as nets of their own with their wiring capacitance.
+
+The pair's open end, extracted (signoff extract signoff/teklo_pair.toml):
+
+| Capacitance (fF) | ta | tb |
 |---|---|---|
-| teklo_varactors | 16 sections at a 5 um pitch, each with a six-finger sg13_lv_nmos per strip node (gates to a Metal2 pin, sources and drains to one vtune strap), substrate ties between sections | 644.5 |
-| teklo_pair | four npn13G2 of Nx=1 in ABBA, the two cap_cmim couplers mirrored below the row, two rppd tail resistors and one rhigh feed with its pull-down at each end | 1066.2 |
-| teklo_bias | one pMOS row in a common well and one nMOS row sharing a channel of Metal3 tracks, then a shorted npn13G2 dummy beside the replica, the replica's rppd and the 10 um cap_cmim on vbp | 1114.1 |
+| to vss | 6.14 | 6.23 |
+| to the tail node e | 3.35 | 2.94 |
+| to the far base (bb for ta, ba for tb) | 1.11 | 1.28 |
+| to the own base | 0.41 | 0.21 |
+| between ta and tb | 1.14 | 1.14 |
 
-The core is 2824.8 um2 in all. The bias first held its capacitor below the tracks, which left the cell 23.4 um tall and 1748.1 um2 in area. The capacitor now sits at the end of the row, beside the replica's resistor.
+The cell rows, on the extracted netlists at the five corners:
 
-LVS merges what the schematic writes as one device. Each varactor node is drawn as one PCell of six 1.5 um fingers (w=9u, ng=6), which Magic extracts as six devices of w=1.5u and netgen matches against the schematic's m=6 line. Each pair transistor is drawn as two Nx=1 halves, which signoff matches against the schematic's Nx=2 device under its own name. In the bias, parallel schematic units are drawn as the fingers of one PCell (MN1 and MN2 as ng=2, MR1 to MR12 as ng=12). The dummy npn13G2 has every terminal on vss and is dropped by LVS.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pair.gneg_ms, drawn (mS) | at least 15 | 25.03 | 16.95 | 25.67 | 33.93 | 22.63 |
+| pair.gneg_ms, schematic (mS) | | 26.78 | 18.04 | 27.35 | 36.55 | 24.36 |
+| bias.vbp_margin_v, drawn (V) | at least 0.13 | 0.255 | 0.210 | 0.111 | 0.329 | 0.448 |
+
+The pair's bench (benches/cell_pair.sp) feeds the bases from a 540 uA replica of one pair unit, an npn13G2 of Nx=1 with the bias cell's 5.4 um rhigh base resistor and 2 um rppd emitter resistor, so that the pair runs at about 8.5 mA as in the core. Its limit of 15 mS leaves the schematic 17% of margin at ss_hot. The bias bench (benches/cell_bias.sp) pulls det to vss through an rppd and holds ref at 0 V, so the threshold side of the loop pair stays above the det side and the sink MLS stays off, and it loads vbp with the new pair's feeds and its 10 Ohm tail.
 
 **Varactor bulks on an untied substrate.** The first array failed LVS with the 32 varactor bulks on a net of their own. The ptap1 PCell insets its Metal1 from its diffusion, so the substrate ties stopped 0.03 um short of the vss rails. The rails now overlap the ties (signoff extract teklo_varactors).
 
-**Open-end wiring too heavy.** With every bus of the pair drawn across the whole cell, extraction gave 5.0 fF between ta and tb, and the coupler's bottom-plate strap ran over a collector strap of the opposite side. The tank and base buses now end at their last tap, the bottom-plate straps run outside the transistor row, and the couplers are 3 um apart. The pair now carries 0.71 fF between ta and tb, 4.53 fF from ta to vss and 3.45 fF from tb to vss (signoff extract teklo_pair). ta carries 1.1 fF more than tb, because its bus lies 2.2 um further from the row, so the A collector straps and its coupler strap are longer. Giving both tank buses the same span raised ta to tb to 1.07 fF and still left 0.9 fF between their loads to vss (signoff extract teklo_pair), so the shorter buses were kept. The schematic's estimate in spice/teklo_core.sp was 1.5 fF a side and 0.5 fF across.
+**Open-end wiring too heavy (first pair).** With every bus of the pair drawn across the whole cell, extraction gave 5.0 fF between ta and tb, and the coupler's bottom-plate strap ran over a collector strap of the opposite side. The tank and base buses now end at their last tap, the bottom-plate straps run outside the transistor row, and the couplers are 3 um apart. The pair now carries 0.71 fF between ta and tb, 4.53 fF from ta to vss and 3.45 fF from tb to vss (signoff extract teklo_pair). ta carries 1.1 fF more than tb, because its bus lies 2.2 um further from the row, so the A collector straps and its coupler strap are longer. Giving both tank buses the same span raised ta to tb to 1.07 fF and still left 0.9 fF between their loads to vss (signoff extract teklo_pair), so the shorter buses were kept. The schematic's estimate in spice/teklo_core.sp was 1.5 fF a side and 0.5 fF across.
 
-**Pair DRC.** The first pair had Metal1, Metal2 and Metal4 islands under the minimum area at single via stacks (M1.d, M2.d, M4.d), ring rails 0.14 um from the ties' Metal1 (M1.b), base pull-downs drawn on top of their own buses (M2.b) and a 0.2 um notch between a coupler plate and its strap (M5.b). The via stacks now have two rows, the rails overlap the ties, the pull-downs sit below the control buses and the straps abut the plates.
+**Open end unbalanced (resized pair).** With ta on the outer bus, as in the first pair, extraction gave 7.01 fF from ta to vss against 5.39 fF from tb, with 0.80 fF between them (signoff extract teklo_pair). The ta bus has to reach both outer devices and runs 35 um, where tb runs 19 um. The ta bus now lies next to the row and tb outside it, so the two B collector straps are the long ones. That balances the loads to vss (6.14 and 6.23 fF) at the cost of 0.34 fF more between ta and tb, where the B straps cross the ta bus. DRC, LVS and the pair's row were run again on this layout.
 
-**Bias DRC.** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
+**Pair DRC (first pair).** The first pair had Metal1, Metal2 and Metal4 islands under the minimum area at single via stacks (M1.d, M2.d, M4.d), ring rails 0.14 um from the ties' Metal1 (M1.b), base pull-downs drawn on top of their own buses (M2.b) and a 0.2 um notch between a coupler plate and its strap (M5.b). The via stacks now have two rows, the rails overlap the ties, the pull-downs sit below the control buses and the straps abut the plates.
+
+**Bias DRC (first bias).** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
+
+**vbp headroom at ss_cold.** The resized bias still reads vcc less vbp of 0.111 V at ss_cold against the 0.13 V budget, and 0.210 V at ss_hot and 0.255 V at tt (teklo_bias row). `signoff sim signoff/teklo_bias.toml bias --corner ss_cold --schematic` reads the same 0.11063 V, so the miss comes from the bias sizing, not from the layout, and the schematic's own notes give the same 110 mV from the gneg bench. The row's limit stays at the budget, so signoff/teklo_bias.toml fails at spec until the bias is resized. The first bias read 0.099 V there.
 
 **Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (ngspice run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. Not fixed: the line must be re-centred on the extracted varactors.
 
-The macro's gneg bench shows what this does to the band. The table compares the drawn varactors, pair and bias with their schematics (`signoff sim` of benches/gneg.sp with --samples 0 on a scratch copy of signoff/teklo.toml that adds the three layouts, follower, detector and comparator on their schematics, and the core's estimated wire loads still in spice/teklo_core.sp). f_low is read by AC, which at tt reads about 1.2 GHz below the transient.
+The macro's gneg bench shows what this does to the band. The table compares the first drawn varactors, pair and bias, before the pair and bias were resized, with their schematics of that time (`signoff sim` of benches/gneg.sp with --samples 0 on a scratch copy of signoff/teklo.toml that adds the three layouts, follower, detector and comparator on their schematics, and the core's estimated wire loads still in spice/teklo_core.sp). f_low is read by AC, which at tt reads about 1.2 GHz below the transient.
 
 | Corner | f_low by AC (GHz), drawn / schematic | f_high by AC (GHz) | ratio_low | ratio_high | pair capacitance at Vtune = 0 (fF) |
 |---|---|---|---|---|---|
@@ -92,11 +116,7 @@ The macro's gneg bench shows what this does to the band. The table compares the 
 
 The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GHz from the transient) is expected to fail at every corner on the drawn core. The conductance ratios rise because the extracted varactors lose less (line and varactor loss at Vtune = 0 falls from 7.6 to 5.1 mS at tt), not because the pair gains. The extracted array also holds 192 single-finger varactors with the RF network where the schematic holds 32 lines of m=6, which is the cost that the tune run met before (see "Varactor fingers cost CPU" above).
 
-The tune bench on the same scratch configuration at tt confirms both. It reads f_low = 58.71 GHz (band_low missed, 56.92 GHz on the schematic in runs/2026-12-23-ci), f_high = 66.85 GHz, amp_min_mv = 587, idd_ma = 18.7 and vce_max_v = 1.666 (collector_peak missed, 1.56 on the schematic), and it took 2450 CPU seconds against 430 s for the schematic run at tt in runs/2026-12-23-ci. The band rows on the drawn core therefore need the line re-centred, and CI needs a cheaper varactor netlist, for example a project netlist (`extracted = "path"`) that folds each node's six extracted fingers back into one m=6 line with Magic's capacitances.
-
-**Pair conductance after extraction.** The pair's cell bench (benches/cell_pair.sp, bases fed from a 500 uA npn13G2 diode) reads 12.52 mS at tt against 13.43 mS on the schematic, and 8.24 mS at ss_hot against 8.78 mS, about 7% less at every corner, with the wiring capacitance of the bases and of the open end.
-
-**vbp headroom at ss_cold.** The bias cell bench (benches/cell_bias.sp) reads vcc less vbp of 0.099 V at ss_cold against the 0.13 V that the pMOS feed needs, 0.193 V at ss_hot and 0.205 V at tt. The extracted and schematic netlists agree to five digits, so this is the first-cut bias sizing, not the layout. Not fixed here: the bias sizes are still to be revised.
+The tune bench on the same scratch configuration and the same first layouts at tt confirms both. It reads f_low = 58.71 GHz (band_low missed, 56.92 GHz on the schematic in runs/2026-12-23-ci), f_high = 66.85 GHz, amp_min_mv = 587, idd_ma = 18.7 and vce_max_v = 1.666 (collector_peak missed, 1.56 on the schematic), and it took 2450 CPU seconds against 430 s for the schematic run at tt in runs/2026-12-23-ci. The band rows on the drawn core therefore need the line re-centred, and CI needs a cheaper varactor netlist, for example a project netlist (`extracted = "path"`) that folds each node's six extracted fingers back into one m=6 line with Magic's capacitances.
 
 ## Open failures
 
