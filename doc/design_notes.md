@@ -100,7 +100,7 @@ The pair's bench (benches/cell_pair.sp) feeds the bases from a 540 uA replica of
 
 **Bias DRC (first bias).** The gate contacts' Metal1-to-Metal2 vias came 0.165 um from the source and drain fingers (31 M1.b errors), single gate contacts were under the Metal1 area (M1.d), and the vss tie rail ran into the npn13G2 substrate ring (npnG2.c, Cnt.b). The gate bars moved 0.1 um down with a wider Metal1 pad, and the rail stops short of the ring.
 
-**vbp headroom at ss_cold.** The resized bias still reads vcc less vbp of 0.111 V at ss_cold against the 0.13 V budget, and 0.210 V at ss_hot and 0.255 V at tt (teklo_bias row). `signoff sim signoff/teklo_bias.toml bias --corner ss_cold --schematic` reads the same 0.11063 V, so the miss comes from the bias sizing, not from the layout, and the schematic's own notes give the same 110 mV from the gneg bench. The row's limit stays at the budget, so signoff/teklo_bias.toml fails at spec until the bias is resized. The first bias read 0.099 V there.
+**vbp headroom at ss_cold.** The resized bias still reads vcc less vbp of 0.111 V at ss_cold against the 0.13 V budget, and 0.210 V at ss_hot and 0.255 V at tt (teklo_bias row). `signoff sim signoff/teklo_bias.toml bias --corner ss_cold --schematic` reads the same 0.11063 V, so the miss comes from the bias sizing, not from the layout. The row's limit stays at the budget, so signoff/teklo_bias.toml fails at spec until the bias is resized. The first bias read 0.099 V there.
 
 **Extracted varactors lose a quarter of their capacitance.** The extracted section reads 8.91 fF and a Q of 8.78 at Vtune = 0 at tt, against 11.41 fF and 5.66 on the schematic, and 4.53 fF against 5.74 fF at Vtune = vcc (cell bench benches/cell_varactors.sp). Extraction writes pre_layout=0 on every MOS line, and the kit's model card makes the overlap length, the charge length and the gate fringe capacitance depend on it. The same extracted netlist with pre_layout=1 reads 12.21 fF and a Q of 6.06 (ngspice run of the signoff deck at tt with only that flag changed), so the wiring adds 0.8 fF and the flag removes 3.3 fF. Not fixed: the line must be re-centred on the extracted varactors.
 
