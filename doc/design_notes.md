@@ -58,7 +58,7 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 ## Layout
 
-The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 3 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files, at 20 pixels per um or narrower where a cell is longer than 100 um. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_LOOP, BIAS_NMOS, BIAS_RES and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run.
+The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 3 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files, at 20 pixels per um or narrower where a cell is longer than 100 um. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_LOOP, BIAS_NMOS, BIAS_RES and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run. The last runs used the pair and bias schematics as they stood at 07:22 UTC, unchanged from the copy that the layouts were drawn to.
 
 | Cell | Drawn | Size (um) | Area from LVS (um2) |
 |---|---|---|---|
