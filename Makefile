@@ -11,9 +11,10 @@ CONFIG ?= signoff/teklo.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := teklo_varactors teklo_pair teklo_bias teklo_follower teklo_detector teklo_comparator
 NETLISTS := $(LEAVES:%=build/%.spice)
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots test sim signoff crossings clean
+.PHONY: all netlists rtl layout folded plots test sim signoff crossings margins clean
 
 all: netlists rtl layout
 
@@ -42,16 +43,21 @@ layout: $(DRAWN:%=build/layout/%.gds)
 $(DRAWN:%=build/layout/%.gds) &: layout/teklo_core.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/teklo_core.py
 
-# varactor array as extracted, with each node's six fingers folded into one m=6 line
-# The 192 single fingers with their RF networks cost the tune decks about six times the
-# CPU of the 32 lines that the schematic holds; the folded netlist keeps every wiring
-# capacitor that Magic extracted.
-folded: build/folded/teklo_varactors.spice
+# varactor array and bias as extracted, with parallel fingers folded into m lines
+# The 192 single varactor fingers with their RF networks cost the tune decks about six
+# times the CPU of the 32 lines that the schematic holds, and the bias extracts as 431
+# fingers. The folded netlists keep every wiring capacitor that Magic extracted.
+folded: build/folded/teklo_varactors.spice build/folded/teklo_bias.spice
 
 build/folded/teklo_varactors.spice: build/layout/teklo_varactors.gds build/teklo_varactors.spice layout/fold.py
 	@mkdir -p build/folded
 	signoff extract signoff/teklo_varactors.toml teklo_varactors
-	$(PYTHON) layout/fold.py build/extracted/teklo_varactors.spice $@
+	$(PYTHON) layout/fold.py build/extracted/teklo_varactors.spice $@ --schematic build/teklo_varactors.spice
+
+build/folded/teklo_bias.spice: build/layout/teklo_bias.gds build/teklo_bias.spice layout/fold.py
+	@mkdir -p build/folded
+	signoff extract signoff/teklo_bias.toml teklo_bias
+	$(PYTHON) layout/fold.py build/extracted/teklo_bias.spice $@ --model sg13_lv_nmos --model sg13_lv_pmos --schematic build/teklo_bias.spice
 
 # pictures of the drawn cells for the documents
 plots: layout
@@ -78,6 +84,15 @@ crossings: netlists rtl
 	@for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml tune --corner $$corner \
 	    > runs/crossings/tune-$$corner.log 2>&1; \
+	  echo "$$corner: exit $$?"; \
+	done
+
+# current-source margins on the schematics at the five corners, outside CI
+margins: netlists
+	@mkdir -p runs/margins
+	@for corner in $(CORNERS); do \
+	  signoff sim benches/margins.toml margins --corner $$corner --out build/margins-$$corner \
+	    > runs/margins/margins-$$corner.log 2>&1; \
 	  echo "$$corner: exit $$?"; \
 	done
 

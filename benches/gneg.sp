@@ -69,51 +69,14 @@ set vtop = "$&vtop"
 * bias of the whole core
 let vbp_headroom_mv = (v(vcc_w) - v(vbp_w))*1000
 let vbp_v = v(vbp_w)
-let replica_ua = abs(@n.xbias_w.xmp2.nsg13_lv_pmos[ids])*1e6
 let pair_ma = 2*@q.xcore_w.xpair.xqa1.qnpn13g2[ic]*1000
 echo "vbp_v = $&vbp_v"
 echo "vbp_headroom_mv = $&vbp_headroom_mv"
-echo "replica_ua = $&replica_ua"
 echo "pair_ma = $&pair_ma"
 
-* saturation margin of each current source, vds less vdsat
-* The loop sink carries no current at the operating point. The follower pull-downs
-* run in triode at the slow corners by design, and the comparator's second stage
-* pulls up as a switch while osc_ok is low, so none of them is listed.
-let margin_mr1_mv = (abs(@n.xbias_w.xmr1.nsg13_lv_nmos[vds]) - abs(@n.xbias_w.xmr1.nsg13_lv_nmos[vdss]))*1000
-echo "margin_mr1_mv = $&margin_mr1_mv"
-let margin_mp2_mv = (abs(@n.xbias_w.xmp2.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmp2.nsg13_lv_pmos[vdss]))*1000
-echo "margin_mp2_mv = $&margin_mp2_mv"
-let margin_mt1_mv = (abs(@n.xbias_w.xmt1.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmt1.nsg13_lv_pmos[vdss]))*1000
-echo "margin_mt1_mv = $&margin_mt1_mv"
-let margin_mo1_mv = (abs(@n.xbias_w.xmo1.nsg13_lv_pmos[vds]) - abs(@n.xbias_w.xmo1.nsg13_lv_pmos[vdss]))*1000
-echo "margin_mo1_mv = $&margin_mo1_mv"
-let margin_det_mh1_mv = (abs(@n.xdet_w.xmh1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmh1.nsg13_lv_nmos[vdss]))*1000
-echo "margin_det_mh1_mv = $&margin_det_mh1_mv"
-let margin_det_mr1_mv = (abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vdss]))*1000
-echo "margin_det_mr1_mv = $&margin_det_mr1_mv"
-let margin_det_mr3_mv = (abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vdss]))*1000
-echo "margin_det_mr3_mv = $&margin_det_mr3_mv"
-let margin_fol_mb1_mv = (abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vds]) - abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vdss]))*1000
-echo "margin_fol_mb1_mv = $&margin_fol_mb1_mv"
-let margin_fol_mb3_mv = (abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vds]) - abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vdss]))*1000
-echo "margin_fol_mb3_mv = $&margin_fol_mb3_mv"
-let margin_cmp_m1_mv = (abs(@n.xcmp_w.xm1.nsg13_lv_nmos[vds]) - abs(@n.xcmp_w.xm1.nsg13_lv_nmos[vdss]))*1000
-echo "margin_cmp_m1_mv = $&margin_cmp_m1_mv"
-let margin_cmp_m3_mv = (abs(@n.xcmp_w.xm3.nsg13_lv_pmos[vds]) - abs(@n.xcmp_w.xm3.nsg13_lv_pmos[vdss]))*1000
-echo "margin_cmp_m3_mv = $&margin_cmp_m3_mv"
-let margin_min_mv = margin_mr1_mv
-let margin_min_mv = (margin_min_mv + margin_mp2_mv - abs(margin_min_mv - margin_mp2_mv))/2
-let margin_min_mv = (margin_min_mv + margin_mt1_mv - abs(margin_min_mv - margin_mt1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_mo1_mv - abs(margin_min_mv - margin_mo1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_det_mh1_mv - abs(margin_min_mv - margin_det_mh1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_det_mr1_mv - abs(margin_min_mv - margin_det_mr1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_det_mr3_mv - abs(margin_min_mv - margin_det_mr3_mv))/2
-let margin_min_mv = (margin_min_mv + margin_fol_mb1_mv - abs(margin_min_mv - margin_fol_mb1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_fol_mb3_mv - abs(margin_min_mv - margin_fol_mb3_mv))/2
-let margin_min_mv = (margin_min_mv + margin_cmp_m1_mv - abs(margin_min_mv - margin_cmp_m1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_cmp_m3_mv - abs(margin_min_mv - margin_cmp_m3_mv))/2
-echo "margin_min_mv = $&margin_min_mv"
+* The saturation margins of the current sources need device probes, which the
+* extracted bias does not keep, so benches/margins.sp prints them on the
+* schematics (make margins).
 
 * Vtune = 0, then Vtune = vcc
 foreach k 0 1

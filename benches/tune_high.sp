@@ -8,7 +8,7 @@ TEKLO tune bench at Vtune = vcc, then a step to 0
 .param vend=0
 
 * charge of the 1 mV differential start, C_eq of the open end
-.param ceq=144f
+.param ceq=151f
 .param tkick=100p
 .param tstart=2n
 .param ikick={ceq*1m/tkick}

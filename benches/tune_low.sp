@@ -8,7 +8,7 @@ TEKLO tune bench at Vtune = 0, then a step to vcc
 .param vend={vdd}
 
 * charge of the 1 mV differential start, C_eq of the open end
-.param ceq=191f
+.param ceq=197f
 .param tkick=100p
 .param tstart=2n
 .param ikick={ceq*1m/tkick}

@@ -11,10 +11,6 @@ Xvar ta a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16
 * negative conductance
 Xpair ta tb vbp off vss teklo_pair
 
-* pair wiring at the open end
-* collector straps about 15 um each side
-Xwire_ca ta vss cparasitic c=1.5f
-Xwire_cb tb vss cparasitic c=1.5f
-* cross-coupler runs between the strips
-Xwire_x ta tb cparasitic c=0.5f
+* The pair is drawn, so its collector straps and cross-coupler runs come from
+* its extracted netlist and carry no estimate here.
 .ends teklo_core

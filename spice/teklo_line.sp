@@ -5,9 +5,9 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.37 pH per strip (2.74 pH loop), centred on the extracted varactors of 2.5 um fingers
+* 1.29 pH per strip (2.58 pH loop), centred on the extracted core with 2.5 um varactor fingers
 * with the 60 fF of the Nx=8 pair, between f_low at ff_hot and f_high at ss_hot
-.param lstrip=1.37p
+.param lstrip=1.29p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f
