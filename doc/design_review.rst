@@ -152,4 +152,188 @@ result is kept below.
      - The tune, gneg, wake, pd and model benches are to load the extracted
        varactors, pair and bias with the ladder attached, and the open-end
        wiring is budgeted in the schematic as cparasitic loads.
-     - Not built yet: the drawn cells are listed in signoff/pending.
+     - The varactors, pair and bias are drawn (layout/teklo_core.py), each
+       with its own configuration (DRC, LVS, extraction and one row), and
+       signoff/teklo.toml simulates every binding row on their extracted
+       netlists, with the pair's own wiring in place of the estimate.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was run at the five corners (gneg, tune, varactor, pd, wake at
+tt, an 11-point Vtune sweep of gneg and the operating point of each block),
+and its netlists were read. Findings FR-1 to FR-10 come from those runs. The
+plan was then revised with an amplitude loop, voltage-limit rows and a
+headroom budget, and a reading of the revised plan against the first-cut
+netlists gave AR-1 to AR-6. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR-1
+     - gneg operating point: the pMOS that feeds the replica keeps 0.1 to
+       0.2 V, so the replica gets 385 uA at tt against 600 uA, 220 uA at
+       ss_cold and 536 uA at ff_hot, and the ss_hot ratio is 0.89.
+     - serious
+     - The replica feed is a 288/0.25 um pMOS from a 160 um diode at 300 uA,
+       the replica one Nx=1 unit on 165 Ohm, and the vbn units 4/0.25 um.
+       The replica reads 353 uA at ss_cold (from 220 uA), 525 uA at tt and
+       681 uA at ff_hot. vcc less vbp is 110 mV at ss_cold against the
+       130 mV budget, and two sources stay under the 50 mV margin (the
+       comparator tail at ss_hot, -21 mV, and the replica feed at ss_cold,
+       -9 mV). Not met.
+     - make margins (benches/margins.sp on the schematics, runs/margins); row
+       vbp_headroom of signoff/teklo_bias.toml on the drawn bias; both in
+       signoff/pending.
+   * - FR-2
+     - 11-point Vtune sweep of gneg: the least ratio lies inside the band
+       (1.20 at Vtune = 0.48 V at ss_cold against 1.36 at Vtune = 0), and
+       the rows at the two ends miss it.
+     - serious
+     - gneg sweeps 11 Vtune points and prints ratio_sweep_min. The pair is
+       two Nx=8 devices at about 8.3 mA with 150 fF couplers. The least
+       ratio at ss_hot is 1.78 on the extracted core, under 2 and the
+       2.5 target, because the wider varactor fingers that the band needs
+       and the smaller line inductance raise the loss. Not met at ss_hot.
+     - Project row gneg_sweep (gneg.ratio_sweep_min at least 2) in
+       signoff/teklo.toml, at every corner.
+   * - FR-3
+     - tune at ff_hot: the strip, which is the varactor's gate, peaks near
+       1.82 V against vss, and the collector-emitter peak is 1.69 V, over
+       the model cards' 1.6 V.
+     - serious
+     - Two project rows judge the peaks over the whole tune runs, start-up
+       and Vtune steps included. The amplitude loop that is to hold them
+       does not (see FR-4), so both are missed.
+     - Rows varactor_peak (tune.strip_peak_v) and collector_peak
+       (tune.vce_max_v), at most 1.6 V, in signoff/teklo.toml; in
+       signoff/pending.
+   * - FR-4
+     - tune: the tank loss halves from Vtune = 0 to vcc, so a fixed bias
+       gives 203 mV at the output at ss_cold and overstresses the devices at
+       ff.
+     - serious
+     - A pMOS pair in teklo_bias compares the detector's held peak with a
+       threshold made from the detector's replica level and drives an 8:1
+       sink from vbp through a 1 ns pole, with a 50 uA dead zone. Four loops
+       were tried (doc/design_notes.md, "Loop does not hold the strip
+       peak"). With the 10 Ohm tail the pair's swing barely follows vbp, so
+       the loop has too little authority. Closed, it squegged at ff and kept
+       the wake-up amplitude from settling (runs/2026-12-23-loop), so the
+       macro runs with the loop open. Not met.
+     - tune prints each step's overshoot and settling; row loop_settling
+       (at most 10 ns) gates CI and the stretch row loop_overshoot prints
+       the 10% target.
+   * - FR-5
+     - tune at tt: the follower passes about 0.68 of the tank swing, and less
+       at ss_cold, where its emitter sits about 0.18 V above vss.
+     - serious
+     - The outputs bench drives the follower at the held swing and prints its
+       gain. 340 mV comes from 0.35 V a side at ss_cold (gain 0.49 a side).
+       The 0.9 gain at 1.32 V is not shown, because the bench's stand-in
+       tank oscillates through the follower's negative input conductance at
+       ff_cold.
+     - benches/outputs.sp (not in CI; scratch runs of 2026-12-23). The row
+       amplitude on the macro judges the output at every corner.
+   * - FR-6
+     - pd at ff_hot: 1.99 uA against 2 uA leaves no margin for mismatch or
+       extraction.
+     - serious
+     - pd prints each leakage path. A series switch stops the sinks in
+       power-down. The feed pMOS's off current grows with the width that its
+       saturation margin needs, so the 1 uA target is not met.
+     - Row pd_current at ff_hot (1.67 uA); benches/pd.sp prints each path.
+   * - FR-7
+     - CI: 62 minutes on eight cores and 306 CPU minutes, so a two-core
+       machine would pass the 120-minute limit.
+     - serious
+     - Each Vtune point is its own deck started from its own operating point,
+       and the tune command runs the three at once. Halving tests chose the
+       tune decks' step (doc/design_notes.md). The drawn varactors and bias
+       are simulated with their parallel fingers folded into m lines
+       (layout/fold.py), which keeps the cost of the schematic.
+     - CI time in README.md (runs/2026-12-23-core).
+   * - FR-8
+     - pn: .noise stops with "Too many iterations without convergence"
+       although op and ac converge, so the stretch row has no figure.
+     - minor
+     - The noise input source had no AC value, and ngspice printed the
+       message left by the operating point's first Newton attempt instead of
+       its own error. The deck names the AC test current as the input and
+       prints a Leeson estimate.
+     - Stretch row phase_noise (pn.pn_1mhz_dbc), at every corner.
+   * - FR-9
+     - gneg sweep at tt: 57.3 to 64.9 GHz lies inside Vtune = 0.48 to
+       0.84 V, with under 4 GHz/V elsewhere.
+     - minor (no row)
+     - Kept. A staggered varactor bias is later work, and the layout keeps
+       one vtune strap a section so that it stays possible.
+     - gneg prints the 11-point curve at every corner, recorded in
+       README.md (runs/2026-12-23-core).
+   * - FR-10
+     - tune at tt, Vtune = vcc/2: a 50 mV step of vcc moves the frequency by
+       about -0.74 GHz, as much as the opposite step of Vtune, because the
+       varactor's gate sits at vcc.
+     - minor (no row)
+     - Kept as a property of the architecture. A varactor gate biased from a
+       reference is later work.
+     - None yet. Pushing is to be printed by a short run for the datasheet.
+   * - AR-1
+     - ff_cold start at full current: with a ratio near 8 the tank reaches
+       its open-loop swing within 0.2 ns, before a detector with a 1 pF hold
+       node can cut the bias, and the same cut starves ss_hot.
+     - serious
+     - pg slews the replica feed up, so vbp reaches its full value about
+       5 ns after the enable, and the detector's hold node is 38 fF. The
+       tune decks read the strip peak from the start. The cut was checked at
+       ss_hot and ff_cold, and it squegs at ff_cold in the loops tried.
+     - Row varactor_peak over the whole tune runs; row loop_settling.
+   * - AR-2
+     - ff_hot Vtune step to vcc: a 25% overshoot on 0.23 V gives a 1.61 V
+       strip peak, and the detector's VT term moves the held amplitude by
+       about 23 mV over temperature.
+     - serious
+     - The loop threshold is the detector's replica level plus a 10 kOhm
+       drop of 33 uA, less a 25 kOhm return to vss, so it carries the
+       replica's Vbe term. It moves with the rppd corner by about 10%, so an
+       absolute 1.50 V is not held.
+     - Row varactor_peak at ff_hot and ff_cold.
+   * - AR-3
+     - ss_cold at the intended 600 uA: vbp would be about 1.14 V, above the
+       1.08 V supply.
+     - serious
+     - The replica runs one Nx=1 unit at low density, with 165 Ohm of
+       degeneration, from a wide 0.25 um feed. vcc less vbp at ss_cold is
+       110 mV against the 130 mV budget. Not met.
+     - Row vbp_headroom of signoff/teklo_bias.toml; make margins.
+   * - AR-4
+     - ss_cold amplitude: the follower's down-swing clips, and a tank
+       amplitude of 0.225 V a side gives only 243 to 279 mV.
+     - serious
+     - The follower's pull-down bias and base feed were resized for the held
+       swing; see FR-5.
+     - Row amplitude at ss_cold (CI run runs/2026-12-23-core); benches/outputs.sp.
+   * - AR-5
+     - CI: wake must run to ready plus 5 ns and tune must read after the loop
+       settles, so 150 CPU minutes cannot hold at the first cut's cost per
+       step.
+     - serious
+     - The budget is built from each bench's measured CPU time per simulated
+       ns (runs/2026-12-23-tune/README.md), tune is split over three decks,
+       and every run stops once its figures are taken.
+     - CI time in README.md (runs/2026-12-23-core).
+   * - AR-6
+     - Re-enable: in power-down the bleed stops and the hold node keeps its
+       charge, so osc_ok reads high on a dead tank and the pair restarts at
+       the cut current.
+     - minor
+     - The hold node is discharged while off is high.
+     - Row no_false_ready_after_pd (stuck.restart_ok): the stuck bench
+       charges the hold node during a power-down and enables with the pair
+       held off.

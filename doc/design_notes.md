@@ -59,6 +59,8 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 
 **Power-down leakage of the wide mirrors.** The wider bias devices raised pd current at ff_hot to 2.63 uA. The mirror sinks on vbn leaked through the pMOS diode's pull-up, so a series switch now opens their sources in power-down (2.7 to 0.6 uA on that path), a second pull-up holds the feed's gate at vcc, and the header is 32 um by 0.25 um. pd current is 1.67 uA at ff_hot, and 0.80 uA of it is the feed path, mostly the 288 um feed pMOS at a vgs of zero. Its off current scales with its width as its on current does, so the 1 uA target conflicts with the feed's saturation margin at ss_cold. Open: pd_current 1.67 uA against the 1 uA target (limit 2 uA).
 
+**The closed loop broke the wake-up.** With the loop closed and the core drawn, the whole sign-off of 2026-12-23 (runs/2026-12-23-loop) found the wake-up amplitude still wandering 10 to 12% at 42 ns at tt and ff_hot, wake-up times of 43.8 ns at ss_cold and 40.5 ns at ff_cold against 30 ns, and the tune decks at Vtune = 0 squegging at ff_cold and ff_hot (the tank fell back to 0.6 mV at 29 ns at ff_cold), while it still held neither the strip nor the collector peak (1.98 V and 1.81 V at tt). Those rows were met with the fixed bias. The macro now runs with the loop open (spice/teklo.sp puts the bias cell's det input on vss, so the loop's sink never takes current from vbp), and the loop stays in teklo_bias, drawn and checked, for a later stable design. The peak rows stay open.
+
 ## Outputs
 
 **Follower sink gate at AC ground.** With the pull-down's gate held at AC ground only the HBT drives the mixer load, and the output was 1.02 times the tank swing. Driving the sink gate from the opposite phase raised it to 1.32. The drive capacitor was later cut to 3 by 3 um to lower the end load, which leaves 303 mV at ss_cold with 0.28 V of tank drive.
@@ -102,6 +104,8 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 **Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to vcc less 0.3 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.899 V at the enable, osc_ok rose to 1.20 V on a dead tank and ready rose to 1.20 V, so restart_ok = 0, and at ff_hot (1.019 V held) ready rose as well (stuck runs at tt and ff_hot, 2026-12-23). A first version charged the node to a fixed 0.6 V, which lies under the comparator's reference at ff_hot (0.72 V), so that corner passed without testing anything. The present detector's hold node has no discharge path while off is high. The fix is a discharge switch on the hold node driven by off.
 
 **.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
+
+**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). signoff/teklo.toml now adds rshunt=1e12 (1 TOhm from every node to ground) to its simulator options, and the same operating point at ss_hot prints no warning (`signoff sim` of an op-only copy of tune_mid.sp with and without the option, 2026-12-23). The shunts carry at most a few nA in all, against the 1.67 uA of the power-down row.
 
 ## Layout
 
@@ -164,6 +168,12 @@ The macro's gneg bench shows what this does to the band. The table compares the 
 The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GHz from the transient) is expected to fail at every corner on the drawn core. The conductance ratios rise because the extracted varactors lose less (line and varactor loss at Vtune = 0 falls from 7.6 to 5.1 mS at tt), not because the pair gains. The extracted array also holds 192 single-finger varactors with the RF network where the schematic holds 32 lines of m=6, which is the cost that the tune run met before (see "Varactor fingers cost CPU" above).
 
 The tune bench on the same scratch configuration and the same first layouts at tt confirms both. It reads f_low = 58.71 GHz (band_low missed, 56.92 GHz on the schematic in runs/2026-12-23-ci), f_high = 66.85 GHz, amp_min_mv = 587, idd_ma = 18.7 and vce_max_v = 1.666 (collector_peak missed, 1.56 on the schematic), and it took 2450 CPU seconds against 430 s for the schematic run at tt in runs/2026-12-23-ci. The band rows on the drawn core therefore need the line re-centred, and CI needs a cheaper varactor netlist, for example a project netlist (`extracted = "path"`) that folds each node's six extracted fingers back into one m=6 line with Magic's capacitances.
+
+**Extracted fingers folded for the macro's benches.** The macro's benches load the varactor array and the bias as extracted. Magic writes the array as 192 single fingers with their RF networks and the bias as 431 fingers (350 in the 288 um feed, the 160 um diode and the other wide pMOS), and each costs the transients a device evaluation per finger. layout/fold.py (make folded) folds fingers whose nodes and sizes agree into one line with m, sums their junction areas over the group, keeps every capacitor that Magic extracted, and gives each folded line the name of its schematic device. The folded and unfolded arrays read the same section capacitance and Q to five digits at tt (8.9061 fF and 8.7819, 4.5311 fF and 19.123, `signoff sim` of the section bench with `extracted` pointing at each). The kit's mismatch model scales its sigma by 1/sqrt(m l w), so a folded line carries the mismatch of the fingers that it replaces. signoff renumbers the devices of an extracted cell all the same, so the gneg deck's probes of the bias devices (their vds and vdsat) voided its run. Those margins moved to benches/margins.sp, which `make margins` runs on the schematics at the five corners (runs/margins), and gneg keeps only node voltages and the pair's collector current.
+
+**Band of the extracted core.** With the drawn array the band moved up, and the capacitor corner moves it by about 4.8% between ss_hot and ff_hot, so the 1.5 um fingers left a ratio of only 1.041 between the lowest f_high and the highest f_low over the five corners, against the 63/58 = 1.086 that the band needs (gneg by AC, runs/2026-12-23-band). 2.0 um fingers gave 1.067 and 2.5 um fingers 1.090, so the fingers are now 2.5 um (schematic and layout script), and the section rows of signoff/teklo_varactors.toml were set for that section (c_low at least 12 fF and c_high at most 7 fF, about 5% outside its five-corner spread of 12.2 to 13.7 fF and 6.2 to 6.7 fF; the earlier 8 and 5 fF belonged to the 1.5 um section). With the pair drawn as well (about 6 fF more at each open end than the schematic's estimate) the ratio is 1.087, and lstrip = 1.29 pH centres it: 58.03 GHz at ff_hot for f_low and 63.05 GHz at ss_hot for f_high by AC (gneg, 2026-12-23). There is no margin left at either end. The wider fingers and the smaller inductance also raise the loss at the open end, so the least start-up ratio at ss_hot fell to 1.78.
+
+**A single start pulse came before the bias.** The tune decks gave one start pulse 2 ns after the operating point, while the resized bias ramps vbp over about 5 ns, so the pulse decayed before the pair had gain and every deck at ff_hot stopped with "the tank did not start within the run" (tune at ff_hot, 2026-12-23). The decks now pulse every 0.5 ns from 2 ns until the tank passes 10 mV, with the bench latch of the wake deck, and each pulse carries C_eq times 1 mV with C_eq from gneg at tt (197 fF at Vtune = 0, 151 fF at vcc, and 165 fF at vcc/2 in tune_mid and wake).
 
 ## Open failures
 
