@@ -77,16 +77,22 @@ def half_power_band(rows, z_peak):
     return edges[0], edges[1]
 
 
-def test_unloaded_line_q(tmp_path):
-    # tune the open end to 60 GHz with an ideal capacitor
+def tune_end(folder, line=ROOT / "spice" / "teklo_line.sp"):
+    """Ideal end capacitance that resonates the line at 60 GHz."""
     c_end = 100e-15
     for step in range(6):
-        f0, _ = resonance(simulate(tmp_path, c_end, points=801))
+        f0, _ = resonance(simulate(folder, c_end, points=801, line=line))
         print(f"step {step}: C_end = {c_end * 1e15:.2f} fF resonates at {f0 / 1e9:.3f} GHz")
         if abs(f0 - F_TARGET) < 0.02e9:
             break
         c_end *= (f0 / F_TARGET) ** 2.6
     assert abs(f0 - F_TARGET) < 0.05e9, f"could not tune the line to 60 GHz ({f0 / 1e9:.3f} GHz)"
+    return c_end
+
+
+def test_unloaded_line_q(tmp_path):
+    # tune the open end to 60 GHz with an ideal capacitor
+    c_end = tune_end(tmp_path)
 
     # measure Q by the half-power bandwidth and by the phase slope
     rows = simulate(tmp_path, c_end, f_start=50e9, f_stop=70e9, points=4001)
@@ -108,7 +114,8 @@ def test_q_scales_with_series_loss(tmp_path):
     doubled = text.replace(".param rstrip={", ".param rstrip={2*")
     assert doubled != text, "the line file has no rstrip parameter"
     (tmp_path / "line_double.sp").write_text(doubled)
-    rows = simulate(tmp_path, 105e-15, f_start=50e9, f_stop=70e9, line=tmp_path / "line_double.sp")
+    c_end = tune_end(tmp_path)
+    rows = simulate(tmp_path, c_end, f_start=50e9, f_stop=70e9, line=tmp_path / "line_double.sp")
     f0, z_peak = resonance(rows)
     low, high = half_power_band(rows, z_peak)
     q_band = f0 / (high - low)

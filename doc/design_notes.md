@@ -8,6 +8,8 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **The bench reference could hide a power-down leak.** The bench's iref mirror first ran on its own supply at {vdd}. In power-down the opened iref pin could then be pulled to that supply, and any current from the pin into vcc would subtract from the measured supply current. The mirror now runs from the macro's vcc source, and the pd bench counts the iref pin's current as well as the vcc pin's.
 
+**Line test held the old end capacitance.** The test that doubles the strip resistance loaded the line with a fixed 105 fF, which resonated the 1.85 pH line near 60 GHz. At 1.29 pH it resonates above the test's 70 GHz sweep, so the test failed in the CI run of 2026-12-23 ("the impedance peak lies at the edge of the sweep"). Both line tests now tune the end capacitance to 60 GHz first.
+
 ## Sequencer
 
 **$isunknown on a concatenation.** Icarus Verilog 13 returned 1 for `$isunknown` on a concatenation of known bits, so the reset test counted false unknowns. The test now compares the XOR reduction of the outputs with 1'bx.
