@@ -71,6 +71,10 @@ Bkick xdut.tb xdut.ta I = (v(lat) < 0.5) ? {ikick}*v(kick) : 0
 
 .control
 set num_threads=1
+* Put 1 TOhm from every node to ground. Without it the first Newton step of the
+* operating point at ss_hot finds a node between the series pieces of the drawn
+* bias's rppd divider singular while the bias is off, and the run is rejected.
+option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -107,7 +107,7 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 
 **.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
 
-**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). signoff/teklo.toml now adds rshunt=1e12 (1 TOhm from every node to ground) to its simulator options, and the same operating point at ss_hot prints no warning (`signoff sim` of an op-only copy of tune_mid.sp with and without the option, 2026-12-23). The shunts carry at most a few nA in all, against the 1.67 uA of the power-down row.
+**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the three tune decks alone.
 
 ## Layout
 
