@@ -25,3 +25,15 @@ The varactor array, pair and bias are extracted, and the follower, detector and 
 | gneg ratio_sweep_min, at least 2 | 3.17 | 1.78 | 2.93 | 4.71 | 2.40 |
 
 gneg_mismatch: the least ratio_min of the 30 samples at tt was 2.92. At ss_hot, ss_cold and ff_hot the wake runs had raised ready 38.58, 48.58 and 38.45 ns after the enable when the run was stopped. The pd, stuck and pn runs had not finished.
+
+## Runs after the option was moved
+
+`signoff sim signoff/teklo.toml BENCH --corner CORNER --samples 0` on commit 1d24ab9, 2026-12-23:
+
+| Bench, corner | Figures |
+|---|---|
+| wake, tt | ready 38.49 ns after the enable, wakeup 5.27 ns, ready = 1 |
+| wake, ff_hot | ready 38.45 ns, wakeup 3.54 ns, ready = 1 |
+| tune, ss_hot | f_low 57.856 GHz, amp_min 348.84 mV, step settling 1.21 ns, the same as in the stopped CI |
+
+The wake runs at ss_cold and ff_cold had not finished when these were written down.
