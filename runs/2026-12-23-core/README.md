@@ -33,7 +33,9 @@ gneg_mismatch: the least ratio_min of the 30 samples at tt was 2.92. At ss_hot, 
 | Bench, corner | Figures |
 |---|---|
 | wake, tt | ready 38.49 ns after the enable, wakeup 5.27 ns, ready = 1 |
+| wake, ss_cold | ready 48.59 ns, wakeup 8.07 ns, ready = 1 |
+| wake, ff_cold | ready 38.45 ns, wakeup 4.14 ns, ready = 1 |
 | wake, ff_hot | ready 38.45 ns, wakeup 3.54 ns, ready = 1 |
 | tune, ss_hot | f_low 57.856 GHz, amp_min 348.84 mV, step settling 1.21 ns, the same as in the stopped CI |
 
-The wake runs at ss_cold and ff_cold had not finished when these were written down.
+The wake run at ss_hot was not repeated; in the stopped CI it raised ready 38.58 ns after the enable.
