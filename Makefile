@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots test sim signoff crossings margins clean
+.PHONY: all netlists rtl layout folded plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
 
 all: netlists rtl layout
 
@@ -79,13 +79,14 @@ signoff: netlists rtl layout folded
 	done
 
 # tune at the crossings of supply, temperature and passives, outside CI
-crossings: netlists rtl
+# Each crossing is its own target, so make -j4 crossings runs them at once.
+crossings: $(CROSSINGS:%=crossing-%)
+
+$(CROSSINGS:%=crossing-%): crossing-%: netlists rtl
 	@mkdir -p runs/crossings
-	@for corner in $(CROSSINGS); do \
-	  signoff sim benches/crossings.toml tune --corner $$corner \
-	    > runs/crossings/tune-$$corner.log 2>&1; \
-	  echo "$$corner: exit $$?"; \
-	done
+	@signoff sim benches/crossings.toml tune --corner $* --out build/crossings-$* \
+	  > runs/crossings/tune-$*.log 2>&1; \
+	  echo "$*: exit $$?"
 
 # current-source margins on the schematics at the five corners, outside CI
 margins: netlists

@@ -226,7 +226,12 @@ netlists gave AR-1 to AR-6. No limit was eased.
        peak"). With the 10 Ohm tail the pair's swing barely follows vbp, so
        the loop has too little authority. Closed, it squegged at ff and kept
        the wake-up amplitude from settling (runs/2026-12-23-loop), so the
-       macro runs with the loop open. Not met.
+       macro runs with the loop open. Three more loops acted on a
+       current-limited tail (an nMOS under each tail rppd, gate vt); they
+       met the strip limit at ss_hot but cycled at ff_cold and held 1.84 V
+       at tt, because the tail's swing doubles for about 50 mV on vt
+       (doc/design_notes.md, "A current-limited tail does not give the
+       loop a stable actuator either"). Not met.
      - tune prints each step's overshoot and settling; row loop_settling
        (at most 10 ns) gates CI and the stretch row loop_overshoot prints
        the 10% target.

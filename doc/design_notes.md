@@ -63,6 +63,16 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 
 **The closed loop broke the wake-up.** With the loop closed and the core drawn, the whole sign-off of 2026-12-23 (runs/2026-12-23-loop) found the wake-up amplitude still wandering 10 to 12% at 42 ns at tt and ff_hot, wake-up times of 43.8 ns at ss_cold and 40.5 ns at ff_cold against 30 ns, and the tune decks at Vtune = 0 squegging at ff_cold and ff_hot (the tank fell back to 0.6 mV at 29 ns at ff_cold), while it still held neither the strip nor the collector peak (1.98 V and 1.81 V at tt). Those rows were met with the fixed bias. The macro now runs with the loop open (spice/teklo.sp puts the bias cell's det input on vss, so the loop's sink never takes current from vbp), and the loop stays in teklo_bias, drawn and checked, for a later stable design. The peak rows stay open.
 
+**A current-limited tail does not give the loop a stable actuator either.** Attempts 5 to 7 gave the pair a tail device: each rppd tail (22 um) ends on its own foot, which goes to vss through a 160 um sg13_lv_nmos (MTA, MTB) whose gate vt the bias drives, with a pMOS pull-up MVU that ramps vt from the enable, the loop's sink MLS on vt instead of vbp, and MVD holding vt low in power-down. The design is kept on branch tail-loop, and its layout (pair 87.3 by 33.2 um, 2897.5 um2, DRC and LVS clean, pair_conductance met at five corners) on branch tail-layout. The runs were `signoff sim` on a scratch configuration with the pair and bias on their schematics (2026-12-23).
+
+| Attempt | Change | ss_hot | ff_cold | tt |
+|---|---|---|---|---|
+| 5 | MVU 60 uA, MLS twice MLD, 2.3 kOhm and 3 by 3 um on lg, 20 um tails | | tank started at vt = 0.55 V, swung to 0.69 V a side, died at 6.5 ns and restarted every 3.5 ns, strip 2.08 V | |
+| 6 | MVU 19 uA, MLS equal to MLD | no start 13 ns after the enable (vt 0.59 V, needs about 0.7 V) | overshoot to 0.57 V a side, then collapse to 0.12 V, and a common-mode oscillation near 108 GHz | |
+| 7 | MVU 49 uA, 4 um MLD and MLS, 2 kOhm, 30 uA threshold, 0.6 pF cap_cmim on each foot | strip 1.541 V, collector-emitter 1.381 V, amplitude 331.7 mV, 16.4 mA, overshoot 36.9% | swing cycling every 2 ns between 0.24 and 0.75 V a side, low and high decks never settled | strip 1.840 V, 23.7 mA, overshoot 28.3% |
+
+The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = vcc, so that the start-up current still follows the replica, it runs in moderate inversion at the held current of 1 to 1.5 mA a device, where the swing doubles for about 50 mV on vt. The start needs vt from about 0.45 V at ff_cold to 0.7 V at ss_hot, so a ramp fast enough for ss_hot crosses the whole ff_cold range in under a nanosecond, faster than the detector and the loop filter act, and at tt and ss_hot the loop idles with vt at vcc in triode, where it has little authority after a Vtune step. The held level was also too high, because the threshold node refl carries only MLB's gate and its 10 kOhm feed, and the gate capacitance to lt kicked it by -45 to +370 mV while the tank swung (at tt the loop held det - ref at 266 mV against 132 mV with the tank still). The 0.6 pF foot capacitors were needed because, with the tail device saturated, the emitter node saw the tail rppd in series with about 100 fF, so the pair acted as emitter followers with a capacitive emitter and oscillated in common mode near 108 GHz. The start-up ratio at ss_hot was 1.875 at full current, as with the 10 Ohm tail (1.872 on the same bench). The ways not yet tried are a tail whose current follows vt less steeply (resistance under the device's source), a vt ramp that jumps to a preset near the start level and then slows, and a capacitor on refl with a threshold that does not follow Vbe. The macro keeps the fixed 10 Ohm tail with the loop open.
+
 ## Outputs
 
 **Follower sink gate at AC ground.** With the pull-down's gate held at AC ground only the HBT drives the mixer load, and the output was 1.02 times the tank swing. Driving the sink gate from the opposite phase raised it to 1.32. The drive capacitor was later cut to 3 by 3 um to lower the end load, which leaves 303 mV at ss_cold with 0.28 V of tank drive.
@@ -103,7 +113,7 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 
 **Strip peak over 1.6 V at tt.** With the fixed bias of the first cut the strip (the varactor gates at the open end) peaks at 1.780 V against vss and 1.513 V against vtune at tt, in the start-up and Vtune-step runs of tune (runs/2026-12-23-tune, run a), against the sg13_lv model cards' 1.6 V. The tank swings 0.53 V a side once Vtune reaches vcc and the loss halves. The row varactor_peak judges it, and the amplitude loop is the fix.
 
-**Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to vcc less 0.3 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.899 V at the enable, osc_ok rose to 1.20 V on a dead tank and ready rose to 1.20 V, so restart_ok = 0, and at ff_hot (1.019 V held) ready rose as well (stuck runs at tt and ff_hot, 2026-12-23). A first version charged the node to a fixed 0.6 V, which lies under the comparator's reference at ff_hot (0.72 V), so that corner passed without testing anything. The present detector's hold node has no discharge path while off is high. The fix is a discharge switch on the hold node driven by off.
+**Restart from a charged hold node.** The stuck bench now powers the macro down after its timeout, charges the detector's hold node to vcc less 0.3 V through a bench source while pd is high, lets go 7 ns before a second enable and keeps the pair's bases at vss. At tt the hold node still held 0.899 V at the enable, osc_ok rose to 1.20 V on a dead tank and ready rose to 1.20 V, so restart_ok = 0, and at ff_hot (1.019 V held) ready rose as well (stuck runs at tt and ff_hot, 2026-12-23). A first version charged the node to a fixed 0.6 V, which lies under the comparator's reference at ff_hot (0.72 V), so that corner passed without testing anything. That detector's hold node had no discharge path while off was high. The detector now has a discharge switch on the hold node driven by off (MH2), and the stuck bench reads restart_ok = 1.
 
 **.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
 
