@@ -19,7 +19,7 @@ TEKLO is a 60 GHz-band voltage-controlled oscillator hard macro for the transmit
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-23 in runs/2026-12-23-core: `bash .ci/run` in a clean clone of commit 56683e0 on eight cores with an empty environment, stopped after its tune and gneg runs because its wake run at tt had aborted (see that folder's README). The power-down figure is from the whole sign-off run of runs/2026-12-23-loop, whose pd run the loop does not touch. The varactor array, the pair and the bias are simulated as drawn and extracted (capacitance only, the varactors and bias with their parallel fingers folded by layout/fold.py), the follower, detector and comparator on their schematics with estimated wire loads, and the line as its RLRC model. signoff labels such runs "on the schematic", because not every cell is drawn. Frequencies and amplitudes are from transients (the tune command, read by tools/teklo_wave.py), ratios from AC (benches/gneg.sp). The amplitude loop is left open in this run (spice/teklo.sp, and runs/2026-12-23-loop for the run with it closed). A dash means that the run gave no figure.
+Every figure below comes from the CI run of 2026-12-23 in runs/2026-12-23-ci-core: `bash .ci/run` in a clean clone of commit b10649c on eight cores with an empty environment, which passed with SIGNOFF OPEN. The varactor array, the pair and the bias are simulated as drawn and extracted (capacitance only, the varactors and bias with their parallel fingers folded by layout/fold.py), the follower, detector and comparator on their schematics with estimated wire loads, and the line as its RLRC model. signoff labels such runs "on the schematic", because not every cell is drawn. Frequencies and amplitudes are from transients (the tune command, read by tools/teklo_wave.py), ratios from AC (benches/gneg.sp). The amplitude loop is left open (spice/teklo.sp). A blank means that the row is not judged at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -31,20 +31,23 @@ Every figure below comes from the CI run of 2026-12-23 in runs/2026-12-23-core: 
 | gneg_mismatch, least of 30 samples | at least 2 | 2.92 | | | | |
 | gneg_sweep, least of 11 Vtune points, project row | at least 2 | 3.17 | 1.78 | 2.93 | 4.71 | 2.40 |
 | active_current (mA) | at most 25 | 30.03 | | | | |
-| pd_current (uA), runs/2026-12-23-loop | at most 2 | | | | | 1.67 |
+| pd_current (uA) | at most 2 | | | | | 1.67 |
 | collector_peak, Vce peak (V), project row | at most 1.6 | 1.81 | 1.50 | 1.64 | 2.05 | 1.96 |
 | varactor_peak, strip peak (V), project row | at most 1.6 | 1.98 | 1.68 | 1.78 | 2.23 | 2.17 |
 | loop_settling after a Vtune step (ns), project row | at most 10 | 1.04 | 1.21 | 0.86 | 1.21 | 1.23 |
 | loop_overshoot (%), stretch | at most 10 | 0.16 | 12.45 | 0.06 | 0.04 | 0.04 |
 | iref_headroom (V), project row | at least 0.25 | 0.50 | 0.39 | 0.32 | 0.64 | 0.71 |
 
-f_low at ff_cold reads 57.9998 GHz, so band_low is met with no margin there. The supply current at the fast corners (38 to 41 mA) and the peaks show what the open loop costs. wakeup, function_tt, function, no_false_ready, no_false_ready_after_pd and phase_noise have no figure from this run. In the closed-loop run of runs/2026-12-23-loop the stuck rows were met at every corner and the phase-noise estimate read -95.7 to -100.2 dBc/Hz.
+| wakeup (ns) | at most 30 | 5.27 | 8.00 | 8.07 | 4.14 | 3.54 |
+| function (ready raised) | 1 | 1 | 1 | 1 | 1 | 1 |
+| no_false_ready, no_false_ready_after_pd, project rows | 1 | 1 | 1 | 1 | 1 | 1 |
+| phase_noise at 1 MHz, Leeson estimate (dBc/Hz), stretch | at most -85 | -98.9 | -95.7 | -98.7 | -100.2 | -98.4 |
 
-The wake runs of the stopped CI raised ready 38.58, 48.58 and 38.45 ns after the enable at ss_hot, ss_cold and ff_hot before the stop. Each row that is missed stands in signoff/pending with its reason.
+f_low at ff_cold reads 57.9998 GHz, so band_low is met with no margin there. The supply current at the fast corners (38 to 41 mA) and the peaks show what the open loop costs. Each row that is missed stands in signoff/pending with its reason. The crossings of supply, temperature and passives (runs/crossings, schematic netlists) meet every row that the corners meet except the amplitude at ss_best_hot (227 mV).
 
 ### Tuning curve
 
-Oscillation frequency by AC (gneg, the resonance of the whole loaded core) at 11 Vtune points from 0 to vcc, in GHz, from the same run. The transient differs from AC by -1.5% to +2.8% at the low end and reads 1.7 to 3.7% higher at the top, where the swing is largest. Most of the tuning lies between 0.4 and 0.7 of vcc, where the inversion varactor's C-V step sits.
+Oscillation frequency by AC (gneg, the resonance of the whole loaded core) at 11 Vtune points from 0 to vcc, in GHz, from the gneg runs of runs/2026-12-23-core, on the netlists that CI of runs/2026-12-23-ci-core ran. The transient differs from AC by -1.5% to +2.8% at the low end and reads 1.7 to 3.7% higher at the top, where the swing is largest. Most of the tuning lies between 0.4 and 0.7 of vcc, where the inversion varactor's C-V step sits.
 
 | Corner | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 1.0 (x vcc) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -125,8 +128,8 @@ The core is 10632.9 um2 in all, three quarters of it the bias, which is one 390 
 
 ## CI time
 
-No complete CI run of the committed state was made. The whole sign-off with the loop closed (runs/2026-12-23-loop) took 1858 s for the macro's configuration on eight cores, and about a minute for each drawn cell's configuration. The stopped CI of runs/2026-12-23-core had finished every tune and gneg run 23 minutes into its sign-off. Each tune command runs its three decks at once while signoff counts one job, so a CI run keeps more processes than cores busy. The CPU time of each tune deck at tt was 3.1 (mid), 6.7 (low) and 7.1 (high) minutes, and 7.2 to 8.8 minutes a deck at ss_hot (runs/2026-12-23-core/tune.txt and the command logs). Earlier CI times, on the schematic first cut, are in runs/2026-12-23-ci (15.9 minutes on eight cores, 53 on two).
+CI of runs/2026-12-23-ci-core took 2734 s (45.6 minutes) on eight cores and 290 CPU minutes, which .ci/run prints at its end. That is over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). Another simulation job shared the machine during part of that run. Each tune command runs its three decks at once while signoff counts one job, and each wake run must reach ready (38.5 to 48.6 ns after the enable) before it stops, so these two benches set the cost. Earlier CI times, on the schematic first cut, are in runs/2026-12-23-ci (15.9 minutes on eight cores, 53 on two).
 
 ## Open items
 
-Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open items are the amplitude loop, which squegs when closed and is left open, so the strip and collector peaks exceed the kit's 1.6 V and the supply current at tt exceeds 25 mA, and the start-up ratio at ss_hot (1.78 against 2). The real-number model, the sequencer's sign-off benches and OpenROAD flow and three of the planted faults are not built yet. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
+Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open items are the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open, so the strip and collector peaks exceed the kit's 1.6 V and the supply current at tt exceeds 25 mA, and the start-up ratio at ss_hot (1.78 against 2). The real-number model, the sequencer's sign-off benches and OpenROAD flow and three of the planted faults are not built yet. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
