@@ -85,6 +85,8 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 **Follower transfer at the held swing.** The outputs bench now drives the tank stand-in at the swing that the loop is to hold (0.35 V a side at 1.08 V and 0.2 V at 1.32 V, straight between) and prints the follower's gain a side. At ss_cold it gives 339 mV from 0.35 V a side, a gain of 0.48 a side, with the emitter's least level at 72 mV (outputs, ss_cold, scratch configuration). With the vbn units widened, the sinks reached their designed mirror ratio, and with the former 1 um gpd diode the followers drew 12 to 13 mA at ff_cold. The gpd diode is now two fingers, so the 40 um sinks carry 20 times the 200 uA of MB3 (5.1 mA for both followers at ss_cold). At ff_cold the stand-in tank oscillated on its own, through the follower's negative input conductance, even with its source resistors lowered from 170 to 100 Ohm, so the calibration steps read 11 mV where 50 mV was asked and the ff transfer has no figure. Open: the ff gain of 0.9 a side is not shown, and the ff runs have not been repeated with the two-finger diode.
 
+**Follower gain under 0.9 at 1.32 V.** Driven from antiphase sources at vcc through 2 Ohm, which leave the follower's negative input conductance (about -2 mS a side) no resonance to make oscillate, the macro's follower gives 0.81 a side at ff_cold and 0.78 at ff_hot at the held 0.2 V. The gain is lost in the base divider (0.87 of the tank), in the 40 um sink's 20 fF and 1.4 mS at the output, and in large-signal compression. On branch follower the couplers are 24 um, the followers Nx=4, the sinks 32 um and the opposite-phase drive 4.5 um, which gives 0.923 and 0.918, 328 mV from 0.35 V a side at ss_cold, 6.42 mA at tt against 7.53 mA, and saturation margins of 52.6 and 128 mV for the follower's mirror at ss_hot and ss_cold (make outputs and margins on that branch, 2026-12-23). It adds 4.3 fF of differential load to the open end, which took f_high at ss_hot from 65.37 to 64.65 GHz in the tune transient, and it is not merged until the tune runs at every corner. The comparator also fails to trip at 100 mV a side at four corners on that bench, because the detector rises only 17 to 25 mV against its 32 mV offset.
+
 ## Benches
 
 **The sequencer image runs once an ngspice process.** The tune bench first ran three transients with `alter` between them, and the second failed with "This VVP simulation has already run and can not be reused". The three tuning points now follow one another in a single transient, with Vtune stepped through its 1 kOhm source.
