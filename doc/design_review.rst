@@ -241,9 +241,12 @@ netlists gave AR-1 to AR-6. No limit was eased.
      - serious
      - The outputs bench drives the follower at the held swing and prints its
        gain. 340 mV comes from 0.35 V a side at ss_cold (gain 0.49 a side).
-       The 0.9 gain at 1.32 V is not shown, because the bench's stand-in
-       tank oscillates through the follower's negative input conductance at
-       ff_cold.
+       Driven from 2 Ohm sources, which the follower's negative input
+       conductance cannot make oscillate, the follower gives 0.81 and 0.78 a
+       side at ff_cold and ff_hot, short of 0.9. A resized follower on
+       branch follower gives 0.923 and 0.918 (make outputs) but adds 4.3 fF
+       to the open end and is not merged until tune runs at every corner.
+       Not met.
      - benches/outputs.sp (not in CI; scratch runs of 2026-12-23). The row
        amplitude on the macro judges the output at every corner.
    * - FR-6
@@ -263,7 +266,7 @@ netlists gave AR-1 to AR-6. No limit was eased.
        tune decks' step (doc/design_notes.md). The drawn varactors and bias
        are simulated with their parallel fingers folded into m lines
        (layout/fold.py), which keeps the cost of the schematic.
-     - CI time in README.md (runs/2026-12-23-core).
+     - CI time in README.md (runs/2026-12-23-ci-core, 2734 s and 290 CPU minutes, over the budget; pending ci_time).
    * - FR-8
      - pn: .noise stops with "Too many iterations without convergence"
        although op and ac converge, so the stretch row has no figure.
@@ -323,7 +326,7 @@ netlists gave AR-1 to AR-6. No limit was eased.
      - serious
      - The follower's pull-down bias and base feed were resized for the held
        swing; see FR-5.
-     - Row amplitude at ss_cold (CI run runs/2026-12-23-core); benches/outputs.sp.
+     - Row amplitude at ss_cold (CI run runs/2026-12-23-ci-core); benches/outputs.sp.
    * - AR-5
      - CI: wake must run to ready plus 5 ns and tune must read after the loop
        settles, so 150 CPU minutes cannot hold at the first cut's cost per
@@ -332,7 +335,7 @@ netlists gave AR-1 to AR-6. No limit was eased.
      - The budget is built from each bench's measured CPU time per simulated
        ns (runs/2026-12-23-tune/README.md), tune is split over three decks,
        and every run stops once its figures are taken.
-     - CI time in README.md (runs/2026-12-23-core).
+     - CI time in README.md (runs/2026-12-23-ci-core).
    * - AR-6
      - Re-enable: in power-down the bleed stops and the hold node keeps its
        charge, so osc_ok reads high on a dead tank and the pair restarts at
