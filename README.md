@@ -128,7 +128,7 @@ The core is 10632.9 um2 in all, three quarters of it the bias, which is one 390 
 
 ## CI time
 
-CI of runs/2026-12-23-ci-core took 2734 s (45.6 minutes) on eight cores and 290 CPU minutes, which .ci/run prints at its end. That is over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). Another simulation job shared the machine during part of that run. Each tune command runs its three decks at once while signoff counts one job, and each wake run must reach ready (38.5 to 48.6 ns after the enable) before it stops, so these two benches set the cost. Earlier CI times, on the schematic first cut, are in runs/2026-12-23-ci (15.9 minutes on eight cores, 53 on two).
+CI of runs/2026-12-23-ci-core took 2734 s (45.6 minutes) on eight cores and 290 CPU minutes, which .ci/run prints at its end. Another simulation job shared the machine during part of that run. A second run of a later commit with the machine to itself took 1898 s (31.6 minutes) and 219 CPU minutes (same folder). Both are over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). Each tune command runs its three decks at once while signoff counts one job, and each wake run must reach ready (38.5 to 48.6 ns after the enable) before it stops, so these two benches set the cost. Earlier CI times, on the schematic first cut, are in runs/2026-12-23-ci (15.9 minutes on eight cores, 53 on two).
 
 ## Open items
 
