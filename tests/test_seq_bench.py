@@ -1,5 +1,7 @@
 """TEKLO sequencer bench script tests."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -69,3 +71,13 @@ def test_hung_bench_is_stopped(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(teklo_seq.BenchError, match="missing source"):
         teklo_seq.run_bench("nothing", [tmp_path / "absent.sv"], "absent", tmp_path)
+
+
+def test_benches_pass_on_the_sequencer(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "teklo_seq.py")], capture_output=True,
+                            text=True, env=environment, timeout=600)
+    print(f"exit {result.returncode}\n{result.stdout}{result.stderr}")
+    assert result.returncode == 0
+    lines = [line for line in result.stdout.splitlines() if " = " in line]
+    assert lines == ["failures = 0", "unknowns = 0"]

@@ -16,7 +16,6 @@ module tb_teklo_vco;
     localparam time PERIOD = 10_000;
     localparam int RUN = 0;
     localparam int STUCK = 1;
-    localparam int CASES = 6;
 
     // Ready comes on the fourth edge after osc_ok, and timeout 32 cycles after
     // the synchronised enable, which is the 34th edge after pd falls. osc_ok
@@ -243,7 +242,7 @@ module tb_teklo_vco;
         rst_n[STUCK] = 1'b1;
         repeat (3) @(posedge clk);
 
-        // Enable to ready with a running tank
+        // Qualify a running tank from the enable
         begin_case("enable_running");
         after_edge(3000);
         qualify("enable");
@@ -253,7 +252,7 @@ module tb_teklo_vco;
         power_down(RUN);
         end_case();
 
-        // A tank that never starts times out
+        // Time out a tank that never starts
         begin_case("dead_tank");
         after_edge(3000);
         time_out("enable");
@@ -262,7 +261,7 @@ module tb_teklo_vco;
         power_down(STUCK);
         end_case();
 
-        // A pd pulse shorter than one clock period
+        // Pulse pd for less than one clock period
         begin_case("short_pd_pulse");
         after_edge(1000);
         qualify("before the pulse");
@@ -293,7 +292,7 @@ module tb_teklo_vco;
         power_down(STUCK);
         end_case();
 
-        // pd with the clock stopped
+        // Power down and enable with the clock stopped
         begin_case("pd_clock_stopped");
         after_edge(1000);
         qualify("before the clock stops");
@@ -376,7 +375,7 @@ module tb_teklo_vco;
         rst_n[STUCK] = 1'b1;
         end_case();
 
-        // The enable on both clock phases
+        // Enable on both clock phases
         begin_case("enable_phases");
         for (int phase = 0; phase < 2; phase++) begin
             after_edge(phases[phase]);

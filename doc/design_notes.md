@@ -18,6 +18,10 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Wake-up read late.** The first wake measurement took each cycle's amplitude from the raw sample peaks, which fall between time steps, so cycles near the final amplitude read outside the 10% band and the figure came late. Each peak is now refined by a parabola through the three samples around it.
 
+**String parameters into the model.** The first compile of the model bench (tests/seq/tb_teklo_vco.sv, 2026-12-23) stopped in Icarus Verilog 13 with "Unable to bind variable `RUNNING'", where a string parameter of the bench overrode the model's PARAMS. A string literal binds, so the bench takes its two parameter files as the macros RUNNING_PARAMS and DEAD_PARAMS, which tools/teklo_seq.py defines with -D.
+
+**The flow reports one slack for both corners.** The stock flow's 6_finish.rpt and 6_report.json give the worst slack over the slow and fast Liberty corners together, and OpenROAD 26Q2 rejects `report_worst_slack -corner` (report_checks takes `-scenes`). flow/corners.tcl now runs after the final extraction as POST_FINAL_REPORT_TCL and writes 6_corners.rpt with the slack of every path group at each corner, and tools/teklo_flow.py fails unless the worst of those equals the flow's own worst slack to 1 ps. In the flow run of build/flow the worst setup path at the slow corner is the 3 ns bound from rst_n to a flop's RESET_B (1.6638 ns), ahead of the worst clk path (4.8956 ns).
+
 ## Resonator and pair
 
 **Band far below 58 to 63 GHz.** The first core tuned only 52.1 to 54.0 GHz at tt (gneg). About 60 fF of differential load sat at the open end (follower 36 fF, pair 18 fF, detector 3.4 fF, routing), as much as the whole line's strip capacitance, and the varactors held too small a share to tune. The follower's opposite-phase sink-gate drive was cut from 97 fF to about 10 fF (follower load 36 to 20 fF), each strip node now carries six 1.5 um varactor fingers, and the loop inductance per section was lowered from 7 pH to 3.7 pH with the series resistance scaled to keep the line Q at 20. The band now reads 55.7 to 65.4 GHz at tt by AC (gneg, CI run) and 56.9 to 65.9 GHz in transient (tune, CI run).
