@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
+.PHONY: all netlists rtl layout folded plots wake-record test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
 
 all: netlists rtl layout
 
@@ -62,6 +62,11 @@ build/folded/teklo_bias.spice: build/layout/teklo_bias.gds build/teklo_bias.spic
 # pictures of the drawn cells for the documents
 plots: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
+
+# wake waveform at tt for the datasheet, kept under build/ only
+wake-record: netlists rtl layout folded
+	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out build/wake-tt
+	git describe --always --dirty > build/wake-tt/commit.txt
 
 # the test command of the README
 test: netlists rtl layout folded

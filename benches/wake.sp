@@ -75,6 +75,6 @@ let timeout_high = v(timeout)[last] gt v(vddd)[last]/2
 let ready_ok = ready_high * (1 - timeout_high)
 echo "ready = $&ready_ok"
 let vd = v(outp) - v(outn)
-wrdata wake.txt vd v(pd) v(vddd)
+wrdata wake.txt vd v(pd) v(vddd) v(ready)
 .endc
 .end
