@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots wake-record test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
+.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
 
 all: netlists rtl layout
 
@@ -65,8 +65,17 @@ plots: layout
 
 # wake waveform at tt for the datasheet, kept under build/ only
 wake-record: netlists rtl layout folded
+	@mkdir -p build
+	git describe --always --dirty > build/wake-tt.commit
 	signoff sim $(CONFIG) wake --corner tt --samples 0 -j 1 --out build/wake-tt
-	git describe --always --dirty > build/wake-tt/commit.txt
+	mv build/wake-tt.commit build/wake-tt/commit.txt
+
+# datasheet curves from the model's records, a CI run record and the wake waveform
+MODEL_RECORDS ?= runs/model
+CI_RUN ?= runs/2026-12-23-ci-core
+WAKE_RUN ?= build/wake-tt
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --model $(MODEL_RECORDS) --ci $(CI_RUN) --wake $(WAKE_RUN) --out doc
 
 # the test command of the README
 test: netlists rtl layout folded
