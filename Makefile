@@ -74,8 +74,9 @@ wake-record: netlists rtl layout folded
 MODEL_RECORDS ?= runs/model
 CI_RUN ?= runs/2026-12-23-ci-core
 WAKE_RUN ?= build/wake-tt
+PLOTS_OUT ?= doc
 datasheet-plots:
-	$(PYTHON) tools/datasheet_plots.py --model $(MODEL_RECORDS) --ci $(CI_RUN) --wake $(WAKE_RUN) --out doc
+	$(PYTHON) tools/datasheet_plots.py --model $(MODEL_RECORDS) --ci $(CI_RUN) --wake $(WAKE_RUN) --out $(PLOTS_OUT)
 
 # the test command of the README
 test: netlists rtl layout folded

@@ -48,11 +48,11 @@ def test_plots_from_generated_records(tmp_path):
     out = tmp_path / "out"
     result = run_tool(out)
     assert result.returncode == 0
-    for name in ("tuning", "amplitude", "wakeup"):
+    for name, size in (("tuning", (768, 552)), ("amplitude", (768, 552)), ("wakeup", (768, 720))):
         path = out / f"{name}.png"
         assert path.stat().st_size < 100 * 1024, f"{name}.png is {path.stat().st_size} bytes"
         height, width = image.imread(path).shape[:2]
-        assert (width, height) == (768, 552)
+        assert (width, height) == size
 
     # each corner's transistor figures go to their own corner and row
     for corner in CORNERS:

@@ -28,6 +28,7 @@ PLOTS = ("tuning", "amplitude", "wakeup")
 WAKE_CORNER = "tt"
 DPI = 120
 SIZE = (6.4, 4.6)
+WAKE_SIZE = (6.4, 6.0)
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue",
            "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 LIMIT_COLOUR = "tab:purple"
@@ -271,27 +272,33 @@ def plot_wakeup(folder, wake, wake_source):
     envelope = [amplitude * 1e3 for _, _, amplitude in wake["cycles"]]
     enable, ready = wake["enable"] * 1e9, wake["ready"] * 1e9
     settled = enable + wake["wakeup"] * 1e9
+    edges = ((enable, "tab:green", f"enable (pd falls), {enable:.2f} ns"),
+             (settled, "tab:purple", f"envelope within 10%, {settled - enable:.2f} ns after the enable"),
+             (ready, "tab:red", f"ready rises, {ready - enable:.2f} ns after the enable"))
 
-    figure, axes = pyplot.subplots(figsize=SIZE)
-    figure.subplots_adjust(left=0.11, right=0.97, top=0.91, bottom=0.2)
-    axes.plot(time_ns, signal_mv, color="tab:blue", linewidth=0.5, antialiased=False, label="outp - outn")
-    axes.plot(middles, envelope, color="black", linewidth=1.0, label="envelope, peak of each cycle")
-    axes.plot(middles, [-value for value in envelope], color="black", linewidth=1.0)
-
-    # mark the enable, the settled envelope and ready
-    for at, colour, text in ((enable, "tab:green", f"enable (pd falls), {enable:.2f} ns"),
-                             (settled, "tab:purple", f"settled within 10%, {settled - enable:.2f} ns after enable"),
-                             (ready, "tab:red", f"ready rises, {ready - enable:.2f} ns after enable")):
-        axes.axvline(at, color=colour, linestyle="--", linewidth=1, label=text)
+    figure, (whole, start) = pyplot.subplots(2, 1, figsize=WAKE_SIZE)
+    figure.subplots_adjust(left=0.11, right=0.97, top=0.94, bottom=0.22, hspace=0.45)
+    for axes in (whole, start):
+        axes.plot(time_ns, signal_mv, color="tab:blue", linewidth=0.5, antialiased=False, label="outp - outn")
+        axes.plot(middles, envelope, color="black", linewidth=1.0, label="envelope, peak of each cycle")
+        axes.plot(middles, [-value for value in envelope], color="black", linewidth=1.0)
+        for at, colour, text in edges:
+            axes.axvline(at, color=colour, linestyle="--", linewidth=1, label=text)
+        axes.set_ylabel("outp - outn (mV)")
+        axes.grid(alpha=0.3)
     print(f"wakeup: enable {enable:.3f} ns, settled {settled - enable:.3f} ns and ready {ready - enable:.3f} ns"
           f" after it, {len(envelope)} cycles")
 
-    axes.set_xlim(0, time_ns[-1])
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("output, outp - outn (mV)")
-    axes.set_title("TEKLO wake-up at tt: output from the enable to ready", fontsize=10)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower right")
+    # show the whole run, then the growth from the first counted cycle to the settled envelope
+    whole.set_xlim(0, time_ns[-1])
+    whole.set_xlabel("time (ns)")
+    whole.set_title("TEKLO wake-up at tt: output from the enable to ready", fontsize=10)
+    first = wake["cycles"][0][0] * 1e9
+    start.set_xlim(max(0.0, first - 0.3), min(time_ns[-1], settled + 0.5))
+    start.set_xlabel("time (ns)")
+    start.set_title("start of oscillation, enlarged", fontsize=9)
+    handles, labels = whole.get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, loc="lower center", ncol=2, bbox_to_anchor=(0.5, 0.03))
     caption(figure, [f"Waveform: {wake_source}, wake bench at {WAKE_CORNER} ({wake['path']}, commit {wake['commit']})."])
     return save(figure, folder, "wakeup")
 
