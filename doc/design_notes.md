@@ -121,6 +121,49 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 **Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the three tune decks alone.
 
+## Planted faults
+
+Two circuit faults stand in signoff/teklo.toml as `[[fault]]` entries. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
+
+| Fault | Slip | Row | Without | With |
+|---|---|---|---|---|
+| vccs_header_on | The vccs header MH1 of teklo_bias has its gate on `on`, the enable's active-high phase, instead of `off` | pd_current at ff_hot (at most 2 uA) | 1.67 uA | 1037.7 uA, of which 1036.1 uA passes the header |
+| cross_coupler_own_base | The coupler CCA1 of teklo_pair runs from the base ba to its own collector ta instead of tb | gneg_low (at least 2) | 3.17 at tt | -0.55 at tt |
+
+The figures come from `signoff sim signoff/teklo.toml pd --corner ff_hot -j 2 --samples 0` and `signoff sim signoff/teklo.toml gneg --corner CORNER -j 2 --samples 0`, run on 2026-12-23 in a patched copy of commit 419cf39 and, without the patch, in the working tree (build/pd-clean and build/gneg-clean). With the header on in power-down, vccs stays at vcc and the rhigh base feeds of the follower and detector conduct into their power-down pull-downs. The same slip turns the header off while the macro runs, which the pd row does not see.
+
+With the coupler on its own collector the pair has no cross-coupled loop left. It then loads the tank instead of cancelling its loss at every corner, and its capacitance at the open end falls from 67.7 to 30.5 fF at tt, which moves the resonance by AC up to 62.9 GHz at Vtune = 0. A model amplitude taken from this pair's conductance has nothing to sustain the oscillation.
+
+| Corner | ratio_low | ratio_high | g_pair at Vtune = 0 (mS) | f_low by AC (GHz) |
+|---|---|---|---|---|
+| tt | -0.553 (3.174 without) | -1.468 (6.034 without) | +4.63 (-24.93 without) | 62.92 (56.78 without) |
+| ss_hot | -0.484 | -1.157 | +4.29 | |
+| ss_cold | -0.586 | -1.594 | +4.26 | |
+| ff_cold | -0.644 | -1.836 | +5.37 | |
+| ff_hot | -0.442 | -1.184 | +4.38 | |
+
+gneg_low is open at ss_hot without the fault (1.78, signoff/pending), so that corner alone cannot show the catch. The other four pass without the fault (runs/2026-12-23-ci-core) and fail with it.
+
+**The fault check reran the whole specification.** `signoff run signoff/teklo.toml --only faults -j 2` started the two patched runs and, beside them, a clean run (`signoff run --only =spec --items=`) with an empty item list, which began the three tune decks at tt. It was stopped after about 45 s, so it reported no verdict. The patched pd run had finished by then and failed as intended (pd_current 1037.68 uA at ff_hot), and the patched gneg run had started four of its five corners. Whether a whole `signoff run` does the same is not known, because none was run.
+
+### Datasheet plots
+
+tools/datasheet_plots.py draws the datasheet's curves from run records, and `make datasheet-plots` runs it with a Python that has the packages of requirements.txt. Each plot is a small PNG at 120 dpi, titled with what it shows, with a caption that names its source (model, schematic or extracted core) and the records it was drawn from. The band and amplitude limits are read from signoff/teklo.limits.toml.
+
+| Plot | Shows | Read from |
+|---|---|---|
+| doc/tuning.png | frequency against Vtune at the five corners, the model's curves with the transistors' band_low and band_high as markers at 0 and vcc, and the 58.0 and 63.0 GHz limits | MODEL_RECORDS/curve-CORNER.csv (default runs/model), CI_RUN/values.csv (default runs/2026-12-23-ci-core) |
+| doc/amplitude.png | output amplitude against Vtune at the five corners, the transistors' amplitude row as a bar across the tuning range, and the 300 mV limit | the same |
+| doc/wakeup.png | outp - outn of the wake run at tt with its envelope, the enable, the envelope's entry into 10% of its final value and the rising ready, and the start of oscillation enlarged | WAKE_RUN (default build/wake-tt) |
+
+`make wake-record` runs the wake bench at tt into build/wake-tt (about 10 CPU minutes) and writes the commit it ran on to build/wake-tt/commit.txt. Neither is committed. The script checks every record before it draws anything and exits with a message on a missing file, a garbled or missing value, a model record that is not 41 points from 0 to vcc, a CI record without one of the three rows at one of the five corners, or a wake waveform without its ready column. `--plots wakeup` draws the wake plot alone.
+
+The model's records did not exist when the script was written, so doc/tuning.png and doc/amplitude.png are not made yet. The script was run on the generated records of tests/cases/datasheet/ together with the real CI record and wake run. doc/wakeup.png comes from the wake run at tt of 2026-12-23 on commit 14f0143 (`make wake-record`): enable at 2.09 ns, the envelope within 10% 5.27 ns after it (wakeup_ns = 5.268), and ready 38.41 ns after it (ready_ns = 38.494 from the deck's scheduled enable). No picture of the whole core is made, because the three drawn cells are not placed in a common layout and the line is a model.
+
+**The wake waveform had no ready.** wake.txt held outp - outn, pd and vddd, so the ready edge could not be read from it. The wake bench now writes v(ready) as a fifth column, and tools/teklo_wave.py reads the first four as before.
+
+**The wake plot of the test record came out at 112.5 kB.** The antialiased 4 GHz waveform of the generated wake run compressed badly. The waveform is now drawn without antialiasing, which gives 74 kB for that record and 76 kB for the wake run at tt.
+
 ## Layout
 
 The core is drawn by layout/teklo_core.py from the kit's PCells, and `make layout` writes build/layout/teklo_varactors.gds, teklo_pair.gds and teklo_bias.gds (one KLayout process, about 3 s). `make plots` renders doc/teklo_varactors.png, doc/teklo_pair.png and doc/teklo_bias.png from those files, at 20 pixels per um or narrower where a cell is longer than 100 um. Each cell's device sizes sit in one table at the top of the script (VARACTORS, PAIR, BIAS_PMOS, BIAS_LOOP, BIAS_NMOS, BIAS_RES and BIAS), in the schematic's values, so that a resized schematic changes only its table. Every figure below comes from `signoff run -j 2 signoff/CELL.toml` or `signoff extract` on 2026-12-23, unless the entry names another run. The last runs used the pair and bias schematics as they stood at 07:22 UTC, unchanged from the copy that the layouts were drawn to.
