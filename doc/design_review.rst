@@ -49,7 +49,8 @@ project that covers the finding.
        50 mV with little capacitance, at least 0.2 V per side at its base,
        and its input capacitance counted in the resonator's end load.
      - Row amplitude at every corner, read at Vtune = 0, vcc/2 and vcc
-       (benches/tune.sp).
+       (the tune command, benches/tune_low.sp, tune_mid.sp and
+       tune_high.sp).
    * - DR-5
      - gneg at ss_hot, Vtune = 0, with the pair sized for a ratio of 3 at tt:
        gm falls and the tank loss rises, so the ratio reads 1.4 to 2.15.
@@ -72,9 +73,11 @@ project that covers the finding.
        charge; in wake a single early kick decays before the pair has gain.
      - serious for wake, minor for tune
      - The start is a bench current pulse carrying C_eq x 1 mV into the open
-       end, once after the operating point in tune and pn, and every 0.5 ns
-       from the enable edge in wake until the tank passes 10 mV.
-     - Rows wakeup and function; the start of benches/tune.sp.
+       end, once after the operating point in pn, and every 0.5 ns from the
+       start in tune and from the enable edge in wake until the tank passes
+       10 mV.
+     - Rows wakeup and function; the start of benches/tune_low.sp,
+       tune_mid.sp and tune_high.sp.
    * - DR-8
      - ff at vcc = 1.08 V, Vtune = 0, with the accumulation varactor: the
        low-end C falls and f_low moves to 58.7 GHz.
