@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
+.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
 
 all: netlists rtl layout
 
@@ -77,6 +77,10 @@ WAKE_RUN ?= build/wake-tt
 PLOTS_OUT ?= doc
 datasheet-plots:
 	$(PYTHON) tools/datasheet_plots.py --model $(MODEL_RECORDS) --ci $(CI_RUN) --wake $(WAKE_RUN) --out $(PLOTS_OUT)
+
+# datasheet tables from its template, a CI run record and the model's records
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(CI_RUN) --model $(MODEL_RECORDS)
 
 # the test command of the README
 test: netlists rtl layout folded

@@ -23,9 +23,14 @@ TEKLO tune bench at Vtune = vcc, then a step to 0
 * A check passes when the tank's half swing moved by under 0.3% since the last chunk,
 * and after the step when Vtune is also within 50 mV of its new value. The points are
 * read before the step, so the step's end needs only the new amplitude.
+* A point is read only once the supply current has also moved by under 0.5% over each
+* of the last two chunks, because the bias overshoots and rings for about 10 ns after the enable,
+* and the pair's capacitance, and with it the frequency, follows the current while the
+* voltage-limited swing does not.
 .param chunk=0.5n
 .param window=0.45n
 .param settle_band=3m
+.param current_band=5m
 .param vtune_band=50m
 .param tgrow=10n
 .param tlimit=30n
@@ -73,6 +78,7 @@ Bkick xdut.tb xdut.ta I = (v(lat) < 0.5) ? {ikick}*v(kick) : 0
 .csparam chunk={chunk}
 .csparam window={window}
 .csparam settle_band={settle_band}
+.csparam current_band={current_band}
 .csparam vtune_band={vtune_band}
 .csparam tgrow={tgrow}
 .csparam tlimit={tlimit}
@@ -86,7 +92,7 @@ option rshunt=1e12
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.xcore.xpair.e) v(vtune) v(vtune_src) v(xdut.det) v(xdut.ref)
+save v(outp) v(outn) v(xdut.ta) v(xdut.tb) v(xdut.xcore.xpair.e) v(vtune) v(vtune_src) v(xdut.det) v(xdut.ref) i(vvcc_meter)
 
 * run until the tank has settled at the first point
 let tnext = tstart + 1n
@@ -97,6 +103,8 @@ if time[length(time) - 1] lt tnext
   quit 1
 end
 let amp_prev = 0
+let idd_prev = 0
+let idd_older = 0
 let done = 0
 while done = 0
   let vdt = v(xdut.ta) - v(xdut.tb)
@@ -104,8 +112,12 @@ while done = 0
   meas tran top max vdt from=$&tfrom to=$&tnext
   meas tran bottom min vdt from=$&tfrom to=$&tnext
   let amp = (top - bottom)/2
-  let done = (amp gt 10m) * (abs(amp - amp_prev) lt settle_band*amp)
+  meas tran idd_now avg i(vvcc_meter) from=$&tfrom to=$&tnext
+  let idd_steady = (abs(idd_now - idd_prev) lt current_band*abs(idd_now)) * (abs(idd_prev - idd_older) lt current_band*abs(idd_now))
+  let done = (amp gt 10m) * (abs(amp - amp_prev) lt settle_band*amp) * idd_steady
   let amp_prev = amp
+  let idd_older = idd_prev
+  let idd_prev = idd_now
   if done = 0
     let tnext = tnext + chunk
     if (amp lt 10m) * (tnext gt tstart + tgrow)

@@ -88,7 +88,8 @@ pd high or rst_n low clears bias_en, ready, timeout and the sequencer's counter 
 | teklo_line | spice/teklo_line.sp | RLRC ladder (2.58 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
 | teklo_core, teklo | spice/teklo_core.sp, spice/teklo.sp | Line, varactors and pair, then the whole macro |
 | teklo_seqio | spice/teklo_seqio.sp | The sequencer in ngspice through d_cosim (Icarus), with a kit standard cell on each crossing |
-| teklo_seq | rtl/teklo_seq.sv | Sequencer |
+| teklo_seq | rtl/teklo_seq.sv | Sequencer, taken through the kit's stock OpenROAD flow by tools/teklo_flow.py (flow/) |
+| teklo_vco | rtl/teklo_vco.sv | Real-number model of the macro's pins, with the sequencer's RTL inside, for a system bench |
 
 ## Using the project
 
@@ -103,6 +104,10 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make margins` | The current-source margins on the schematics at the five corners (benches/margins.toml), logged under runs/margins/ (outside CI) |
 | `make sim BENCH=tune CORNER=tt` | One bench at one corner through `signoff sim` |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make model-records` | The model's block runs and tuning curve at the five corners (benches/model.toml), written to runs/model/ (outside CI) |
+| `make wake-record` | The wake bench at tt into build/wake-tt/, for the datasheet's wake-up plot (outside CI) |
+| `make datasheet-plots CI_RUN=runs/NAME` | The datasheet's tuning, amplitude and wake-up plots in doc/ from runs/model/, that CI run's record and the wake run |
+| `make datasheet CI_RUN=runs/NAME` | doc/datasheet.md from doc/datasheet.in.md, the records of that CI run and runs/model/ |
 | `make crossings` | The tune bench at the crossing corners of benches/crossings.toml, logged under runs/crossings/ (outside CI) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
