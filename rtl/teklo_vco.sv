@@ -52,8 +52,8 @@ module teklo_vco #(
     // varactor's gate-to-channel voltage vcc - vtune.
     int  line_sections;                     // ladder sections from the open end
     real line_l_h;                          // series inductance a strip and section
-    real line_r_ohm;                        // series resistance a strip and section at line_tnom_c
-    real line_tnom_c;
+    real line_r_ohm;                        // series resistance a strip and section at line_r_temp_c
+    real line_r_temp_c;
     real line_tc1;                          // resistance temperature coefficient, 1/K
     real line_c_f;                          // strip-to-strip capacitance a section
     real route_c_f;                         // routing to vss, a side
@@ -116,7 +116,7 @@ module teklo_vco #(
 
     string field [0:MAX_FIELDS-1];
     int    fields;
-    string scalar_name [0:12] = '{"line_sections", "line_l_h", "line_r_ohm", "line_tnom_c", "line_tc1",
+    string scalar_name [0:12] = '{"line_sections", "line_l_h", "line_r_ohm", "line_r_temp_c", "line_tc1",
                                  "line_c_f", "route_c_f", "start_v", "bias_settle_s", "trip_v",
                                  "trip_delay_s", "idd_pd_a", "idd_rest_a"};
     bit    scalar_seen [0:12];
@@ -196,7 +196,7 @@ module teklo_vco #(
             0:  line_sections = int'(value);
             1:  line_l_h = value;
             2:  line_r_ohm = value;
-            3:  line_tnom_c = value;
+            3:  line_r_temp_c = value;
             4:  line_tc1 = value;
             5:  line_c_f = value;
             6:  route_c_f = value;
@@ -429,7 +429,7 @@ module teklo_vco #(
     task automatic open_end(input real f, input real a, output real yr, output real yi);
         real w, zr, zi, cv, gv, nr, ni, sr, si, d, pg, pc, pidc, lg, lc, gain, vr, vi, tr, ti;
         w = 2.0 * PI * f;
-        zr = line_r_ohm * (1.0 + line_tc1 * (temp_c - line_tnom_c));
+        zr = line_r_ohm * (1.0 + line_tc1 * (temp_c - line_r_temp_c));
         zi = w * line_l_h;
 
         // Fold the ladder from the short

@@ -17,7 +17,7 @@ SCALARS = {
     "line_sections": 16,
     "line_l_h": 1.3e-12,
     "line_r_ohm": 0.025,
-    "line_tnom_c": 27,
+    "line_r_temp_c": 27,
     "line_tc1": 3.5e-3,
     "line_c_f": 2.2e-15,
     "route_c_f": 3e-15,
