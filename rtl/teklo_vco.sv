@@ -610,8 +610,8 @@ module teklo_vco #(
         load(held_f, g, c, gain);
         out_gain = gain;
         wake_s = bias_settle_s + $ln(((held_a / start_v) ** 2 - 1.0) / (1.0 / WAKE_FRACTION ** 2 - 1.0)) / (2.0 * sigma);
-        $display("teklo_vco: at vcc %g V, vtune %g V, %g C: f %g Hz, swing %g V a side, output %g V, sigma %g /s, wake-up %g s",
-                 vcc, vtune, temp_c, held_f, held_a, 2.0 * held_a * out_gain, sigma, wake_s);
+        $display("teklo_vco: at vcc %g V, vtune %g V, %g C: f %g Hz (%g Hz at small swing), swing %g V a side, output %g V, sigma %g /s, C_eq %g F, wake-up %g s",
+                 vcc, vtune, temp_c, held_f, f_small, held_a, 2.0 * held_a * out_gain, sigma, c_eq, wake_s);
     endtask
 
     // ---------------------------------------------------------------- time
