@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins clean
+.PHONY: all netlists rtl layout folded plots test sim signoff crossings $(CROSSINGS:%=crossing-%) margins model-records clean
 
 all: netlists rtl layout
 
@@ -96,6 +96,16 @@ margins: netlists
 	    > runs/margins/margins-$$corner.log 2>&1; \
 	  echo "$$corner: exit $$?"; \
 	done
+
+# model parameters and tuning curves at the five corners, one after another, outside CI
+model-records: netlists rtl layout folded
+	@mkdir -p runs/model
+	@failed=0; for corner in $(CORNERS); do \
+	  signoff sim benches/model.toml model_records --corner $$corner --samples 0 -j 2 \
+	    --out build/model-records-$$corner > build/model-records-$$corner.log 2>&1; \
+	  status=$$?; echo "$$corner: exit $$status (build/model-records-$$corner.log)"; \
+	  [ $$status -eq 0 ] || failed=1; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

@@ -44,7 +44,8 @@ module teklo_vco #(
     localparam int PAIR_FREQ  = 2;          // pair drive frequency, Hz
     localparam int PAIR_SWING = 3;          // pair swing a side, V
     localparam int LOAD_FREQ  = 4;          // follower and detector frequency, Hz
-    localparam int AXES       = 5;
+    localparam int LOAD_SWING = 5;          // follower and detector swing a side, V
+    localparam int AXES       = 6;
 
     // Parameters from the file
     // The tables hold the block runs at the corner's vcc and temperature. Only the
@@ -62,15 +63,15 @@ module teklo_vco #(
     real trip_v;                            // qualifier trip, tank amplitude a side
     real trip_delay_s;                      // detector and comparator delay after the trip
     real idd_pd_a;                          // power-down current
-    real idd_rest_a;                        // active current less the pair's
     real var_c   [0:MAX_POINTS-1][0:MAX_POINTS-1];   // var rows: C a side, F
     real var_g   [0:MAX_POINTS-1][0:MAX_POINTS-1];   // var rows: G a side, S
     real pair_g  [0:MAX_POINTS-1][0:MAX_POINTS-1];   // pair rows: G a side, S
     real pair_c  [0:MAX_POINTS-1][0:MAX_POINTS-1];   // pair rows: C a side, F
     real pair_idc[0:MAX_POINTS-1][0:MAX_POINTS-1];   // pair rows: DC current of both halves, A
-    real load_g  [0:MAX_POINTS-1];                   // load rows: G a side, S
-    real load_c  [0:MAX_POINTS-1];                   // load rows: C a side, F
-    real load_gain[0:MAX_POINTS-1];                  // load rows: follower gain a side
+    real load_g  [0:MAX_POINTS-1][0:MAX_POINTS-1];   // load rows: G a side, S
+    real load_c  [0:MAX_POINTS-1][0:MAX_POINTS-1];   // load rows: C a side, F
+    real load_gain[0:MAX_POINTS-1][0:MAX_POINTS-1];  // load rows: follower gain a side
+    real load_idc[0:MAX_POINTS-1][0:MAX_POINTS-1];   // load rows: active current less the pair's, A
     real axis    [0:AXES-1][0:MAX_POINTS-1];
     int  axis_size [0:AXES-1];
     bit  axis_warned [0:AXES-1];
@@ -83,7 +84,7 @@ module teklo_vco #(
     real held_a;                            // held amplitude a side at the open end
     real held_f;
     real sigma;                             // envelope growth rate at small swing, 1/s
-    real out_gain;                          // follower gain a side at held_f
+    real out_gain;                          // follower gain a side at held_f and held_a
     real wake_s;                            // enable to 0.9 of the held amplitude
     real swing [1:MAX_SECTIONS];            // section swing a side
     real next_swing [1:MAX_SECTIONS];
@@ -110,22 +111,26 @@ module teklo_vco #(
     // row is "table key... value...":
     //   var  vgc_v swing_v c_f g_s         varactor a side a section, large-signal
     //   pair freq_hz swing_v g_s c_f idc_a  cross-coupled pair a side, DC current of both halves
-    //   load freq_hz g_s c_f gain           followers with the mixer model and the detector, a side
-    // Rows of var and pair are sorted by their first key and then their second and
-    // fill the whole grid. Rows of load are sorted by frequency.
+    //   load freq_hz swing_v g_s c_f gain idc_a
+    //                                       followers with the mixer model and the detector a side,
+    //                                       the follower's gain a side, and the supply current of
+    //                                       the bias, followers, detector and comparator
+    // Rows of each table are sorted by their first key and then their second and
+    // fill the whole grid.
 
     string field [0:MAX_FIELDS-1];
     int    fields;
-    string scalar_name [0:12] = '{"line_sections", "line_l_h", "line_r_ohm", "line_r_temp_c", "line_tc1",
-                                 "line_c_f", "route_c_f", "start_v", "bias_settle_s", "trip_v",
-                                 "trip_delay_s", "idd_pd_a", "idd_rest_a"};
-    bit    scalar_seen [0:12];
+    localparam int SCALARS = 12;
+    string scalar_name [0:SCALARS-1] = '{"line_sections", "line_l_h", "line_r_ohm", "line_r_temp_c", "line_tc1",
+                                        "line_c_f", "route_c_f", "start_v", "bias_settle_s", "trip_v",
+                                        "trip_delay_s", "idd_pd_a"};
+    bit    scalar_seen [0:SCALARS-1];
     real   row_key1 [0:MAX_ROWS-1];
     real   row_key2 [0:MAX_ROWS-1];
     int    var_rows, pair_rows, load_rows;
     real   var_row [0:MAX_ROWS-1][0:3];
     real   pair_row [0:MAX_ROWS-1][0:4];
-    real   load_row [0:MAX_POINTS-1][0:3];
+    real   load_row [0:MAX_ROWS-1][0:5];
 
     // Space, tab, line feed or carriage return
     function automatic bit blank(input byte c);
@@ -182,7 +187,7 @@ module teklo_vco #(
         int index;
         real value;
         index = -1;
-        for (int i = 0; i < 13; i++)
+        for (int i = 0; i < SCALARS; i++)
             if (field[0] == scalar_name[i])
                 index = i;
         if (index < 0)
@@ -205,7 +210,6 @@ module teklo_vco #(
             9:  trip_v = value;
             10: trip_delay_s = value;
             11: idd_pd_a = value;
-            12: idd_rest_a = value;
         endcase
     endtask
 
@@ -272,10 +276,10 @@ module teklo_vco #(
                     pair_row[pair_rows][i] = number_of(i + 1, line_number);
                 pair_rows++;
             end else if (field[0] == "load") begin
-                expect_fields(5, line_number, line);
-                if (load_rows == MAX_POINTS)
-                    $fatal(1, "teklo_vco: %s: more than %0d load rows", PARAMS, MAX_POINTS);
-                for (int i = 0; i < 4; i++)
+                expect_fields(7, line_number, line);
+                if (load_rows == MAX_ROWS)
+                    $fatal(1, "teklo_vco: %s: more than %0d load rows", PARAMS, MAX_ROWS);
+                for (int i = 0; i < 6; i++)
                     load_row[load_rows][i] = number_of(i + 1, line_number);
                 load_rows++;
             end else
@@ -284,7 +288,7 @@ module teklo_vco #(
         $fclose(fd);
 
         // Check the scalars
-        for (int i = 0; i < 13; i++)
+        for (int i = 0; i < SCALARS; i++)
             if (!scalar_seen[i])
                 $fatal(1, "teklo_vco: %s: no parameter %s", PARAMS, scalar_name[i]);
         if (line_sections < 1 || line_sections > MAX_SECTIONS)
@@ -315,21 +319,21 @@ module teklo_vco #(
             pair_idc[r / axis_size[PAIR_SWING]][r % axis_size[PAIR_SWING]] = pair_row[r][4];
         end
 
-        // Load rows
-        if (load_rows == 0)
-            $fatal(1, "teklo_vco: %s: no load rows", PARAMS);
+        // Load grid
         for (int r = 0; r < load_rows; r++) begin
-            if (r > 0 && load_row[r][0] <= load_row[r-1][0])
-                $fatal(1, "teklo_vco: %s: the load rows are not sorted by frequency", PARAMS);
-            axis[LOAD_FREQ][r] = load_row[r][0];
-            load_g[r] = load_row[r][1];
-            load_c[r] = load_row[r][2];
-            load_gain[r] = load_row[r][3];
+            row_key1[r] = load_row[r][0];
+            row_key2[r] = load_row[r][1];
         end
-        axis_size[LOAD_FREQ] = load_rows;
-        $display("teklo_vco: read %s: %0d sections, %0d by %0d varactor points, %0d by %0d pair points, %0d load points",
+        grid_axes("load", load_rows, LOAD_FREQ, LOAD_SWING);
+        for (int r = 0; r < load_rows; r++) begin
+            load_g[r / axis_size[LOAD_SWING]][r % axis_size[LOAD_SWING]] = load_row[r][2];
+            load_c[r / axis_size[LOAD_SWING]][r % axis_size[LOAD_SWING]] = load_row[r][3];
+            load_gain[r / axis_size[LOAD_SWING]][r % axis_size[LOAD_SWING]] = load_row[r][4];
+            load_idc[r / axis_size[LOAD_SWING]][r % axis_size[LOAD_SWING]] = load_row[r][5];
+        end
+        $display("teklo_vco: read %s: %0d sections, %0d by %0d varactor points, %0d by %0d pair points, %0d by %0d load points",
                  PARAMS, line_sections, axis_size[VAR_BIAS], axis_size[VAR_SWING],
-                 axis_size[PAIR_FREQ], axis_size[PAIR_SWING], load_rows);
+                 axis_size[PAIR_FREQ], axis_size[PAIR_SWING], axis_size[LOAD_FREQ], axis_size[LOAD_SWING]);
     endtask
 
     // ---------------------------------------------------------------- tables
@@ -358,7 +362,7 @@ module teklo_vco #(
         index = lo;
         fraction = (x - axis[which][index]) / (axis[which][index + 1] - axis[which][index]);
         if (which != PAIR_FREQ && (fraction < 0.0 || fraction > 1.0)) begin
-            if (!axis_warned[which] && !((which == VAR_SWING || which == PAIR_SWING) && fraction < 0.0)) begin
+            if (!axis_warned[which] && !((which == VAR_SWING || which == PAIR_SWING || which == LOAD_SWING) && fraction < 0.0)) begin
                 axis_warned[which] = 1'b1;
                 $display("teklo_vco: warning: %g lies outside table axis %0d (%g to %g), its edge value is used",
                          x, which, axis[which][0], axis[which][size - 1]);
@@ -406,14 +410,21 @@ module teklo_vco #(
             + u * ((1.0 - v) * pair_idc[i2][j] + v * pair_idc[i2][j2]);
     endtask
 
-    task automatic load(input real f, output real g, output real c, output real gain);
-        int i, i2;
-        real u;
+    task automatic load(input real f, input real a, output real g, output real c, output real gain, output real idc);
+        int i, j, i2, j2;
+        real u, v;
         segment(LOAD_FREQ, f, i, u);
+        segment(LOAD_SWING, a, j, v);
         i2 = axis_size[LOAD_FREQ] > 1 ? i + 1 : i;
-        g    = (1.0 - u) * load_g[i]    + u * load_g[i2];
-        c    = (1.0 - u) * load_c[i]    + u * load_c[i2];
-        gain = (1.0 - u) * load_gain[i] + u * load_gain[i2];
+        j2 = axis_size[LOAD_SWING] > 1 ? j + 1 : j;
+        g    = (1.0 - u) * ((1.0 - v) * load_g[i][j]    + v * load_g[i][j2])
+             + u * ((1.0 - v) * load_g[i2][j]    + v * load_g[i2][j2]);
+        c    = (1.0 - u) * ((1.0 - v) * load_c[i][j]    + v * load_c[i][j2])
+             + u * ((1.0 - v) * load_c[i2][j]    + v * load_c[i2][j2]);
+        gain = (1.0 - u) * ((1.0 - v) * load_gain[i][j] + v * load_gain[i][j2])
+             + u * ((1.0 - v) * load_gain[i2][j] + v * load_gain[i2][j2]);
+        idc  = (1.0 - u) * ((1.0 - v) * load_idc[i][j]  + v * load_idc[i][j2])
+             + u * ((1.0 - v) * load_idc[i2][j]  + v * load_idc[i2][j2]);
     endtask
 
     // ---------------------------------------------------------------- tank
@@ -427,7 +438,7 @@ module teklo_vco #(
     real in_im [1:MAX_SECTIONS];
 
     task automatic open_end(input real f, input real a, output real yr, output real yi);
-        real w, zr, zi, cv, gv, nr, ni, sr, si, d, pg, pc, pidc, lg, lc, gain, vr, vi, tr, ti;
+        real w, zr, zi, cv, gv, nr, ni, sr, si, d, pg, pc, pidc, lg, lc, gain, lidc, vr, vi, tr, ti;
         w = 2.0 * PI * f;
         zr = line_r_ohm * (1.0 + line_tc1 * (temp_c - line_r_temp_c));
         zi = w * line_l_h;
@@ -449,7 +460,7 @@ module teklo_vco #(
 
         // Add the open end's own load
         pair(f, a, pg, pc, pidc);
-        load(f, lg, lc, gain);
+        load(f, a, lg, lc, gain, lidc);
         yr = in_re[1] + pg + lg;
         yi = in_im[1] + w * (pc + lc + route_c_f);
 
@@ -550,7 +561,7 @@ module teklo_vco #(
     // Held amplitude, frequency and start-up at the present inputs
     task automatic find_state;
         real f, f_small, yr, yi, yr_plus, yi_plus, yr_minus, yi_minus, c_eq, lo, hi, mid, g_lo, g_hi;
-        real g, c, gain, a_top;
+        real g, c, gain, idc, a_top;
         bit found;
         solved_vcc = vcc;
         solved_vtune = vtune;
@@ -607,7 +618,7 @@ module teklo_vco #(
         held_a = lo + (hi - lo) * g_lo / (g_lo - g_hi);
         tank_at(held_a, f, yr, yi, found);
         held_f = f;
-        load(held_f, g, c, gain);
+        load(held_f, held_a, g, c, gain, idc);
         out_gain = gain;
         wake_s = bias_settle_s + $ln(((held_a / start_v) ** 2 - 1.0) / (1.0 / WAKE_FRACTION ** 2 - 1.0)) / (2.0 * sigma);
         $display("teklo_vco: at vcc %g V, vtune %g V, %g C: f %g Hz (%g Hz at small swing), swing %g V a side, output %g V, sigma %g /s, C_eq %g F, wake-up %g s",
@@ -629,17 +640,13 @@ module teklo_vco #(
     endfunction
 
     task automatic show(input real a);
-        real g, c, idc;
-        if (a > 0.0) begin
-            freq_hz = held_f;
-            amp_v = 2.0 * a * out_gain;
-            pair(held_f, a, g, c, idc);
-        end else begin
-            freq_hz = 0.0;
-            amp_v = 0.0;
-            pair(axis[PAIR_FREQ][0], 0.0, g, c, idc);
-        end
-        idd_a = idd_rest_a + idc;
+        real g, c, pair_idc, load_idc, gain, f;
+        f = a > 0.0 ? held_f : axis[PAIR_FREQ][0];
+        pair(f, a, g, c, pair_idc);
+        load(f, a, g, c, gain, load_idc);
+        freq_hz = a > 0.0 ? held_f : 0.0;
+        amp_v = 2.0 * a * gain;
+        idd_a = pair_idc + load_idc;
     endtask
 
     // Run the tank from the enable until bias_en falls

@@ -25,17 +25,18 @@ RECORDS = ROOT / "runs" / "model"
 
 # Drive and grids of the block runs
 START_V = 0.5e-3                 # a side, the benches' 1 mV differential start
-SWINGS = [0.001, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.95, 1.1]
+SWINGS = [0.001, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.95, 1.1]
 VAR_FREQ = 60e9
 VAR_STEP_V = 0.075               # gate-to-channel grid, centred on vcc/2
 VAR_BEYOND_V = 0.15              # grid reaches this far past 0 and vcc
 VAR_HALVES = 2
 PAIR_FREQS = [56e9, 66e9]
-LOAD_FREQS = (40e9, 80e9, 41)
+LOAD_FREQS = (40e9, 80e9, 17)
+LOAD_LS_FREQ = 60e9
 TRIP_FREQ = 60e9
 TRIP_RATES = [0.2e9, 0.4e9]      # V/s of the envelope ramp
 TRIP_TOP_V = 0.8
-POINTS_PER_CYCLE = 48            # time step limit of the driven runs
+POINTS_PER_CYCLE = 40            # time step limit of the driven runs
 END_MARGIN_S = 2e-12             # runs end this much after their last window
 
 # Time plan of the driven runs
@@ -44,7 +45,7 @@ VAR_CHECK_CYCLES = 0.5           # an earlier window shows the settling
 VAR_WINDOW_CYCLES = 0.75         # a cycle from here is read
 VAR_STAIR_CYCLES = 1.75
 PAIR_FIRST_S = 0.3e-9
-PAIR_STAIR_S = 1.2e-9
+PAIR_STAIR_S = 1.0e-9
 PAIR_RAMP_S = 0.1e-9
 PAIR_WINDOW_CYCLES = 4
 PAIR_CHECK_S = 0.3e-9            # a second window this much earlier shows the settling
@@ -465,6 +466,42 @@ def load_deck(corner):
     return "\n".join(text) + "\n"
 
 
+def load_ls_deck(corner):
+    """Followers, detector and comparator on the macro's shared bias, driven in stairs of swing."""
+    frequency = LOAD_LS_FREQ
+    plan = pair_plan()
+    points = [(0.0, SWINGS[0])]
+    for index in range(1, len(SWINGS)):
+        begin = plan[index][0]
+        points += [(begin, SWINGS[index - 1]), (begin + PAIR_RAMP_S, SWINGS[index])]
+    points.append((plan[-1][1], SWINGS[-1]))
+    pwl = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    text = deck_head(corner, f"followers and detector driven at {frequency / 1e9:g} GHz")
+    text += supply_block("{vddd}")
+    text += [
+        f".param fdrive={frequency:g}",
+        f"Vamp amp 0 pwl({pwl})",
+        "Bsa sa 0 V = {vdd} + v(amp)*sin(2*pi*fdrive*time)",
+        "Bsb sb 0 V = {vdd} - v(amp)*sin(2*pi*fdrive*time)",
+        "Vfa sa fa 0",
+        "Vfb sb fb 0",
+        "Vda sa da 0",
+        "Vdb sb db 0",
+        "Xfol fa fb outp outn vcc vccs vbn off 0 teklo_follower",
+        "Xmixp outp 0 mixer_load",
+        "Xmixn outn 0 mixer_load",
+        "Xdet da db vccs vbn det ref off 0 teklo_detector",
+        "Xcmp det ref vcc vbn off osc_ok 0 teklo_comparator",
+    ]
+    step = 1.0 / frequency / POINTS_PER_CYCLE
+    text += control([
+        "save i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
+        f"tran {step:.4e} {plan[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
+        "wrdata wave.txt i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
+    ])
+    return "\n".join(text) + "\n"
+
+
 def drive_loads(frequency):
     return [
         f".param fdrive={frequency:g}",
@@ -575,6 +612,7 @@ def block_decks(corner, line, route):
         decks.append((f"pair_{frequency / 1e9:g}", pair_deck(corner, frequency), 50))
     for rate in TRIP_RATES:
         decks.append((f"trip_{rate / 1e9:g}", trip_deck(corner, rate), 8))
+    decks.append(("load_ls", load_ls_deck(corner), 55))
     return decks, plans, biases
 
 
@@ -652,8 +690,44 @@ def read_table(path, names):
 
 
 def read_load(folder):
+    """Follower and detector rows on the frequency and swing grid.
+
+    AC gives the frequency dependence and the stairs at LOAD_LS_FREQ the change with
+    the swing, which is taken as the same at every frequency: Y(f, A) = Y_ac(f) +
+    Y_ls(A) - Y_ls(A_min), and the gain scales by gain_ls(A) / gain_ls(A_min).
+    """
     columns = read_table(folder / "load" / "load.txt", ("frequency", "f_hz", "g_side", "c_side", "gain"))
-    return list(zip(columns[1], columns[2], columns[3], columns[4]))
+    ac = list(zip(columns[1], columns[2], columns[3], columns[4]))
+    frequency = LOAD_LS_FREQ
+    period = 1.0 / frequency
+    omega = 2.0 * math.pi * frequency
+    time, fa, fb, da, db, outp, outn, supply = read_columns(folder / "load_ls" / "wave.txt", 8)
+    current = 0.5 * (fa - fb + da - db)
+    output = 0.5 * (outp - outn)
+    swings = []
+    worst = 0.0
+    for swing, (begin, end) in zip(SWINGS, pair_plan()):
+        start = end - PAIR_WINDOW_CYCLES * period
+        g, c = admittance(time, current, frequency, swing, start, PAIR_WINDOW_CYCLES)
+        real, imaginary = admittance(time, output, frequency, swing, start, PAIR_WINDOW_CYCLES)
+        gain = math.hypot(real, imaginary * omega)
+        idc = mean_over(time, supply, start, end)
+        if begin > 0.0:
+            g_early, c_early = admittance(time, current, frequency, swing, start - PAIR_CHECK_S, PAIR_WINDOW_CYCLES)
+            real, imaginary = admittance(time, output, frequency, swing, start - PAIR_CHECK_S, PAIR_WINDOW_CYCLES)
+            size = math.hypot(g, omega * c)
+            worst = max(worst, abs(g - g_early) / size, abs(c - c_early) / abs(c),
+                        abs(gain - math.hypot(real, imaginary * omega)) / gain)
+        swings.append((swing, g, c, gain, idc))
+    if worst > PAIR_SETTLED:
+        raise BenchError(f"followers and detector not settled: G, C or gain moved by {worst * 100:.2f}%"
+                         f" over the last {PAIR_CHECK_S * 1e9:g} ns of a stair")
+    _, g_small, c_small, gain_small, _ = swings[0]
+    rows = []
+    for f_ac, g_ac, c_ac, gain_ac in ac:
+        for swing, g, c, gain, idc in swings:
+            rows.append((f_ac, swing, g_ac + g - g_small, c_ac + c - c_small, gain_ac * gain / gain_small, idc))
+    return rows, swings, worst
 
 
 def read_trip(folder, vdd):
@@ -704,7 +778,6 @@ def params_text(corner, line, sections, var_rows, biases, pair_rows, load_rows, 
         f"trip_v {trip[0]:.6e}",
         f"trip_delay_s {trip[1]:.6e}",
         f"idd_pd_a {bias['pd']:.6e}",
-        f"idd_rest_a {bias['rest']:.6e}",
         "",
     ]
     for bias_v in biases:
@@ -716,8 +789,8 @@ def params_text(corner, line, sections, var_rows, biases, pair_rows, load_rows, 
         for swing, g, c, idc in pair_rows[frequency]:
             lines.append(f"pair {frequency:g} {swing:g} {g:.6e} {c:.6e} {idc:.6e}")
     lines.append("")
-    for frequency, g, c, gain in load_rows:
-        lines.append(f"load {frequency:.6e} {g:.6e} {c:.6e} {gain:.6e}")
+    for frequency, swing, g, c, gain, idc in load_rows:
+        lines.append(f"load {frequency:.6e} {swing:g} {g:.6e} {c:.6e} {gain:.6e} {idc:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -805,7 +878,7 @@ def characterise(corner, jobs):
     for frequency in PAIR_FREQS:
         pair_rows[frequency], worst = read_pair(blocks, frequency)
         pair_settle = max(pair_settle, worst)
-    load_rows = read_load(blocks)
+    load_rows, load_swings, load_settle = read_load(blocks)
     trip = read_trip(blocks, corner.vdd)
     bias = read_bias(blocks, corner.vdd)
     figures = {
@@ -816,8 +889,9 @@ def characterise(corner, jobs):
         "g_var_mid_ms": var_rows[(var_grid(corner.vdd)[len(biases) // 2], SWINGS[0])][1] * 1e3,
         "g_pair_small_ms": pair_rows[PAIR_FREQS[0]][0][1] * 1e3,
         "c_pair_small_ff": pair_rows[PAIR_FREQS[0]][0][2] * 1e15,
-        "c_load_60_ff": float(np.interp(60e9, [row[0] for row in load_rows], [row[2] for row in load_rows])) * 1e15,
-        "follower_gain_60": float(np.interp(60e9, [row[0] for row in load_rows], [row[3] for row in load_rows])),
+        "c_load_small_ff": load_swings[0][2] * 1e15,
+        "follower_gain_small": load_swings[0][3],
+        "load_settle_pct": load_settle * 100,
         "bias_settle_ns": bias["settle"] * 1e9,
         "trip_mv": trip[0] * 1e3,
         "trip_delay_ns": trip[1] * 1e9,

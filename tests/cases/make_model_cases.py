@@ -32,7 +32,6 @@ SCALARS = {
     "trip_v": 0.15,
     "trip_delay_s": 0.1e-9,
     "idd_pd_a": 1e-6,
-    "idd_rest_a": 10e-3,
 }
 
 VAR_BIAS = [round(-0.4 + 0.1 * index, 2) for index in range(22)]
@@ -40,6 +39,7 @@ VAR_SWING = [0.001] + [round(0.1 * index, 2) for index in range(1, 11)]
 PAIR_FREQ = [55e9, 65e9]
 PAIR_SWING = [0.001] + [round(0.05 * index, 2) for index in range(1, 21)]
 LOAD_FREQ = [40e9 + 5e9 * index for index in range(9)]
+LOAD_SWING = [0.001, 0.5, 1.0]
 
 
 def varactor(bias, swing):
@@ -73,7 +73,8 @@ def write_case(path, title, strength):
             lines.append(f"pair {frequency:g} {swing:g} {conductance:.4e} {capacitance:.4e} {current:.4e}")
     lines.append("")
     for frequency in LOAD_FREQ:
-        lines.append(f"load {frequency:g} 1e-3 40e-15 0.75")
+        for swing in LOAD_SWING:
+            lines.append(f"load {frequency:g} {swing:g} 1e-3 40e-15 {0.75 - 0.25 * swing:g} 10e-3")
     path.write_text("\n".join(lines) + "\n")
     print(f"wrote {path}")
 
@@ -103,7 +104,8 @@ def lumped_lines(title, drop=None, garble=None, hole=False):
             conductance = LUMPED_PAIR[0] + LUMPED_PAIR[1] * swing
             lines.append(f"pair {frequency:g} {swing:g} {conductance:.6g} 200e-15 10e-3")
     for frequency in (40e9, 80e9):
-        lines.append(f"load {frequency:g} 1e-3 100e-15 0.5")
+        for swing in (0.001, 1.0):
+            lines.append(f"load {frequency:g} {swing:g} 1e-3 100e-15 0.5 10e-3")
     return lines
 
 
