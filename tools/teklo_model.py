@@ -41,9 +41,9 @@ END_MARGIN_S = 2e-12             # runs end this much after their last window
 
 # Time plan of the driven runs
 VAR_RAMP_CYCLES = 0.25           # vtune and swing move between stairs
-VAR_CHECK_CYCLES = 0.5           # an earlier window shows the settling
-VAR_WINDOW_CYCLES = 0.75         # a cycle from here is read
-VAR_STAIR_CYCLES = 1.75
+VAR_STAIR_CYCLES = 1.75          # the last cycle of a stair is read
+VAR_SMALL_CYCLES = 2.0           # more for the small-signal stairs, which settle slowest
+VAR_CHECK_CYCLES = 0.25          # an earlier window shows the settling
 PAIR_FIRST_S = 0.3e-9
 PAIR_STAIR_S = 1.0e-9
 PAIR_RAMP_S = 0.1e-9
@@ -267,8 +267,11 @@ def deck_head(corner, title):
 
 
 def control(lines):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"] + lines + \
-        [".endc", ".end"]
+    # 1 TOhm from every node to ground, as in the tune decks: without it the first
+    # Newton step of the operating point at ss_hot finds a node of the bias's dummy
+    # npn13G2 singular while the bias is off.
+    return [".control", "set num_threads=1", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=10"] + lines + [".endc", ".end"]
 
 
 def line_deck(corner, line, route):
@@ -322,31 +325,42 @@ def var_plan(biases):
     return stairs
 
 
-def staircase(levels, start, stair, ramp):
-    """PWL points that hold each level for a stair, moving to it over the ramp."""
+def staircase(levels, times, ramp):
+    """PWL points that hold each level over its (begin, end), moving to it over the ramp."""
     points = [(0.0, levels[0])]
-    for index, level in enumerate(levels):
-        begin = start + index * stair
+    for index, (level, (begin, _)) in enumerate(zip(levels, times)):
         if index > 0:
             points.append((begin, levels[index - 1]))
             points.append((begin + ramp, level))
-    points.append((start + len(levels) * stair, levels[-1]))
+    points.append((times[-1][1], levels[-1]))
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def var_times(stairs):
+    """Begin and end of each varactor stair."""
+    period = 1.0 / VAR_FREQ
+    times = []
+    begin = 0.0
+    for _, swing in stairs:
+        length = VAR_STAIR_CYCLES + (VAR_SMALL_CYCLES if swing == SWINGS[0] else 0.0)
+        times.append((begin, begin + length * period))
+        begin += length * period
+    return times
 
 
 def var_deck(corner, stairs):
     period = 1.0 / VAR_FREQ
-    stair = VAR_STAIR_CYCLES * period
+    times = var_times(stairs)
     tunes = [corner.vdd - bias for bias, _ in stairs]
     swings = [swing for _, swing in stairs]
-    stop = len(stairs) * stair + END_MARGIN_S
+    stop = times[-1][1] + END_MARGIN_S
     strip_a = " ".join(["sa"] * 16)
     strip_b = " ".join(["sb"] * 16)
     text = deck_head(corner, "varactor array driven a side at vcc +/- A sin(wt)")
     text += [
         f".param fdrive={VAR_FREQ:g}",
-        f"Vamp amp 0 pwl({staircase(swings, 0.0, stair, VAR_RAMP_CYCLES * period)})",
-        f"Vtune vtune 0 pwl({staircase(tunes, 0.0, stair, VAR_RAMP_CYCLES * period)})",
+        f"Vamp amp 0 pwl({staircase(swings, times, VAR_RAMP_CYCLES * period)})",
+        f"Vtune vtune 0 pwl({staircase(tunes, times, VAR_RAMP_CYCLES * period)})",
         "Bsa sa_src 0 V = {vdd} + v(amp)*sin(2*pi*fdrive*time)",
         "Bsb sb_src 0 V = {vdd} - v(amp)*sin(2*pi*fdrive*time)",
         "* meters of the strip currents",
@@ -625,14 +639,12 @@ def read_var(folder, plans, sections):
     rows = {}
     worst = 0.0
     period = 1.0 / VAR_FREQ
-    stair = VAR_STAIR_CYCLES * period
     for name, plan in plans.items():
         time, current_a, current_b = read_columns(folder / name / "wave.txt", 3)
         current = 0.5 * (current_a - current_b)
-        for index, (bias, swing) in enumerate(plan):
-            begin = index * stair
-            g, c = admittance(time, current, VAR_FREQ, swing, begin + VAR_WINDOW_CYCLES * period, 1)
-            g_early, c_early = admittance(time, current, VAR_FREQ, swing, begin + VAR_CHECK_CYCLES * period, 1)
+        for (bias, swing), (_, end) in zip(plan, var_times(plan)):
+            g, c = admittance(time, current, VAR_FREQ, swing, end - period, 1)
+            g_early, c_early = admittance(time, current, VAR_FREQ, swing, end - (1.0 + VAR_CHECK_CYCLES) * period, 1)
             worst = max(worst, abs(c - c_early) / abs(c))
             rows[(bias, swing)] = (c / sections, g / sections)
     if worst > VAR_SETTLED:
