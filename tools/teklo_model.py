@@ -55,7 +55,6 @@ BIAS_ENABLE_S = 6e-9
 BIAS_RUN_S = 22e-9
 BIAS_FRACTION = 0.9              # the bias counts as settled at this fraction of the pair current
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 TANK_DEAD = "error: the tank did not start within the run"
 
 
@@ -539,7 +538,7 @@ def trip_deck(corner, rate):
     step = 1.0 / TRIP_FREQ / POINTS_PER_CYCLE
     text += control([
         "save v(osc_ok) v(amp)",
-        "stop when v(osc_ok) > {vdd/2}".replace("{vdd/2}", f"{corner.vdd / 2:g}"),
+        f"stop when v(osc_ok) > {corner.vdd / 2:g}",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "let t_end = time[length(time) - 1]",
         'echo "t_end_s = $&t_end"',
