@@ -45,7 +45,7 @@ VAR_STAIR_CYCLES = 1.75          # the last cycle of a stair is read
 VAR_SMALL_CYCLES = 2.0           # more for the small-signal stairs, which settle slowest
 VAR_CHECK_CYCLES = 0.25          # an earlier window shows the settling
 PAIR_FIRST_S = 0.3e-9
-PAIR_STAIR_S = 1.0e-9
+PAIR_STAIR_S = 1.1e-9
 PAIR_RAMP_S = 0.1e-9
 PAIR_WINDOW_CYCLES = 4
 PAIR_CHECK_S = 0.3e-9            # a second window this much earlier shows the settling
@@ -265,12 +265,13 @@ def deck_head(corner, title):
             f".include {FIXTURE}", ""]
 
 
-def control(lines):
-    # 1 TOhm from every node to ground, as in the tune decks: without it the first
-    # Newton step of the operating point at ss_hot finds a node of the bias's dummy
-    # npn13G2 singular while the bias is off.
-    return [".control", "set num_threads=1", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=10"] + lines + [".endc", ".end"]
+def control(lines, shunt=True):
+    # 1 TOhm from every node to ground in the decks with the bias, as in the tune
+    # decks: without it the first Newton step of the operating point at ss_hot finds
+    # a node of the bias's dummy npn13G2 singular. The varactor decks go without it,
+    # because with it the first time step of the array at ss_cold collapses.
+    head = [".control", "set num_threads=1"] + (["option rshunt=1e12"] if shunt else [])
+    return head + ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"] + lines + [".endc", ".end"]
 
 
 def line_deck(corner, line, route):
@@ -373,7 +374,7 @@ def var_deck(corner, stairs):
         "save i(vma) i(vmb)",
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         "wrdata wave.txt i(vma) i(vmb)",
-    ])
+    ], shunt=False)
     return "\n".join(text) + "\n"
 
 
