@@ -210,3 +210,12 @@ def test_bad_parameter_file_stops_the_model(image, tmp_path, case, message):
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
     assert "point " not in result.stdout
+
+
+def test_retry_deck_loosens_the_tolerance_once():
+    deck = "title\n.control\nset num_threads=1\ntran 1p 1n\n.endc\n.end\n"
+    retried = teklo_model.retry_text(deck)
+    assert retried.count(teklo_model.RETRY_OPTION) == 1
+    assert retried.index("set num_threads=1") < retried.index(teklo_model.RETRY_OPTION) < retried.index("tran")
+    with pytest.raises(teklo_model.BenchError, match="without its control section"):
+        teklo_model.retry_text("title\ntran 1p 1n\n.end\n")

@@ -577,40 +577,62 @@ def bias_deck(corner):
 
 # ---------------------------------------------------------------- runs
 
+RETRY_OPTION = "option reltol=3e-4"
+
+
+def retry_text(text):
+    """The deck with a looser tolerance, for one more run after a collapsed time step."""
+    marker = "set num_threads=1"
+    if marker not in text:
+        raise BenchError("a block deck without its control section")
+    return text.replace(marker, f"{marker}\n{RETRY_OPTION}", 1)
+
+
 def run_decks(folder, decks, jobs):
-    """Run ngspice decks, at most jobs at once, each in its own folder; returns CPU seconds by deck."""
-    waiting = sorted(decks, key=lambda item: -item[2])
+    """Run ngspice decks, at most jobs at once, each in its own folder.
+
+    The SG13G2 HBT models now and then collapse the time step ("Timestep too small")
+    in the cold at the largest swings. Such a deck is run once more with a looser
+    tolerance, and the retry is reported. Returns CPU seconds by deck and the retried decks.
+    """
+    waiting = [(name, text, weight, False) for name, text, weight in sorted(decks, key=lambda item: -item[2])]
     running = {}
     cpu = {}
+    retried = []
     failures = []
     environment = dict(os.environ, ROOT=str(ROOT))
     while waiting or running:
         while waiting and len(running) < jobs:
-            name, text, _ = waiting.pop(0)
+            name, text, weight, retry = waiting.pop(0)
             place = folder / name
             place.mkdir(parents=True, exist_ok=True)
             (place / "run.sp").write_text(text)
             with open(place / "run.log", "w") as log:
                 process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                            stderr=subprocess.STDOUT, env=environment)
-            running[process.pid] = (name, process)
-            print(f"started {name} in {place}", file=sys.stderr)
+            running[process.pid] = (name, text, weight, retry, process)
+            print(f"started {name} in {place}" + (f" with {RETRY_OPTION}" if retry else ""), file=sys.stderr)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        name, process = running.pop(pid)
+        name, text, weight, retry, process = running.pop(pid)
         code = os.waitstatus_to_exitcode(status)
         process.returncode = code
-        cpu[name] = usage.ru_utime + usage.ru_stime
+        cpu[name] = cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
         print(f"{name} exit {code}, {cpu[name] / 60:.2f} CPU min", file=sys.stderr)
         log = (folder / name / "run.log").read_text(errors="replace")
         errors = [line for line in log.splitlines()
                   if line.lower().startswith(("error", "warning: singular")) or "timestep too small" in line.lower()]
-        if code != 0 or errors:
+        collapsed = any("timestep too small" in line.lower() for line in errors)
+        if (code != 0 or errors) and collapsed and not retry:
+            print(f"{name}: the time step collapsed, running it again with {RETRY_OPTION}", file=sys.stderr)
+            retried.append(name)
+            waiting.insert(0, (name, retry_text(text), weight, True))
+        elif code != 0 or errors:
             failures.append(f"{name}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
     if failures:
         raise BenchError("block runs failed:\n" + "\n".join(failures))
-    return cpu
+    return cpu, retried
 
 
 def block_decks(corner, line, route):
@@ -880,7 +902,7 @@ def characterise(corner, jobs):
     route = route_capacitance()
     blocks = corner.folder / "blocks"
     decks, plans, biases = block_decks(corner, line, route)
-    cpu = run_decks(blocks, decks, jobs)
+    cpu, retried = run_decks(blocks, decks, jobs)
 
     print("reading the block runs", file=sys.stderr)
     line_values = read_line(blocks)
@@ -911,6 +933,7 @@ def characterise(corner, jobs):
         "pair_settle_pct": pair_settle * 100,
         "idd_rest_ma": bias["rest"] * 1e3,
         "cpu_blocks_min": sum(cpu.values()) / 60,
+        "retried_decks": len(retried),
     }
     return line, line_values, var_rows, biases, pair_rows, load_rows, trip, bias, figures
 
