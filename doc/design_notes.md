@@ -193,3 +193,56 @@ The tune bench on the same scratch configuration and the same first layouts at t
 
 **f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz, and method=trap reads 65.849 GHz at the 0.13 ps limit and 65.959 GHz at 0.065 ps (runs f and g). The strip swings 0.53 V a side there with the fixed bias, and the varactors, which then pass through their abrupt C-V step in every cycle, are suspected to need the finer steps, but this is not confirmed. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
 
+
+## Model
+
+rtl/teklo_vco.sv is the real-number model of the macro's pins. It holds the real sequencer, whose bias_en starts the tank, and its qualifier drives the sequencer's osc_ok. The model works on the differential half circuit: the 16-section ladder is folded back from the differential short to the open end, with each section's varactor taken at its own swing, and the open end adds the pair, the followers with the mixer model, the detector and the routing. The frequency is the lowest rising zero of the open end's susceptance between 40 and 80 GHz, and the held swing is the one at which its conductance is zero. The envelope after the bias has settled is the van der Pol solution from 0.5 mV a side. Every number comes from a parameter file, whose format is the comment above the reader in the model. The tables hold the block runs at the corner's supply and temperature; temp_c moves only the line resistance, and vcc moves the varactor's gate-to-channel voltage.
+
+The model bench (`signoff sim signoff/teklo.toml model --corner CORNER --samples 0 -j 2 --out build/NAME`) runs `python3 tools/teklo_model.py bench`. It runs the block decks two at a time in the run folder, writes teklo_vco.params there, runs the model with benches/teklo_vco_bench.sv in Icarus at vcc/2, and runs benches/tune_mid.sp through tools/teklo_wave.py. `make model-records` runs the same block decks and the model at 41 Vtune points at the five corners (benches/model.toml, `python3 tools/teklo_model.py records`) and writes runs/model/.
+
+| Block deck | What it gives | CPU at tt (min) |
+|---|---|---|
+| var_1, var_2 | the varactor array driven at vcc +/- A sin(wt), 60 GHz, in stairs of Vtune and A (21 points of vcc - Vtune centred on vcc/2, 12 swings) | 0.98 |
+| pair_56, pair_66 | the pair on its own bias (det on vss, bench iref mirror, en high) driven in 12 stairs of swing, 1.1 ns each, at 56 and 66 GHz: G, C and DC current | 1.13 |
+| load | followers with the mixer model and the detector with the comparator, each on its own bias, by AC from 40 to 80 GHz | 0.01 |
+| load_ls | followers, detector and comparator on one bias, driven in the same stairs at 60 GHz: the change of G, C and follower gain with the swing, and the supply current | 0.80 |
+| line | strip and routing capacitance through cparasitic, the strip resistance at the corner, lstrip and TC1 as spice/teklo_line.sp and spice/teklo.sp write them | 0.00 |
+| bias | all analog blocks in power-down, then enabled: power-down current, the time to 90% of the pair's settled current, the rest current | 0.13 |
+| trip_0.2, trip_0.4 | the qualifier driven by a sine whose amplitude rises at 0.2 and 0.4 V/ns: the trip amplitude and the detector's delay from the two | 0.14 |
+
+The follower and detector rows add the change with the swing at 60 GHz to the AC rows at every frequency.
+
+### Results
+
+Runs of 2026-12-24 at commit 248c828 on the extracted core (varactors and bias folded, pair extracted by signoff), follower, detector and comparator on their schematics. The transistor columns are benches/tune_mid.sp as tools/teklo_wave.py reads it.
+
+| Corner | f model (GHz) | f transistors (GHz) | error_pct | amp_mv model / transistors | wakeup_ns | pd_ua | CPU blocks / whole (min) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 61.651 | 61.121 | 0.867 | 720.0 / 632.4 | 5.08 | 0.0066 | 3.19 / 2.98 | build/model-tt |
+| ss_hot | 61.497 | 62.098 | 0.968 | 454.7 / 407.2 | 6.61 | 0.150 | 3.09 / 7.27 | build/model-ss_hot |
+| ff_cold | 61.069 | 59.368 | 2.864 | 896.6 / 786.0 | 4.02 | 0.0048 | 3.92 / 3.39 | build/model-ff_cold |
+
+A corner takes 5 to 9 minutes on two cores. The wake bench read 5.27, 8.00 and 4.14 ns at these corners in runs/2026-12-23-ci-core. ss_cold and ff_hot were run by make model-records alone (runs/model, 2026-12-24): the model reads 61.679 and 61.349 GHz and 556 and 848 mV at vcc/2 there, and 1.666 uA in power-down at ff_hot, where the pd bench read 1.67 uA. The block runs took 3.7 to 4.5 CPU minutes a corner in those records, against 3.1 to 3.9 in the bench runs above, with other jobs on the machine.
+
+### Attempts and failures
+
+**AC loads read the follower at small signal (attempt 1).** With the followers and the detector taken by AC alone, the model read 61.871 GHz and 1223 mV at tt against 61.121 GHz and 632 mV (1.23%, bench functions run by hand on the tt header and netlist of a signoff run, build/model/devrun). At the held 0.73 V a side the follower is compressed: a driven transient gives a gain of 0.48 a side against 0.79 by AC, and 44.3 fF against 41.4 fF at its input. The load now comes from driven stairs on the shared bias (deck load_ls), added to the AC rows. At tt the model then reads 61.645 GHz and 721 mV (attempt 2, build/model-tt of 2026-12-23, 0.857%), and 61.651 GHz with the later stair changes (the table above). At ss_hot it meets the row (0.97%), and at ff_cold it misses it (2.86%).
+
+**tune_mid reads during the bias overshoot.** After the enable the pair current of the extracted bias rises to 20 mA, 2.4 times its settled 8.3 mA, about 6 ns after the enable at tt, and rings for about 10 ns (deck bias, tt). tune_mid reads its point at 6.0 to 6.5 ns at tt and 5.5 ns at ff_cold, when the tank's swing has settled but the bias has not: the pair draws 20.2 mA in oscillation at tt there, against 16.0 mA once the bias has settled. A copy of tune_mid with the start pulses moved from 2 to 16 ns reads the settled circuit, at about 17 CPU minutes a run:
+
+| Corner | tune_mid (GHz, mV, mA) | start at 16 ns (GHz, mV, mA) | model against the settled run |
+|---|---|---|---|
+| tt | 61.121, 632.4, 30.0 (read at 6.5 ns) | 62.565, 618.2, 25.9 (build/model/devrun/late) | -1.47% |
+| ff_cold | 59.368, 786.0, 40.6 (read at 5.5 ns) | 62.077, 769.0, 34.4 (build/model/devff/late) | -1.63% |
+
+The model stands for the settled state, so its error against tune_mid at tt (0.86%) and ff_cold (2.86%) is largely the bench's reading time, and at ff_cold the reading moves f_mid by 4.6%. The tune bench's other points are started and read the same way, so the band rows are read during the overshoot as well.
+
+At ff_cold the miss comes from the reading time: against the settled copy the model is 1.6% low, as at tt, and every change that brings it closer to the settled circuit moves it further from tune_mid's reading there, so no further attempt was made at that corner.
+
+**The common mode at the open end lowers the pair's and the varactors' capacitance (attempt 3, analysis).** Against the settled copy at tt the model reads 1.5% low. A run of that copy with meters on the open end (build/model/devrun/insitu_late) gives the pair 106.6 fF and -11.93 mS at 0.726 V a side, where its block rows give 112.6 fF and -12.8 mS, and the first varactor 18.95 fF where its rows give 19.50 fF. The open end carries 96 mV of common mode at twice the frequency and sits 8.6 mV below vcc, because the class-C pair's common-mode current flows into the line. Block runs driven with that common mode reproduce most of it (varactor 18.99 fF, pair 110.3 fF and -11.86 mS), and shifting the model's pair rows by -6 fF and its varactor rows by -3% moves it to 62.59 GHz against 62.65 GHz. The line alone in the pair deck's common-mode path gives only 63 mV, so the varactors' and loads' common-mode currents matter as well, and a block run that reproduces it would be the tank itself. The model keeps the differential describing functions.
+
+**Icarus and the parameter reader.** Icarus 13 binds a string parameter override only to a literal (`.PARAMS(PARAMS)` fails with "Unable to bind variable"), so the harness names the file by a define, and the default teklo_vco.params in the working folder serves the bench. It also reads "\r" in a string literal as r (the reader split line_r_ohm at the r), has no string getc method, and rejects `table` and `solve` as names. The reader compares character codes and indexes strings.
+
+**Varactor stairs read too early.** A window that begins at the end of a Vtune or swing ramp still holds the ramp's transient, which at 1 mV gave -10 mS and C 10% high (deck var at tt). Each stair is read over its last cycle, half a cycle after the ramp, and the 1 mV stairs have two cycles more, because at ff_cold the channel at vcc - Vtune = 0.51 V took longer (C moved 1.35% within the stair, build/model-ff_cold before the change).
+
+**Singular node of the dummy npn at ss_hot.** The pair decks at ss_hot printed "singular matrix: check node q.xbias.x444.qnpn13g2#collCI" at the operating point, and the bench refuses such a run. The decks with the bias now set rshunt=1e12 as the tune decks do. In the varactor decks the same option made the first time step collapse at ss_cold ("Timestep too small; time = 4.22391e-15", make model-records), so they go without it. At ss_cold the pair deck at 56 GHz then stopped with "Timestep too small" in an npn13G2 at 9.2 ns, at the end of the ramp to 0.95 V a side (make model-records), and passed with reltol=3e-4 or with trap. A deck whose time step collapses is now run once more with reltol=3e-4, and the bench prints retried_decks (1 at ss_cold in runs/model).
