@@ -293,3 +293,18 @@ At ff_cold the miss comes from the reading time: against the settled copy the mo
 **Varactor stairs read too early.** A window that begins at the end of a Vtune or swing ramp still holds the ramp's transient, which at 1 mV gave -10 mS and C 10% high (deck var at tt). Each stair is read over its last cycle, half a cycle after the ramp, and the 1 mV stairs have two cycles more, because at ff_cold the channel at vcc - Vtune = 0.51 V took longer (C moved 1.35% within the stair, build/model-ff_cold before the change).
 
 **Singular node of the dummy npn at ss_hot.** The pair decks at ss_hot printed "singular matrix: check node q.xbias.x444.qnpn13g2#collCI" at the operating point, and the bench refuses such a run. The decks with the bias now set rshunt=1e12 as the tune decks do. In the varactor decks the same option made the first time step collapse at ss_cold ("Timestep too small; time = 4.22391e-15", make model-records), so they go without it. At ss_cold the pair deck at 56 GHz then stopped with "Timestep too small" in an npn13G2 at 9.2 ns, at the end of the ramp to 0.95 V a side (make model-records), and passed with reltol=3e-4 or with trap. A deck whose time step collapses is now run once more with reltol=3e-4, and the bench prints retried_decks (1 at ss_cold in runs/model).
+
+**The common mode needs every element's large-signal common-mode admittance (attempt 4, analysis).** With tune_mid reading the settled circuit, the model bench at tt (build/model-tt0, commit b129a1b) reads 62.559 GHz for the transistors against 61.651 GHz for the model, so error_pct is 1.45. The block runs took 3.86 CPU minutes and the whole circuit 9.31. The decks below were run by hand on that run's header and netlist (build/dev/blocks). Each has the pair at 0.726 V a side and 62.65 GHz, and each is read over 8 to 20 cycles once the pair current has settled.
+
+| Drive of the pair | C (fF) | G (mS) | Pair current (mA) |
+|---|---|---|---|
+| pure sine, 15 ns | 113.07 | -12.75 | 17.04 |
+| plus the in-situ common mode (96.4 mV at 2f, 13.7 mV at 4f, -8.3 mV DC) and the 10 mV third harmonic, with the loads on the shared bias, 15 ns | 110.14 | -12.10 | 17.15 |
+| the open end in place: line, varactors at vcc/2 through 1k, pair, followers with the mixer model, detector, comparator and routing on one bias, the differential forced by a floating source and the common mode left to the circuit, 5.3 ns | 108.99 | -11.87 | 16.47 |
+| settled circuit (build/model/devrun/insitu_late) | 106.6 | -11.93 | 15.98 |
+
+The open end in place reproduces the common mode, 95.7 mV at -6.9 degrees against 96.4 mV at -7.5 degrees in the settled circuit, with the phase taken as cos(2wt - phase) against the drive's sin(wt). The pair's capacitance is linear in the common mode's phasor but depends strongly on its phase. At 96 mV it is 113.5, 110.4, 108.0 and 107.3 fF at phases of -30, 0, 30 and 90 degrees, and the third harmonic alone moves it by under 0.1 fF. In the model, 6 fF less on the pair moves the frequency by 0.90% and 3% less on every varactor by 0.60%. The drop in the section's DC level (8.3 mV, from the rail and the line's resistance) moves it by only 0.12%.
+
+The common mode cannot be built from small-signal parts, because the open end sits near a common-mode resonance. By AC, the even-mode impedance of the line, the varactors, the loads and the routing is 15.2 Ohm at -29 degrees at 125 GHz, with the resonance at about 112 GHz. Take the pair's common-mode current at zero common mode (6.8 mA) and its self-admittance from the driven runs (58 mS at 39 degrees). With that AC impedance they give 55 mV at -60 degrees, against 96 mV at -7 degrees in the circuit. The route that holds needs a common-mode drive at 2f in two phases on the pair, varactor and load decks. From those runs come each element's large-signal common-mode admittance and the change of its fundamental admittance with the common mode. The model would then solve its ladder in even mode at 2f and correct each element by its own common mode. That means about twice today's block runs, and neither the build nor the three bench corners fit the time set for this attempt, so nothing was changed.
+
+The open end in place is no cheaper route. It holds only at its own frequency, because the common mode's phase moves by about 5 degrees a GHz: at 56 GHz and 0.7 V it gives 106 mV at 26 degrees and 111.9 fF. It costs about 0.65 CPU minutes a nanosecond, 5.42 CPU minutes for the 12 stairs of a pair run. It also leaves the pair 2.4 fF and 0.5 mA above the settled circuit. Every block drive of the same waveform gives the pair 0.5 to 1.2 mA more than the settled circuit does, and no run found the cause. Longer pair stairs would not help. The pure-sine pair settles from 112.45 fF at 1.2 ns after the ramp to 113.07 fF after 3 ns, against 112.6 fF in the rows, which would move the model further down.
