@@ -59,7 +59,10 @@ Xmix_n outn 0 mixer_load
 * start charge every 0.5 ns from tstart until the tank passes 10 mV, because the
 * pair's bias ramps over about 5 ns and a single early kick decays before it has gain
 * (a bench latch: lat charges while the tank exceeds 10 mV and gates the kicks off)
-Vkick kick 0 pulse(0 1 {tstart} 1p 1p {tkick} 0.5n)
+* The pulse train is a behavioural source, because a pulse source's edges stay
+* breakpoints for the whole run, and at ss_cold and ff_cold the class-C pair's time
+* step collapsed on such an edge long after the kicks had stopped.
+Bkick_train kick 0 V = (time > {tstart}) * ((time - {tstart}) - 0.5n*floor((time - {tstart})/0.5n) < {tkick})
 * the charge current fades as lat nears 1 V, so the latch never chatters
 Blatch 0 lat I = (abs(v(xdut.ta) - v(xdut.tb)) > 0.01) ? 1m*(1 - v(lat)) : 0
 Clatch lat 0 1p

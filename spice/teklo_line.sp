@@ -5,9 +5,9 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.29 pH per strip (2.58 pH loop), centred on the extracted core with 2.5 um varactor fingers
-* with the 60 fF of the Nx=8 pair, between f_low at ff_hot and f_high at ss_hot
-.param lstrip=1.29p
+* 1.36 pH per strip (2.72 pH loop) centres the band of the extracted core as read once the
+* bias has settled, between f_low at ff_hot and f_high at ss_hot
+.param lstrip=1.36p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f

@@ -125,6 +125,19 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 **Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the three tune decks alone.
 
+**Tune points read during the bias overshoot.** The tune decks read each point once the tank's half swing had moved by under 0.3% over a 0.5 ns chunk, which came 5.5 to 6.5 ns after the enable at tt and ff_cold. The drawn bias is then still overshooting: a block run of the analog blocks without oscillation (the model bench's bias deck at tt, run by hand in a scratch folder) shows the pair current rising about 4.5 ns after the enable to 20 mA, 2.4 times its settled 8.35 mA, and settling about 10 ns after the enable. The voltage-limited swing hardly follows the current, but the pair's capacitance does, so the frequency was read off a moving bias. The decks now read a point only once the supply current has also moved by under 0.5% over each of the last two chunks (a single chunk passed on the overshoot's peak at ff_cold, where f_mid then read at 5.5 ns). Read that way (runs/2026-12-24-tune, line at 1.29 pH), the points moved as below, and band_low, met before, read 58.465 GHz at tt and 58.788 GHz at ff_hot. The reading now comes 8 to 15 ns after the start, and a tune run costs 28 to 42 CPU minutes a corner against 16 to 20 before. At ss_cold the low deck stopped with "Timestep too small" in the pair's npn13G2 1.5 ns after its Vtune step at 15 ns.
+
+| Corner | f_low (GHz), before / settled | f_mid (GHz) | f_high (GHz) | idd at vcc/2 (mA) |
+|---|---|---|---|---|
+| tt | 56.83 / 58.465 | 61.12 / 62.559 | 66.22 / 67.077 | 30.03 / 25.90 |
+| ss_hot | 57.86 / 57.856 | 62.10 / 62.094 | 65.37 / 65.373 | 18.48 / 18.52 |
+| ff_cold | 58.00 / 57.849 | 59.37 / 62.004 | 67.21 / 68.153 | 40.63 / 34.62 |
+| ff_hot | 57.19 / 58.788 | 60.76 / 62.172 | 67.11 / 67.344 | 37.89 / 34.27 |
+
+The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the greatest f_low (58.79 GHz at ff_hot) is 1.112, against the 1.086 that 58 to 63 GHz needs. Every inductor of the differential mode is a line inductor, so the resonance scales as 1/sqrt(lstrip), and lstrip went from 1.29 to 1.36 pH (a factor of 0.974 on frequency), which puts the two ends near 57.3 and 63.7 GHz. Read again at the five corners, the band is 57.21 GHz at ff_hot for the highest f_low and 63.68 GHz at ss_hot for the lowest f_high (runs/2026-12-24-tune).
+
+**Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below).
+
 ## Planted faults
 
 Two circuit faults stand in signoff/teklo.toml as `[[fault]]` entries. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
