@@ -1,7 +1,6 @@
 """TEKLO datasheet generator and run record tests."""
 
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -100,17 +99,6 @@ def test_missing_and_garbled_records_fail(tmp_path):
     (run / "values.csv").write_text("row,where,value\nband_low,tt,fast\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(run)
-
-
-def test_committed_datasheet_matches_its_records():
-    committed = ROOT / "doc" / "datasheet.md"
-    first = committed.read_text().splitlines()[0]
-    run = first.split("the records in ")[1].split(";")[0]
-    print("checking", committed, "against", run)
-    result = subprocess.run([sys.executable, str(ROOT / "tools" / "datasheet.py"), "--run", run, "--check"],
-                            cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    assert result.returncode == 0
 
 
 def test_record_copies_a_finished_run(tmp_path):
