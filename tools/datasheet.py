@@ -80,45 +80,37 @@ def number(text, where):
     return value
 
 
-def read_values(run):
-    """Row figures of a run record: {row: {where: value}}."""
-    path = run / "values.csv"
+def read_rows(path, columns):
+    """Rows of a record's CSV file as dictionaries, with its line numbers."""
     if not path.is_file():
         raise DatasheetError(f"{path}: missing")
-    values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: expected the columns row, where, value")
-        for number_, line in enumerate(reader, start=2):
-            if not line["value"]:
-                continue
-            values.setdefault(line["row"], {})[line["where"]] = number(line["value"], f"{path}:{number_}")
+        if reader.fieldnames is None or not set(columns) <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: expected the columns {', '.join(columns)}")
+        return [(f"{path}:{index}", line) for index, line in enumerate(reader, start=2)]
+
+
+def read_values(run):
+    """Row figures of a run record: {row: {where: value}}."""
+    values = {}
+    for where, line in read_rows(run / "values.csv", ("row", "where", "value")):
+        if line["value"]:
+            values.setdefault(line["row"], {})[line["where"]] = number(line["value"], where)
     return values
 
 
 def read_printed(run):
     """Printed figures of a run record: {bench.name: {corner: value}}."""
-    path = run / "printed.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
     printed = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"bench", "corner", "name", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: expected the columns bench, corner, name, value")
-        for number_, line in enumerate(reader, start=2):
-            key = f"{line['bench']}.{line['name']}"
-            printed.setdefault(key, {})[line["corner"]] = number(line["value"], f"{path}:{number_}")
+    for where, line in read_rows(run / "printed.csv", ("bench", "corner", "name", "value")):
+        printed.setdefault(f"{line['bench']}.{line['name']}", {})[line["corner"]] = number(line["value"], where)
     return printed
 
 
 def read_areas(run):
-    path = run / "areas.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    with open(path, newline="") as handle:
-        return {line["cell"]: number(line["area_um2"], str(path)) for line in csv.DictReader(handle)}
+    rows = read_rows(run / "areas.csv", ("cell", "area_um2"))
+    return {line["cell"]: number(line["area_um2"], where) for where, line in rows}
 
 
 def read_curve(model, corner):

@@ -404,15 +404,20 @@ def supply_block(enable):
     ]
 
 
-def pair_deck(corner, frequency):
-    period = 1.0 / frequency
+def swing_stairs():
+    """PWL points of the drive's swing, one stair of the pair plan for each swing."""
     plan = pair_plan()
     points = [(0.0, SWINGS[0])]
     for index in range(1, len(SWINGS)):
         begin = plan[index][0]
         points += [(begin, SWINGS[index - 1]), (begin + PAIR_RAMP_S, SWINGS[index])]
     points.append((plan[-1][1], SWINGS[-1]))
-    pwl = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def pair_deck(corner, frequency):
+    period = 1.0 / frequency
+    pwl = swing_stairs()
     text = deck_head(corner, f"cross-coupled pair driven at {frequency / 1e9:g} GHz")
     text += supply_block("{vddd}")
     text += [
@@ -427,7 +432,7 @@ def pair_deck(corner, frequency):
     step = period / POINTS_PER_CYCLE
     text += control([
         "save i(vma) i(vmb)",
-        f"tran {step:.4e} {plan[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
+        f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
         "wrdata wave.txt i(vma) i(vmb)",
     ])
     return "\n".join(text) + "\n"
@@ -483,13 +488,7 @@ def load_deck(corner):
 def load_ls_deck(corner):
     """Followers, detector and comparator on the macro's shared bias, driven in stairs of swing."""
     frequency = LOAD_LS_FREQ
-    plan = pair_plan()
-    points = [(0.0, SWINGS[0])]
-    for index in range(1, len(SWINGS)):
-        begin = plan[index][0]
-        points += [(begin, SWINGS[index - 1]), (begin + PAIR_RAMP_S, SWINGS[index])]
-    points.append((plan[-1][1], SWINGS[-1]))
-    pwl = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    pwl = swing_stairs()
     text = deck_head(corner, f"followers and detector driven at {frequency / 1e9:g} GHz")
     text += supply_block("{vddd}")
     text += [
@@ -510,7 +509,7 @@ def load_ls_deck(corner):
     step = 1.0 / frequency / POINTS_PER_CYCLE
     text += control([
         "save i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
-        f"tran {step:.4e} {plan[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
+        f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
         "wrdata wave.txt i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
     ])
     return "\n".join(text) + "\n"
