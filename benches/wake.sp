@@ -33,7 +33,10 @@ Xmix_n outn 0 mixer_load
 
 * start charge every 0.5 ns from the enable until the tank passes 10 mV
 * (a bench latch: lat charges while the tank exceeds 10 mV and gates the kicks off)
-Vkick kick 0 pulse(0 1 {tenable+20p} 1p 1p {tkick} 0.5n)
+* The pulse train is a behavioural source, because a pulse source's edges stay
+* breakpoints for the whole run, and the class-C pair's time step collapsed on
+* such an edge at tt long after the kicks had stopped.
+Bkick_train kick 0 V = (time > {tenable+20p}) * ((time - {tenable+20p}) - 0.5n*floor((time - {tenable+20p})/0.5n) < {tkick})
 * the charge current fades as lat nears 1 V, so the latch never chatters
 Blatch 0 lat I = (abs(v(xdut.ta) - v(xdut.tb)) > 0.01) ? 1m*(1 - v(lat)) : 0
 Clatch lat 0 1p

@@ -136,11 +136,11 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the greatest f_low (58.79 GHz at ff_hot) is 1.112, against the 1.086 that 58 to 63 GHz needs. Every inductor of the differential mode is a line inductor, so the resonance scales as 1/sqrt(lstrip), and lstrip went from 1.29 to 1.36 pH (a factor of 0.974 on frequency), which puts the two ends near 57.3 and 63.7 GHz. Read again at the five corners, the band is 57.21 GHz at ff_hot for the highest f_low and 63.68 GHz at ss_hot for the lowest f_high (runs/2026-12-24-tune).
 
-**Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below).
+**Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
 
 ## Planted faults
 
-Two circuit faults stand in signoff/teklo.toml as `[[fault]]` entries. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
+Two circuit slips stand in signoff/teklo.toml as `[[fault]]` entries, the second of them twice (against gneg_low and against the model's amplitude), beside the sequencer's seq_ready_on_timeout. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
 
 | Fault | Slip | Row | Without | With |
 |---|---|---|---|---|
@@ -160,6 +160,8 @@ With the coupler on its own collector the pair has no cross-coupled loop left. I
 | ff_hot | -0.442 | -1.184 | +4.38 | |
 
 gneg_low is open at ss_hot without the fault (1.78, signoff/pending), so that corner alone cannot show the catch. The other four pass without the fault (runs/2026-12-23-ci-core) and fail with it.
+
+**A fault aimed at an open row.** In the CI of commit 8b0187f the faults check failed on cross_coupler_own_base: its row, gneg_low, is still open at ss_hot (1.83 against 2), and signoff counts a catch only on a check that passes without the fault. Cause: the fault was aimed at the row that the pair's slip moves most, without regard to that row's standing. Fix: the entry stays as it is, and signoff/pending lists it under teklo:faults:cross_coupler_own_base until gneg_low is met; the same patch is caught meanwhile through the model's amplitude (cross_coupler_own_base_model, model_amplitude).
 
 **The fault check reran the whole specification.** `signoff run signoff/teklo.toml --only faults -j 2` started the two patched runs and, beside them, a clean run (`signoff run --only =spec --items=`) with an empty item list, which began the three tune decks at tt. It was stopped after about 45 s, so it reported no verdict. The patched pd run had finished by then and failed as intended (pd_current 1037.68 uA at ff_hot), and the patched gneg run had started four of its five corners. Whether a whole `signoff run` does the same is not known, because none was run.
 
