@@ -113,4 +113,4 @@ CI of runs/2026-12-23-ci-core took 2734 s (45.6 minutes) on eight cores and 290 
 
 ## Open items
 
-Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open items are the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open, so the strip and collector peaks exceed the kit's 1.6 V and the supply current at tt exceeds 25 mA, and the start-up ratio at ss_hot (1.78 against 2). The real-number model, the sequencer's sign-off benches and OpenROAD flow and three of the planted faults are not built yet. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
+Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, the supply current at tt exceeds 25 mA (25.63 mA), and the start-up ratio at ss_hot is 1.83 against 2. The pair is to get a current-controlled tail for that loop. The model reads mid-tune frequency 1.45% low at tt against the 0.3% of model_match after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.

@@ -111,6 +111,22 @@ The drawn core holds the varactor array, the pair and the bias. The stripline an
 
 rtl/teklo_vco.sv is a real-number SystemVerilog model of the macro's pins for a system bench. It computes the frequency as the resonance of the loaded ladder, the held amplitude as the balance of the pair's large-signal conductance against the tank loss, the envelope after the enable, and the supply current, and it contains the sequencer's own RTL, so ready and timeout behave as on silicon. Its parameters come from a file that the model bench writes from block runs at one corner: the varactor's large-signal capacitance and conductance against Vtune and swing, the pair's large-signal conductance and capacitance against swing, the follower and detector admittances by AC, the line values, the bias settling time, the qualifier's trip amplitude and the supply currents. Per-corner parameter files are in runs/model/ (make model-records).
 
+To use it, compile rtl/teklo_vco.sv with rtl/teklo_seq.sv and give the instance the parameter file of the corner under study, which sets vcc and temperature for the tables while the ports vcc, vtune and temp_c stay live:
+
+```systemverilog
+teklo_vco #(.PARAMS("runs/model/params-tt.txt")) vco (
+    .vcc(1.2), .vtune(vtune), .temp_c(27.0),
+    .clk(clk), .rst_n(rst_n), .pd(pd),
+    .ready(ready), .timeout(timeout), .osc_ok(osc_ok),
+    .freq_hz(freq_hz), .amp_v(amp_v), .idd_a(idd_a));
+```
+
+```
+iverilog -g2012 -o sim.vvp bench.sv rtl/teklo_vco.sv rtl/teklo_seq.sv && vvp -n sim.vvp
+```
+
+freq_hz and amp_v are 0 while pd is high, amp_v follows the envelope after the enable, and idd_a switches between the active and the power-down current. The model holds no phase noise, no output waveform and no pulling by the load; outp and outn are not modelled as waveforms. benches/teklo_vco_bench.sv is the harness that the model bench runs. Icarus 13 does not take a string parameter override from a non-literal expression, so that harness names the file by a define (-DTEKLO_VCO_PARAMS="path").
+
 The model is checked against the transistors on mid-tune frequency at every corner:
 
 {{model_match}}
