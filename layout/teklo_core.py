@@ -79,6 +79,24 @@ def um(value):
     return "%gu" % value
 
 
+def fail(message):
+    """Stop with exit code 1: KLayout ends a script that calls sys.exit with a message with code 0."""
+    print("teklo_core: " + message, file=sys.stderr)
+    sys.exit(1)
+
+
+def check_library():
+    """The kit's PCell library must have loaded whole: its start-up can break off part-way
+    (two KLayout processes sharing one temporary folder race on its preprocessed modules)."""
+    library = pya.Library.library_by_name("SG13_dev")
+    if library is None:
+        fail("the kit's PCell library SG13_dev did not load; set KLAYOUT_PATH to the kit's klayout folder")
+    names = set(library.layout().pcell_names())
+    missing = sorted({"npn13G2", "nmos", "pmos", "rppd", "rhigh", "cmim", "ptap1", "ntap1", "via_stack"} - names)
+    if missing:
+        fail("the kit's PCell library lacks " + ", ".join(missing))
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = pya.Layout()
@@ -96,7 +114,7 @@ class Drawing:
     def place(self, pcell, params, x, y, rotation=0, mirror=False):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:
-            sys.exit("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % pcell)
+            fail("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % pcell)
         trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell.dbbox().transformed(trans)
@@ -308,6 +326,8 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
     name, w, l, ng, drain, gate, source = device
     ws = w / ng
     cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
+    if cell is None:
+        fail("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % kind)
     drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
     gates = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, GATPOLY)]
     stripes = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, METAL1)
@@ -512,6 +532,7 @@ def draw_bias(folder):
 def main():
     folder = os.environ.get("TEKLO_GDS", "build/layout")
     os.makedirs(folder, exist_ok=True)
+    check_library()
     print("drawing teklo_varactors")
     draw_varactors(folder)
     print("drawing teklo_pair")
