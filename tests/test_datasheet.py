@@ -1,6 +1,8 @@
 """TEKLO datasheet generator and run record tests."""
 
 import json
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -108,8 +110,10 @@ def test_record_copies_a_finished_run(tmp_path):
     (spec / "tune" / "tt_sample_1").mkdir(parents=True)
     (spec / "table.md").write_text("| Row |\n")
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
-    (spec / "tune" / "tt" / "run.log").write_text("started\nf_mid_ghz = 61.1\nnote = text\nidd_ma = 30\n")
-    (spec / "tune" / "tt_sample_1" / "run.log").write_text("f_mid_ghz = 99\n")
+    (spec / "gneg" / "tt").mkdir(parents=True)
+    (spec / "gneg" / "tt" / "run.log").write_text("ratio_low = 3.2\n")
+    (spec / "tune" / "tt" / "command.log").write_text("started\nf_mid_ghz = 61.1\nnote = text\nidd_ma = 30\n")
+    (spec / "tune" / "tt_sample_1" / "command.log").write_text("f_mid_ghz = 99\n")
     (signoff / "teklo" / "report.json").write_text(json.dumps({"name": "teklo", "verdict": "OPEN", "figures": {}}))
     (signoff / "teklo_pair").mkdir()
     (signoff / "teklo_pair" / "report.json").write_text(
@@ -117,7 +121,7 @@ def test_record_copies_a_finished_run(tmp_path):
     target = tmp_path / "record"
     record_run.record(signoff, target)
     assert (target / "printed.csv").read_text().splitlines() == [
-        "bench,corner,name,value", "tune,tt,f_mid_ghz,61.1", "tune,tt,idd_ma,30"]
+        "bench,corner,name,value", "gneg,tt,ratio_low,3.2", "tune,tt,f_mid_ghz,61.1", "tune,tt,idd_ma,30"]
     assert (target / "areas.csv").read_text().splitlines() == ["cell,area_um2", "teklo_pair,1710.1"]
     assert "teklo,OPEN" in (target / "verdicts.csv").read_text()
 
@@ -126,3 +130,13 @@ def test_record_of_an_unfinished_run_fails(tmp_path):
     (tmp_path / "signoff" / "teklo" / "spec").mkdir(parents=True)
     with pytest.raises(record_run.RecordError):
         record_run.record(tmp_path / "signoff", tmp_path / "record")
+
+
+def test_committed_datasheet_matches_its_records():
+    """doc/datasheet.md and the README's generated blocks are what the named run record gives."""
+    first = (ROOT / "doc" / "datasheet.md").read_text().splitlines()[0]
+    found = re.search(r"the records in (\S+);", first)
+    assert found, f"doc/datasheet.md does not name its run record: {first}"
+    result = subprocess.run([sys.executable, "tools/datasheet.py", "--run", found.group(1), "--check"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

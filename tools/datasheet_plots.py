@@ -187,7 +187,7 @@ def read_wake(folder):
 
 
 def caption(figure, lines):
-    text = "\n".join(textwrap.fill(line, 135) for line in lines)
+    text = "\n".join(textwrap.fill(line, 125) for line in lines)
     figure.text(0.01, 0.01, text, fontsize=6.5, va="bottom", ha="left", color="0.25")
 
 

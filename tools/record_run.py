@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
-LOGS = ("run.log", "post.log")
+# a spice bench logs to run.log and post.log, a command bench (tune, model, seq, flow) to command.log
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class RecordError(Exception):

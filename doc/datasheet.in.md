@@ -57,7 +57,7 @@ A figure outside its limit is open work, and stands with its reason in the proje
 
 ## Tuning
 
-The frequency against Vtune at each corner, from the model (curves) and the transistors (points at 0, vcc/2 and vcc):
+The frequency against Vtune at each corner, from the model (curves) and the transistors (points at 0 and vcc; the table gives their transient at vcc/2 too). The model reads low against the transistors, by a few percent at vcc at the fast corners, where the swing is largest; its error at mid-tune is in the Model section.
 
 ![Tuning curves](tuning.png)
 

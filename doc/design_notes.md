@@ -1,6 +1,6 @@
 # TEKLO design notes
 
-Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a schematic run of 2026-12-22 or 2026-12-23. Those from a CI run name its folder under runs/ (an entry that says only "CI run" means runs/2026-12-22-ci); the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
+Each entry is a failure met while building the macro, with its cause and its fix. Every figure here comes from a run of 2026-12-22 to 2026-12-24. Those from a CI run name its folder under runs/ (an entry that says only "CI run" means runs/2026-12-22-ci); the others are from `signoff sim` runs of single benches, or scratch transients of the core, on the netlists of the step that the entry describes.
 
 ## Build and benches
 
@@ -11,6 +11,8 @@ Each entry is a failure met while building the macro, with its cause and its fix
 **Line test held the old end capacitance.** The test that doubles the strip resistance loaded the line with a fixed 105 fF, which resonated the 1.85 pH line near 60 GHz. At 1.29 pH it resonates above the test's 70 GHz sweep, so the test failed in the CI run of 2026-12-23 ("the impedance peak lies at the edge of the sweep"). Both line tests now tune the end capacitance to 60 GHz first.
 
 **Fault builds broke each other's drawing.** In the CI of commit 2d1de80 the faults check erred on vccs_header_on: "the fault's build failed". The kit's PCell library, loading at KLayout's start, writes each device module preprocessed into the temporary folder, imports it and deletes it under a fixed name (rfnmosHV_code_pre.py), so the patched copies, drawn side by side with TMPDIR=/tmp, deleted each other's file and one library broke off part-way. layout/teklo_core.py then stopped with sys.exit and a message, which KLayout ends with exit code 0, and make went on to extract the unpatched GDS that the copy still held, which LVS set against the patched schematic. Twenty KLayout starts, four at a time on one temporary folder, broke the library once. Fix: each KLayout process of the Makefile gets its own temporary folder under build/, the layout rule deletes the old drawings first and fails on a missing one, and the script checks the library before drawing and stops with exit code 1.
+
+**The run record left out the command benches.** The first record of runs/2026-12-24-ci held no figure of the tune and model benches, so the datasheet printed "not measured" for the frequency at vcc/2 and the supply current at every corner, and left the model's frequencies blank. tools/record_run.py read only run.log and post.log, which the spice benches write, while a command bench (tune, model, seq, flow) logs to command.log, and its test had put the tune figures into run.log. Fix: the record reads command.log too, and the test writes the tune figures where the tune command leaves them.
 
 ## Sequencer
 
@@ -179,7 +181,7 @@ tools/datasheet_plots.py draws the datasheet's curves from run records, and `mak
 
 `make wake-record` runs the wake bench at tt into build/wake-tt (about 10 CPU minutes) and writes the commit it ran on to build/wake-tt/commit.txt. Neither is committed. The script checks every record before it draws anything and exits with a message on a missing file, a garbled or missing value, a model record that is not 41 points from 0 to vcc, a CI record without one of the three rows at one of the five corners, or a wake waveform without its ready column. `--plots wakeup` draws the wake plot alone.
 
-The model's records did not exist when the script was written, so doc/tuning.png and doc/amplitude.png are not made yet. The script was run on the generated records of tests/cases/datasheet/ together with the real CI record and wake run. doc/wakeup.png comes from the wake run at tt of 2026-12-23 on commit 14f0143 (`make wake-record`): enable at 2.09 ns, the envelope within 10% 5.27 ns after it (wakeup_ns = 5.268), and ready 38.41 ns after it (ready_ns = 38.494 from the deck's scheduled enable). No picture of the whole core is made, because the three drawn cells are not placed in a common layout and the line is a model.
+The committed plots come from `make datasheet-plots CI_RUN=runs/2026-12-24-ci`: doc/tuning.png and doc/amplitude.png from runs/model and that CI record, and doc/wakeup.png from the wake run at tt of that CI (build/signoff/teklo/spec/wake/tt of the clone of commit 26ac317, copied to build/wake-tt with the commit in commit.txt, as `make wake-record` would write it): enable at 2.09 ns, the envelope within 10% 5.25 ns after it (wakeup_ns = 5.253), and ready 38.41 ns after it (ready_ns = 38.494 from the deck's scheduled enable). The captions were first cut off at the figure's right edge and are now wrapped at 125 characters. No picture of the whole core is made, because the three drawn cells are not placed in a common layout and the line is a model.
 
 **The wake waveform had no ready.** wake.txt held outp - outn, pd and vddd, so the ready edge could not be read from it. The wake bench now writes v(ready) as a fifth column, and tools/teklo_wave.py reads the first four as before.
 
@@ -287,6 +289,18 @@ Runs of 2026-12-24 at commit 248c828 on the extracted core (varactors and bias f
 | ff_cold | 61.069 | 59.368 | 2.864 | 896.6 / 786.0 | 4.02 | 0.0048 | 3.92 / 3.39 | build/model-ff_cold |
 
 A corner takes 5 to 9 minutes on two cores. The wake bench read 5.27, 8.00 and 4.14 ns at these corners in runs/2026-12-23-ci-core. ss_cold and ff_hot were run by make model-records alone (runs/model, 2026-12-24): the model reads 61.679 and 61.349 GHz and 556 and 848 mV at vcc/2 there, and 1.666 uA in power-down at ff_hot, where the pd bench read 1.67 uA. The block runs took 3.7 to 4.5 CPU minutes a corner in those records, against 3.1 to 3.9 in the bench runs above, with other jobs on the machine.
+
+In the CI of runs/2026-12-24-ci (commit 26ac317, line at 1.36 pH, tune_mid reading the settled circuit), the model bench read:
+
+| Corner | f model (GHz) | f transistors (GHz) | error_pct | amp_mv model / transistors | CPU blocks / whole (min) |
+|---|---|---|---|---|---|
+| tt | 60.044 | 60.939 | 1.469 | 723.3 / 629.3 | 3.52 / 8.31 |
+| ss_hot | 59.901 | 60.451 | 0.911 | 462.5 / 420.2 | 3.36 / 7.62 |
+| ss_cold | 60.049 | 60.461 | 0.682 | 560.7 / 499.8 | 4.05 / 5.61 |
+| ff_cold | 59.460 | 60.385 | 1.532 | 899.0 / 786.6 | 3.57 / 8.33 |
+| ff_hot | 59.750 | 60.525 | 1.281 | 850.7 / 756.0 | 3.12 / 6.00 |
+
+The model reads low at every corner, least at the slow corners, where the swing is smallest, which fits the common mode at 2f of attempt 3 below. model_match is met at ss_hot and ss_cold and missed at the other three.
 
 ### Attempts and failures
 
