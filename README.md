@@ -143,7 +143,7 @@ The core is 10632.9 um2 in all, three quarters of it the bias, which is one 390 
 
 ## CI time
 
-The CI run of runs/2026-12-24-ci (commit 26ac317) took 3558 s (59.3 minutes) on eight cores and 355 CPU minutes, which .ci/run prints at its end, with nothing else running on the machine. The run before it, on commit 2d1de80, took 3890 s and 386 CPU minutes and failed on the planted faults (doc/design_notes.md, "Fault builds broke each other's drawing"); its record was not kept. Both are over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). The specification check took 2416 s of the 3558 and the planted faults 1081 s, as signoff printed. Each tune command runs its three decks at once while signoff counts one job, each wake run must reach ready (38 to 49 ns after the enable) before it stops, and two of the four faults rebuild the core and rerun the gneg and model benches at five corners, so these set the cost. Earlier CI times are in runs/2026-12-23-ci-core (31.6 minutes with the machine to itself, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
+The CI run of runs/2026-12-24-ci (commit 26ac317) took 3558 s (59.3 minutes) on eight cores and 355 CPU minutes, which .ci/run prints at its end, with nothing else running on the machine. A second run, on commit 357a195 (documents, run record and tests changed), passed with the same figures in 3799 s and 367 CPU minutes (same folder). The run before them, on commit 2d1de80, took 3890 s and 386 CPU minutes and failed on the planted faults (doc/design_notes.md, "Fault builds broke each other's drawing"); its record was not kept. All three are over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). The specification check took 2416 s of the 3558 and the planted faults 1081 s, as signoff printed. Each tune command runs its three decks at once while signoff counts one job, each wake run must reach ready (38 to 49 ns after the enable) before it stops, and two of the four faults rebuild the core and rerun the gneg and model benches at five corners, so these set the cost. Earlier CI times are in runs/2026-12-23-ci-core (31.6 minutes with the machine to itself, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
 
 ## Open items
 

@@ -7,3 +7,5 @@ table.md and values.csv are copied unchanged from build/signoff/teklo/spec/. pri
 The design is that of commit 6ce978a: the varactor array, pair and bias drawn and extracted, the follower, detector and comparator on their schematics, the amplitude loop open and the pair on its 10 Ohm tail, the line at 1.36 pH. The model, sequencer, flow and fault checks run here for the first time in a complete CI.
 
 The run took 3558 s (59.3 minutes) and 355 CPU minutes, against the budget of 30 minutes on eight cores and 180 CPU minutes: the specification 2416 s and the planted faults 1081 s. The CI run before it, on commit 2d1de80 (the same design), took 3890 s and 386 CPU minutes and failed, because two planted-fault copies drawn side by side broke each other's PCell library (doc/design_notes.md, "Fault builds broke each other's drawing"); the failed rows that its log showed read the same figures as these, and its record was not kept.
+
+A second `bash .ci/run`, in a clean clone of commit 357a195 (which changed only documents, this record, tools/record_run.py, the plot captions and the tests since 26ac317), passed with exit status 0 and the same four verdicts in 3799 s (63.3 minutes) and 367 CPU minutes (ci-time.txt): make test 115 passed, the specification 2490 s and the planted faults 1242 s. Its values.csv equals this record's in every row, corner and value.
