@@ -36,18 +36,18 @@ build/teklo_seq.vvp: rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
 	iverilog -g2012 -s teklo_seq_cosim -o $@ rtl/teklo_seq_cosim.sv rtl/teklo_seq.sv
 
 # drawn core from the kit's PCells, one KLayout process
+# The kit's PCell library writes preprocessed modules into the temporary folder at start-up
+# and deletes them under fixed names, so KLayout gets a folder in this build: two builds
+# sharing /tmp (planted-fault copies run side by side) broke each other's library part-way.
 KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+KLAYOUT := mkdir -p build/klayout-tmp && TMPDIR=$(CURDIR)/build/klayout-tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r
 DRAWN := teklo_varactors teklo_pair teklo_bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
-# The kit's PCell library writes preprocessed modules into the temporary folder at start-up
-# and deletes them, so each KLayout process gets a folder of its own: two builds sharing
-# /tmp (planted-fault copies run side by side) broke each other's library part-way. The old
-# drawings go first, so a drawing that stops leaves no stale GDS behind it.
+# The old drawings go first, so a drawing that stops leaves no stale GDS behind it.
 $(DRAWN:%=build/layout/%.gds) &: layout/teklo_core.py
 	rm -f $(DRAWN:%=build/layout/%.gds)
-	rm -rf build/klayout-tmp && mkdir -p build/klayout-tmp
-	TMPDIR=$(CURDIR)/build/klayout-tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/teklo_core.py
+	$(KLAYOUT) layout/teklo_core.py
 	for gds in $(DRAWN:%=build/layout/%.gds); do test -s $$gds || { echo "$$gds was not drawn"; exit 1; }; done
 
 # varactor array and bias as extracted, with parallel fingers folded into m lines
@@ -68,8 +68,7 @@ build/folded/teklo_bias.spice: build/layout/teklo_bias.gds build/teklo_bias.spic
 
 # pictures of the drawn cells for the documents
 plots: layout
-	rm -rf build/klayout-tmp && mkdir -p build/klayout-tmp
-	TMPDIR=$(CURDIR)/build/klayout-tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot.py
+	$(KLAYOUT) layout/plot.py
 
 # wake waveform at tt for the datasheet, kept under build/ only
 wake-record: netlists rtl layout folded

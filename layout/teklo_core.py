@@ -79,22 +79,14 @@ def um(value):
     return "%gu" % value
 
 
-def fail(message):
-    """Stop with exit code 1: KLayout ends a script that calls sys.exit with a message with code 0."""
-    print("teklo_core: " + message, file=sys.stderr)
-    sys.exit(1)
-
-
-def check_library():
-    """The kit's PCell library must have loaded whole: its start-up can break off part-way
-    (two KLayout processes sharing one temporary folder race on its preprocessed modules)."""
-    library = pya.Library.library_by_name("SG13_dev")
-    if library is None:
-        fail("the kit's PCell library SG13_dev did not load; set KLAYOUT_PATH to the kit's klayout folder")
-    names = set(library.layout().pcell_names())
-    missing = sorted({"npn13G2", "nmos", "pmos", "rppd", "rhigh", "cmim", "ptap1", "ntap1", "via_stack"} - names)
-    if missing:
-        fail("the kit's PCell library lacks " + ", ".join(missing))
+def pcell(layout, name, params):
+    """A kit PCell variant, or exit code 1 when the kit's library lacks it (KLayout ends a script
+    that calls sys.exit with a message with code 0, which would leave make going on)."""
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        print("teklo_core: PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % name, file=sys.stderr)
+        sys.exit(1)
+    return cell
 
 
 class Drawing:
@@ -111,10 +103,8 @@ class Drawing:
         self.top.shapes(self.layer(spec)).insert(
             pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def place(self, pcell, params, x, y, rotation=0, mirror=False):
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        if cell is None:
-            fail("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % pcell)
+    def place(self, name, params, x, y, rotation=0, mirror=False):
+        cell = pcell(self.layout, name, params)
         trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         return cell.dbbox().transformed(trans)
@@ -199,9 +189,9 @@ def pair_column(drawing, side, mirror, buses):
     def box(spec, x1, y1, x2, y2):
         drawing.box(spec, x_of(x1), y1, x_of(x2), y2)
 
-    def place(pcell, params, x, y, flip=False, rotation=0):
+    def place(name, params, x, y, flip=False, rotation=0):
         turn = (180 - rotation) % 360 if mirror else rotation
-        drawing.place(pcell, params, x_of(x), y, turn, bool(mirror) != flip)
+        drawing.place(name, params, x_of(x), y, turn, bool(mirror) != flip)
 
     # stand the tail resistor beside the ring, vss bar inward, emitter bar outward
     tail_w, tail_l = PAIR["tail"]
@@ -325,9 +315,7 @@ def bias_mos(drawing, kind, device, x, rail, tracks):
     """One MOS with gate bar and straps down to the tracks; sources on the rail join it directly."""
     name, w, l, ng, drain, gate, source = device
     ws = w / ng
-    cell = drawing.layout.create_cell(kind, "SG13_dev", {"w": um(w), "l": um(l), "ng": str(ng)})
-    if cell is None:
-        fail("PCell %s is missing; set KLAYOUT_PATH to the kit's klayout folder" % kind)
+    cell = pcell(drawing.layout, kind, {"w": um(w), "l": um(l), "ng": str(ng)})
     drawing.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, 0)))
     gates = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, GATPOLY)]
     stripes = [box.moved(x, 0) for box in shapes_of(cell, drawing.layout, METAL1)
@@ -532,7 +520,6 @@ def draw_bias(folder):
 def main():
     folder = os.environ.get("TEKLO_GDS", "build/layout")
     os.makedirs(folder, exist_ok=True)
-    check_library()
     print("drawing teklo_varactors")
     draw_varactors(folder)
     print("drawing teklo_pair")

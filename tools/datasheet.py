@@ -160,8 +160,7 @@ def characteristics(values, printed, run_name):
         figures = values.get(key) if kind == "row" else printed.get(key)
         result = spread(figures) if figures else None
         if result is None:
-            lines.append(f"| {label} | {conditions} | not measured | | | {unit} | {limit} | {source} |")
-            continue
+            raise DatasheetError(f"{run_name}: no figure for {key}")
         least, least_at, typical, greatest, greatest_at = result
         one = least_at == greatest_at
         least_text = f"{fmt(least)}" if one else f"{fmt(least)} ({least_at})"
@@ -175,9 +174,11 @@ def characteristics(values, printed, run_name):
 def corner_table(values, rows, run_name, printed=None):
     lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for key, label in rows:
-        source = (printed or {}).get(key) if "." in key else values.get(key)
-        source = source or {}
-        lines.append(f"| {label} | " + " | ".join(fmt(source.get(corner)) for corner in CORNERS) + " |")
+        source = ((printed or {}).get(key) if "." in key else values.get(key)) or {}
+        missing = [corner for corner in CORNERS if corner not in source]
+        if missing:
+            raise DatasheetError(f"{run_name}: no {key} at {', '.join(missing)}")
+        lines.append(f"| {label} | " + " | ".join(fmt(source[corner]) for corner in CORNERS) + " |")
     lines.append("")
     lines.append(f"Figures from {run_name}.")
     return "\n".join(lines)
@@ -196,8 +197,17 @@ def tuning(model, model_name):
             row = min(rows, key=lambda item: abs(item[0] - target))
             cells.append(f"{row[1]:.2f} GHz, {row[2]:.0f} mV")
         lines.append(f"| {index / (points - 1):.1f} | " + " | ".join(cells) + " |")
+    gains = []
+    for corner in CORNERS:
+        rows = curves[corner]
+        slopes = [((f1 - f0) / (v1 - v0), (v0 + v1) / 2 / rows[-1][0])
+                  for (v0, f0, _, _), (v1, f1, _, _) in zip(rows, rows[1:])]
+        slope, where = max(slopes)
+        gains.append(f"{slope:.1f} GHz/V at {where:.2f}")
+    lines.append("| greatest tuning gain (x vcc) | " + " | ".join(gains) + " |")
     lines.append("")
-    lines.append(f"Model curves from {model_name} (frequency and differential output amplitude).")
+    lines.append(f"Model curves from {model_name} (frequency and differential output amplitude; the tuning gain"
+                 " is the steepest step between neighbouring points of the whole curve).")
     return "\n".join(lines)
 
 
@@ -215,12 +225,17 @@ def readme_results(values, run_name):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for key, label, limit in README_ROWS:
         figures = values.get(key, {})
+        if not any(corner in figures for corner in CORNERS):
+            raise DatasheetError(f"{run_name}: no figure for {key}")
         lines.append(f"| {label} | {limit} | " + " | ".join(fmt(figures.get(corner)) for corner in CORNERS) + " |")
     mismatch = [value for where, value in values.get("gneg_mismatch", {}).items() if "sample" in where]
     if mismatch:
         lines.append(f"| gneg_mismatch, least of {len(mismatch)} samples at tt | at least 2 | {fmt(min(mismatch))} |" + " |" * 4)
     lines.append("")
-    logic = ", ".join(f"{label} {fmt(values.get(key, {}).get('tt'))}" for key, label in LOGIC_ROWS)
+    missing = [key for key, _ in LOGIC_ROWS if "tt" not in values.get(key, {})]
+    if missing:
+        raise DatasheetError(f"{run_name}: no figure at tt for {', '.join(missing)}")
+    logic = ", ".join(f"{label} {fmt(values[key]['tt'])}" for key, label in LOGIC_ROWS)
     lines.append(f"The sequencer's rows, at tt alone: {logic}. Figures from {run_name}; a blank is a row not judged at that corner.")
     return "\n".join(lines)
 
@@ -228,7 +243,10 @@ def readme_results(values, run_name):
 def readme_tuning(printed, run_name):
     lines = ["| Corner | " + " | ".join(f"{k / 10:.1f}" for k in range(11)) + " (x vcc) |", "|---|" + "---|" * 11]
     for corner in CORNERS:
-        cells = [fmt(printed.get(f"gneg.f_sweep_{k}_ghz", {}).get(corner)) for k in range(11)]
+        cells = [printed.get(f"gneg.f_sweep_{k}_ghz", {}).get(corner) for k in range(11)]
+        if None in cells:
+            raise DatasheetError(f"{run_name}: the gneg sweep lacks points at {corner}")
+        cells = [fmt(cell) for cell in cells]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines.append("")
     lines.append(f"Resonance of the whole loaded core by AC (gneg) in GHz, from {run_name}.")
@@ -261,7 +279,10 @@ def sections(run, model):
         "run": run.as_posix(),
         "characteristics": characteristics(values, printed, run_name),
         "startup": corner_table(values, (("gneg_low", "ratio at Vtune = 0"), ("gneg_high", "ratio at Vtune = vcc"),
-                                         ("gneg_sweep", "least of 11 Vtune points")), run_name),
+                                         ("gneg_sweep", "least of 11 Vtune points"),
+                                         ("gneg.g_line_low_ms", "line and varactor loss at Vtune = 0 (mS)"),
+                                         ("gneg.g_line_high_ms", "line and varactor loss at Vtune = vcc (mS)")),
+                                run_name, printed),
         "band": corner_table(values, (("band_low", "f at Vtune = 0 (GHz)"), ("tune.f_mid_ghz", "f at vcc/2 (GHz)"),
                                       ("band_high", "f at Vtune = vcc (GHz)"), ("amplitude", "least amplitude (mV)")),
                              run_name, printed),

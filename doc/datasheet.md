@@ -93,7 +93,7 @@ The frequency against Vtune at each corner, from the model (curves) and the tran
 
 Figures from the CI run in runs/2026-12-24-ci.
 
-Most of the tuning lies between 0.4 and 0.7 of vcc, where the inversion varactor's C-V step sits, so the tuning gain there reaches about 20 GHz/V. The frequency also follows the swing, because the varactor's large-signal capacitance depends on it, and the supply, because the varactor's gate sits at vcc.
+Most of the tuning lies between 0.4 and 0.7 of vcc, where the inversion varactor's C-V step sits, and the tuning gain peaks there (the last row of the model's table below). The oscillation's swing spreads that step: the small-signal resonance by AC (the README's tuning table) rises about twice as steeply there. The frequency also follows the swing, because the varactor's large-signal capacitance depends on it, and the supply, because the varactor's gate sits at vcc.
 
 The model's curves at 11 points:
 
@@ -110,14 +110,15 @@ The model's curves at 11 points:
 | 0.8 | 62.88 GHz, 764 mV | 62.45 GHz, 514 mV | 62.38 GHz, 595 mV | 62.54 GHz, 937 mV | 62.87 GHz, 891 mV |
 | 0.9 | 63.59 GHz, 774 mV | 62.88 GHz, 522 mV | 62.86 GHz, 603 mV | 63.49 GHz, 949 mV | 63.74 GHz, 899 mV |
 | 1.0 | 64.14 GHz, 782 mV | 63.14 GHz, 526 mV | 63.18 GHz, 608 mV | 64.28 GHz, 958 mV | 64.46 GHz, 906 mV |
+| greatest tuning gain (x vcc) | 8.6 GHz/V at 0.46 | 12.2 GHz/V at 0.39 | 9.0 GHz/V at 0.41 | 8.1 GHz/V at 0.76 | 8.2 GHz/V at 0.59 |
 
-Model curves from runs/model (make model-records) (frequency and differential output amplitude).
+Model curves from runs/model (make model-records) (frequency and differential output amplitude; the tuning gain is the steepest step between neighbouring points of the whole curve).
 
 ## Amplitude across the band
 
 ![Output amplitude](amplitude.png)
 
-The tank swings most at Vtune = vcc, where its loss is about half that at Vtune = 0.
+The tank swings most at Vtune = vcc, where the loss of the line and its varactors is lowest (the start-up table below gives it at both ends).
 
 ## Start-up margin
 
@@ -128,6 +129,8 @@ The start-up ratio is the pair's negative conductance over the tank's loss condu
 | ratio at Vtune = 0 | 3.28 | 1.83 | 3.27 | 4.94 | 2.47 |
 | ratio at Vtune = vcc | 6.16 | 2.99 | 6.28 | 10.58 | 4.64 |
 | least of 11 Vtune points | 3.28 | 1.83 | 3.04 | 4.87 | 2.47 |
+| line and varactor loss at Vtune = 0 (mS) | 7.6 | 8.49 | 6.47 | 7.23 | 9.21 |
+| line and varactor loss at Vtune = vcc (mS) | 3.91 | 4.92 | 3.23 | 3.3 | 4.76 |
 
 Figures from the CI run in runs/2026-12-24-ci.
 
@@ -135,7 +138,7 @@ Figures from the CI run in runs/2026-12-24-ci.
 
 With pd high every npn base is pulled to vss, the iref path is opened, the switched rail of the follower and detector feeds is off, and the detector's hold node is discharged. When pd falls, the sequencer releases the bias at once, without the clock, and counts reference-clock cycles. ready rises once the comparator's output has been high for two synchronised cycles, and timeout rises instead if 32 cycles pass first. pd high or rst_n low clears ready and timeout at once. The wake-up time is the time from the enable to within 10% of the final amplitude.
 
-The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read after that settling.
+The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of benches/tune_mid.sp started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read after that settling.
 
 ![Wake-up at tt](wakeup.png)
 

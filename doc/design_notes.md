@@ -10,9 +10,9 @@ Each entry is a failure met while building the macro, with its cause and its fix
 
 **Line test held the old end capacitance.** The test that doubles the strip resistance loaded the line with a fixed 105 fF, which resonated the 1.85 pH line near 60 GHz. At 1.29 pH it resonates above the test's 70 GHz sweep, so the test failed in the CI run of 2026-12-23 ("the impedance peak lies at the edge of the sweep"). Both line tests now tune the end capacitance to 60 GHz first.
 
-**Fault builds broke each other's drawing.** In the CI of commit 2d1de80 the faults check erred on vccs_header_on: "the fault's build failed". The kit's PCell library, loading at KLayout's start, writes each device module preprocessed into the temporary folder, imports it and deletes it under a fixed name (rfnmosHV_code_pre.py), so the patched copies, drawn side by side with TMPDIR=/tmp, deleted each other's file and one library broke off part-way. layout/teklo_core.py then stopped with sys.exit and a message, which KLayout ends with exit code 0, and make went on to extract the unpatched GDS that the copy still held, which LVS set against the patched schematic. Twenty KLayout starts, four at a time on one temporary folder, broke the library once. Fix: each KLayout process of the Makefile gets its own temporary folder under build/, the layout rule deletes the old drawings first and fails on a missing one, and the script checks the library before drawing and stops with exit code 1.
+**Fault builds broke each other's drawing.** In the CI of commit 2d1de80 the faults check erred on vccs_header_on: "the fault's build failed". The kit's PCell library, loading at KLayout's start, writes each device module preprocessed into the temporary folder, imports it and deletes it under a fixed name (rfnmosHV_code_pre.py), so the patched copies, drawn side by side with TMPDIR=/tmp, deleted each other's file and one library broke off part-way. layout/teklo_core.py then stopped with sys.exit and a message, which KLayout ends with exit code 0, and make went on to extract the unpatched GDS that the copy still held, which LVS set against the patched schematic. Twenty KLayout starts, four at a time on one temporary folder, broke the library once. Fix: each KLayout process of the Makefile gets its own temporary folder under build/, the layout rule deletes the old drawings first and fails on a missing one, and the script stops with exit code 1 when the library lacks a PCell.
 
-**The run record left out the command benches.** The first record of runs/2026-12-24-ci held no figure of the tune and model benches, so the datasheet printed "not measured" for the frequency at vcc/2 and the supply current at every corner, and left the model's frequencies blank. tools/record_run.py read only run.log and post.log, which the spice benches write, while a command bench (tune, model, seq, flow) logs to command.log, and its test had put the tune figures into run.log. Fix: the record reads command.log too, and the test writes the tune figures where the tune command leaves them.
+**The run record left out the command benches.** The first record of runs/2026-12-24-ci held no figure of the tune and model benches, so the datasheet printed "not measured" for the frequency at vcc/2 and the supply current at every corner, and left the model's frequencies blank. tools/record_run.py read only run.log and post.log, which the spice benches write, while a command bench (tune, model, seq, flow) logs to command.log, and its test had put the tune figures into run.log. Fix: the record reads command.log too, and the test writes the tune figures where the tune command leaves them. The generator had hidden the gap by printing "not measured" and blanks; it now fails on any figure that its tables read and the record lacks, and a test drops one figure of each kind from a whole record.
 
 ## Sequencer
 
