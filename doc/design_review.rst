@@ -49,8 +49,7 @@ project that covers the finding.
        50 mV with little capacitance, at least 0.2 V per side at its base,
        and its input capacitance counted in the resonator's end load.
      - Row amplitude at every corner, read at Vtune = 0, vcc/2 and vcc
-       (the tune command, benches/tune_low.sp, tune_mid.sp and
-       tune_high.sp).
+       (the tune command and benches/tune.sp).
    * - DR-5
      - gneg at ss_hot, Vtune = 0, with the pair sized for a ratio of 3 at tt:
        gm falls and the tank loss rises, so the ratio reads 1.4 to 2.15.
@@ -76,8 +75,7 @@ project that covers the finding.
        end, once after the operating point in pn, and every 0.5 ns from the
        start in tune and from the enable edge in wake until the tank passes
        10 mV.
-     - Rows wakeup and function; the start of benches/tune_low.sp,
-       tune_mid.sp and tune_high.sp.
+     - Rows wakeup and function; the start of benches/tune.sp.
    * - DR-8
      - ff at vcc = 1.08 V, Vtune = 0, with the accumulation varactor: the
        low-end C falls and f_low moves to 58.7 GHz.

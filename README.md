@@ -121,7 +121,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make crossings` | The tune bench at the crossing corners of benches/crossings.toml, logged under runs/crossings/ (outside CI) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs one deck per Vtune point at once (benches/tune_low.sp, tune_mid.sp and tune_high.sp), each from its own operating point, reads each point once the tank has settled, then steps Vtune (0 to vcc and vcc to 0) and prints the amplitude's overshoot and settling.
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs benches/tune.sp twice at once: from Vtune = 0, where it reads f_low and then ramps Vtune to vcc in 20 ns and reads f_high, and from Vtune = vcc/2, where it reads f_mid. Each point is read once the tank's half swing and the supply current are steady to 1%, and the command prints the amplitude's overshoot and settling over and after the ramp, the voltage peaks of both runs and each run's CPU time.
 
 ## Layout
 

@@ -127,7 +127,7 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 **.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
 
-**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the three tune decks alone.
+**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the tune deck alone (benches/tune.sp).
 
 **Tune points read during the bias overshoot.** The tune decks read each point once the tank's half swing had moved by under 0.3% over a 0.5 ns chunk, which came 5.5 to 6.5 ns after the enable at tt and ff_cold. The drawn bias is then still overshooting: a block run of the analog blocks without oscillation (the model bench's bias deck at tt, run by hand in a scratch folder) shows the pair current rising about 4.5 ns after the enable to 20 mA, 2.4 times its settled 8.35 mA, and settling about 10 ns after the enable. The voltage-limited swing hardly follows the current, but the pair's capacitance does, so the frequency was read off a moving bias. The decks now read a point only once the supply current has also moved by under 0.5% over each of the last two chunks (a single chunk passed on the overshoot's peak at ff_cold, where f_mid then read at 5.5 ns). Read that way (runs/2026-12-24-tune, line at 1.29 pH), the points moved as below, and band_low, met before, read 58.465 GHz at tt and 58.788 GHz at ff_hot. The reading now comes 8 to 15 ns after the start, and a tune run costs 28 to 42 CPU minutes a corner against 16 to 20 before. At ss_cold the low deck stopped with "Timestep too small" in the pair's npn13G2 1.5 ns after its Vtune step at 15 ns.
 
@@ -141,6 +141,29 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the greatest f_low (58.79 GHz at ff_hot) is 1.112, against the 1.086 that 58 to 63 GHz needs. Every inductor of the differential mode is a line inductor, so the resonance scales as 1/sqrt(lstrip), and lstrip went from 1.29 to 1.36 pH (a factor of 0.974 on frequency), which puts the two ends near 57.3 and 63.7 GHz. Read again at the five corners, the band is 57.21 GHz at ff_hot for the highest f_low and 63.68 GHz at ss_hot for the lowest f_high (runs/2026-12-24-tune).
 
 **Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
+
+**One tune deck, run twice.** benches/tune.sp replaces the three near copies tune_low.sp, tune_mid.sp and tune_high.sp. The tune command writes it twice with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and `.param ramp_run` set, and runs the two as separate ngspice processes at once (TEKLO_TUNE_JOBS=1 runs them in turn).
+
+| Run | Start | Read | Stops |
+|---|---|---|---|
+| ramp (ramp_run=1) | Vtune = 0 | f_low, then Vtune ramped to vcc in 20 ns through the bench's 1 kOhm, then f_high | once f_high is steady |
+| mid (ramp_run=0) | Vtune = vcc/2 | f_mid, idd_ma and iref_margin_v over the last two chunks | once f_mid is steady |
+
+A point is read once the tank's half swing and the supply current have each moved by under 1% over both of the last two 0.5 ns chunks, and after the ramp once Vtune is also within 1% of vcc. The ramp starts at the first reading, which only the run itself knows, so the Vtune source is a behavioural ramp whose start time is a DC source (ramp_at) that the deck alters at that reading. tools/teklo_wave.py finds the ramp's start and end in the source's column, extrapolated from its 10% and 90% passages, reads f_low over the last 20 cycles before the ramp and f_high over the last 20 after it, and fails when fewer cycles lie there. vce_max_v and strip_peak_v are the highest of both runs from the operating point on, start-up and ramp included, and vce_min_v, the pair's least collector-emitter voltage over the same span, is printed against its design target of 0.25 V without a row. step_overshoot_pct is taken over and after the ramp, and step_settle_ns from the ramp's end (zero when the tank amplitude enters its 10% band during the ramp). The emitter probes follow `.param pair_emitters`, which the command sets from the teklo_pair subcircuit in the run's netlist: 1 for the shared emitter node e, 2 for the emitters ea and eb of a pair with its own tail resistors. A pair with neither fails the bench. The command also prints each run's CPU time, its simulated time and their ratio.
+
+At tt the single deck reads as below against the three decks in the CI of runs/2026-12-24-ci (`signoff sim signoff/teklo.toml tune --corner tt --samples 0 -j 1 --out build/tune-tt`, 2026-12-24, amplitude loop open). Both points of the ramp run and f_mid are read at 9.5 ns, and the ramp ends at 29.5 ns. The earlier reading moves f_low by +0.16%, f_mid by +0.15% and idd_ma by -1.3%, because the bias is still settling at 9.5 ns (see "Tune points read during the bias overshoot").
+
+| Figure | tune.sp at tt | three decks, runs/2026-12-24-ci |
+|---|---|---|
+| f_low, f_mid, f_high (GHz) | 56.998, 61.028, 65.274 | 56.907, 60.939, 65.333 |
+| amp_min_mv | 628.51 (at vcc/2) | 629.32 |
+| idd_ma | 25.298 | 25.628 |
+| vce_max_v, strip_peak_v | 1.8205, 1.9736 | 1.8228, 1.9823 |
+| vce_min_v | 0.1547 | not printed |
+| step_overshoot_pct, step_settle_ns | 0.00, 0.000 (ramp) | 0.01, 0.987 (steps) |
+| CPU | ramp 1659 s for 31.0 ns (53.5 s/ns), mid 353 s for 9.5 ns (37.2 s/ns), 33.5 min in all | 28 to 42 min a corner |
+
+**The tune bench misses its CPU budget.** At tt the two runs cost 33.5 CPU minutes against the budget of 24 a corner (tune at tt above, 2026-12-24), although the wall time of the corner falls to that of the ramp run (27.7 CPU minutes on one core). Up to its first reading the ramp run costs what the mid run does (about 37 s/ns), so the ramp and the reading after it cost about 61 s/ns over 21.5 ns. With the loop open the tank swings 0.53 V a side near Vtune = vcc, and gear at reltol=1e-4 takes shorter steps there. The 20 ns ramp alone costs about 20 CPU minutes, so the budget cannot be met at this cost per ns by reading earlier. Not fixed: the cost per ns is to be measured again on the regulated swing of the amplitude loop, where the halving test of the time step is also to be repeated.
 
 ## Planted faults
 
@@ -264,7 +287,7 @@ The tune bench on the same scratch configuration and the same first layouts at t
 
 rtl/teklo_vco.sv is the real-number model of the macro's pins. It holds the real sequencer, whose bias_en starts the tank, and its qualifier drives the sequencer's osc_ok. The model works on the differential half circuit: the 16-section ladder is folded back from the differential short to the open end, with each section's varactor taken at its own swing, and the open end adds the pair, the followers with the mixer model, the detector and the routing. The frequency is the lowest rising zero of the open end's susceptance between 40 and 80 GHz, and the held swing is the one at which its conductance is zero. The envelope after the bias has settled is the van der Pol solution from 0.5 mV a side. Every number comes from a parameter file, whose format is the comment above the reader in the model. The tables hold the block runs at the corner's supply and temperature; temp_c moves only the line resistance, and vcc moves the varactor's gate-to-channel voltage.
 
-The model bench (`signoff sim signoff/teklo.toml model --corner CORNER --samples 0 -j 2 --out build/NAME`) runs `python3 tools/teklo_model.py bench`. It runs the block decks two at a time in the run folder, writes teklo_vco.params there, runs the model with benches/teklo_vco_bench.sv in Icarus at vcc/2, and runs benches/tune_mid.sp through tools/teklo_wave.py. `make model-records` runs the same block decks and the model at 41 Vtune points at the five corners (benches/model.toml, `python3 tools/teklo_model.py records`) and writes runs/model/.
+The model bench (`signoff sim signoff/teklo.toml model --corner CORNER --samples 0 -j 2 --out build/NAME`) runs `python3 tools/teklo_model.py bench`. It runs the block decks two at a time in the run folder, writes teklo_vco.params there, runs the model with benches/teklo_vco_bench.sv in Icarus at vcc/2, and runs the mid run of benches/tune.sp through tools/teklo_wave.py. `make model-records` runs the same block decks and the model at 41 Vtune points at the five corners (benches/model.toml, `python3 tools/teklo_model.py records`) and writes runs/model/.
 
 | Block deck | What it gives | CPU at tt (min) |
 |---|---|---|
