@@ -163,6 +163,10 @@ At tt the single deck reads as below against the three decks in the CI of runs/2
 | step_overshoot_pct, step_settle_ns | 0.00, 0.000 (ramp) | 0.01, 0.987 (steps) |
 | CPU | ramp 1659 s for 31.0 ns (53.5 s/ns), mid 353 s for 9.5 ns (37.2 s/ns), 33.5 min in all | 28 to 42 min a corner |
 
+At ff_cold only the mid run finished (`signoff sim signoff/teklo.toml tune --corner ff_cold --samples 0 -j 1 --out build/tune-ff_cold`, 2026-12-24). It read f_mid = 60.577 GHz, 785.4 mV and 33.567 mA at 8.0 ns, against 60.385 GHz, 786.6 mV and 34.290 mA in runs/2026-12-24-ci, so the earlier reading moves f_mid by +0.32% and the current by -2.1% there. It cost 8.34 CPU minutes for 8.0 ns (63 s/ns, with the machine shared by four jobs). The ramp run was stopped after about 11 CPU minutes, before its first figure, because it could not end within the time set for this work, so f_low, f_high and the peaks at ff_cold have no figure from the new deck.
+
+The model bench reads its transistor figure from the mid run. At tt (`signoff sim signoff/teklo.toml model --corner tt --samples 0 -j 2 --out build/model-tt`, 2026-12-24) it ran to the end and read 61.028 GHz for the transistors against 60.044 GHz for the model, so error_pct is 1.613 against 1.469 in runs/2026-12-24-ci. model_match stays missed, and the earlier reading adds 0.14 points to the miss. The block runs took 4.47 CPU minutes and the whole circuit 8.44.
+
 **The tune bench misses its CPU budget.** At tt the two runs cost 33.5 CPU minutes against the budget of 24 a corner (tune at tt above, 2026-12-24), although the wall time of the corner falls to that of the ramp run (27.7 CPU minutes on one core). Up to its first reading the ramp run costs what the mid run does (about 37 s/ns), so the ramp and the reading after it cost about 61 s/ns over 21.5 ns. With the loop open the tank swings 0.53 V a side near Vtune = vcc, and gear at reltol=1e-4 takes shorter steps there. The 20 ns ramp alone costs about 20 CPU minutes, so the budget cannot be met at this cost per ns by reading earlier. Not fixed: the cost per ns is to be measured again on the regulated swing of the amplitude loop, where the halving test of the time step is also to be repeated.
 
 ## Planted faults
