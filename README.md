@@ -92,9 +92,9 @@ pd high or rst_n low clears bias_en, ready, timeout and the sequencer's counter 
 | teklo_varactors | xschem/teklo_varactors.sch, drawn | Six sg13_lv_nmos fingers (2.5 um by 0.13 um, rfmode=1) per strip node, gate on the strip, source and drain on vtune, bulk on vss |
 | teklo_pair | xschem/teklo_pair.sch, drawn | Two npn13G2 (Nx=8, drawn as ABBA halves) on a shared 10 Ohm rppd tail, 150 fF cap_cmim cross-couplers, rhigh base feeds from vbp, nMOS base pull-downs |
 | teklo_bias | xschem/teklo_bias.sch, drawn | iref switch, nMOS input diode (vbn), replica npn13G2 at 540 uA with rppd setting vbp from a 288 um pMOS feed, the amplitude loop's pMOS transconductor and vbp sink, pMOS header making vccs, enable inverters on vcc |
-| teklo_follower | xschem/teklo_follower.sch | Two npn13G2 followers (Nx=8), AC-coupled, fed from vccs, with opposite-phase driven nMOS pull-downs |
+| teklo_follower | xschem/teklo_follower.sch | Two npn13G2 followers (Nx=3), AC-coupled through 0.6 pF, fed from vccs, with opposite-phase driven 32 um nMOS pull-downs |
 | teklo_detector | xschem/teklo_detector.sch | Two npn13G2 on a common 38 fF cap_cmim hold node with a bleed sink, emptied while off is high, and a replica reference |
-| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator with a 32 mV resistor offset and an output inverter |
+| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator with a resistor threshold of about 11 mV against the detector's replica level, and an output inverter |
 | teklo_line | spice/teklo_line.sp | RLRC ladder (2.58 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
 | teklo_core, teklo | spice/teklo_core.sp, spice/teklo.sp | Line, varactors and pair, then the whole macro |
 | teklo_seqio | spice/teklo_seqio.sp | The sequencer in ngspice through d_cosim (Icarus), with a kit standard cell on each crossing |
