@@ -5,8 +5,8 @@ TEKLO output cells bench
 * tank drive at 63 GHz
 * The open end is driven from antiphase sources at vdd through 2 Ohm. A stand-in
 * tank behind 100 Ohm oscillated at ff_cold through the follower's negative input
-* conductance, and its swing carried the follower's harmonics. The source amplitude
-* is still set from a short transient so that v(ta) has the stated peak.
+* conductance. The source amplitude is still set from a short transient so that
+* v(ta) has the stated peak.
 .param fosc=63e9
 .param samp=0
 .csparam vsup={vdd}

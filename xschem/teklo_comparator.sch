@@ -39,7 +39,7 @@ T {* input pair, well on the tail for headroom at ff_hot} 1620 -650 0 0 0.20 0.2
 C {sg13g2_pr/rhigh.sym} 1980 -600 0 0 {name=R1 w=1.8e-6 l=0.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1980 -630 0 0 {name=l24 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1980 -570 0 0 {name=l25 sig_type=std_logic lab=tailr}
-T {* about 0.9 kOhm at 12.5 uA, 11 mV threshold, trips near 70 mV a side; the rhigh TC follows the detector rise, which falls as 1/T} 2040 -650 0 0 0.20 0.20 {}
+T {* about 0.9 kOhm at 12.5 uA, an 11 mV threshold that falls with temperature as the detector rise does} 2040 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 0 {name=M5 l=0.25u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l26 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 280 -340 0 0 {name=l27 sig_type=std_logic lab=ref}

@@ -17,7 +17,7 @@ C {devices/iopin.sym} -200 -280 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CP1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l10 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l11 sig_type=std_logic lab=ta}
-T {* 20x20 um, 0.6 pF, the base takes most of the tank swing; gain 0.91 at ff_hot for 4.3 fF more end load} 360 -650 0 0 0.20 0.20 {}
+T {* 20x20 um, 0.6 pF, gain 0.92 at ff_hot for about 5 fF more end load} 360 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 720 -600 0 0 {name=RP1 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l12 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l13 sig_type=std_logic lab=bp}
@@ -67,7 +67,7 @@ T {* cross-over to the sink gate} 360 -130 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CN1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -110 0 0 {name=l38 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l39 sig_type=std_logic lab=tb}
-T {* 20x20 um, 0.6 pF, the base takes most of the tank swing; gain 0.91 at ff_hot for 4.3 fF more end load} 780 -130 0 0 0.20 0.20 {}
+T {* 20x20 um, 0.6 pF, gain 0.92 at ff_hot for about 5 fF more end load} 780 -130 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 1140 -80 0 0 {name=RN1 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 -110 0 0 {name=l40 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 1140 -50 0 0 {name=l41 sig_type=std_logic lab=bn}
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 2000 470 0 1 {name=l74 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 1960 440 0 0 {name=l75 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2000 410 0 1 {name=l76 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 2000 440 0 1 {name=l77 sig_type=std_logic lab=vccs}
-T {* 4 x 50 uA into the gpd diode; 64 um at 0.13 um keeps 50 mV above saturation at ss_hot} 2040 390 0 0 0.20 0.20 {}
+T {* 4 x 50 uA into the gpd diode, 64 um at 0.13 um for 50 mV of margin at ss_hot} 2040 390 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MB4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=0.68p ad=0.34p ps=5.36u pd=2.68u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l78 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l79 sig_type=std_logic lab=gpd}

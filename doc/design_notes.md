@@ -249,7 +249,7 @@ The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GH
 
 The entries below come from `signoff sim` runs of 2026-12-24 on a scratch configuration with every cell on its schematic (benches/margins.toml with the outputs, stuck and gneg benches added, build/outputs/scratch.toml), and from gneg on signoff/teklo.toml with the drawn core (`make layout folded`). Each names its bench and corner, with `--samples 0 -j 1`.
 
-**The outputs bench voided its own run.** On this netlist the outputs bench stopped at tt, ss_cold, ss_hot and ff_hot with "the measure t_ok found nothing, and other figures rest on it", because osc_ok never rose at 100 mV a side and the time to osc_ok was measured unconditionally. Its figures then read trip_high_ok = 0 with a detector rise of 22.7, 27.9, 17.7 and 18.1 mV (outputs at tt, ss_cold, ss_hot and ff_hot, first runs of 2026-12-24). The time to osc_ok is now measured only once osc_ok is high, and the bench prints trip_100mv_ok, which is 1 when osc_ok is high after 10 ns at 100 mV a side and low with the drive off. The row comparator_trip gates on it.
+**The outputs bench voided its own run.** On this netlist the outputs bench stopped at tt, ss_cold, ss_hot and ff_hot with "the measure t_ok found nothing, and other figures rest on it", because osc_ok never rose at 100 mV a side and the time to osc_ok was measured unconditionally. Its figures then read trip_high_ok = 0 with a detector rise of 22.7, 27.9, 17.7 and 18.1 mV (outputs at tt, ss_cold, ss_hot and ff_hot, first runs of 2026-12-24). The time to osc_ok is now measured only once osc_ok is high, and the bench prints trip_100mv_ok, which is 1 when osc_ok is high after 10 ns at 100 mV a side and low with the drive off. The row comparator_trip gates on it, and on signoff/teklo.toml with the drawn bias it is met at tt (outputs at tt, osc_ok 2.70 ns after the drive starts). The bench also drives the open end from 2 Ohm sources now, as the gain figures above were taken, instead of a stand-in tank behind 100 Ohm, which read the former follower's gain at ff_hot as 0.665 against 0.778 from the stiff drive (outputs at ff_hot, both drives, 2026-12-24).
 
 **Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
 
