@@ -95,6 +95,46 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 **Follower gain under 0.9 at 1.32 V.** Driven from antiphase sources at vcc through 2 Ohm, which leave the follower's negative input conductance (about -2 mS a side) no resonance to make oscillate, the macro's follower gives 0.81 a side at ff_cold and 0.78 at ff_hot at the held 0.2 V. The gain is lost in the base divider (0.87 of the tank), in the 40 um sink's 20 fF and 1.4 mS at the output, and in large-signal compression. On branch follower the couplers are 24 um, the followers Nx=4, the sinks 32 um and the opposite-phase drive 4.5 um, which gives 0.923 and 0.918, 328 mV from 0.35 V a side at ss_cold, 6.42 mA at tt against 7.53 mA, and saturation margins of 52.6 and 128 mV for the follower's mirror at ss_hot and ss_cold (make outputs and margins on that branch, 2026-12-23). It added 4.3 fF of differential load to the open end, which took f_high at ss_hot from 65.37 to 64.65 GHz in the tune transient. That branch was never merged, and the follower was resized again on this netlist (below). The comparator also failed to trip at 100 mV a side at four corners on that bench, because the detector rose only 17 to 25 mV against its offset.
 
+The entries below come from `signoff sim` runs of 2026-12-24 on a scratch configuration with every cell on its schematic (benches/margins.toml with the outputs, stuck and gneg benches added, build/outputs/scratch.toml), and from gneg on signoff/teklo.toml with the drawn core (`make layout folded`). Each names its bench and corner, with `--samples 0 -j 1`.
+
+**Follower resized on this netlist.** Driven from 2 Ohm sources at the held 0.2 V a side, a grid of couplers (10 to 24 um square), followers (Nx=3 and 4), sinks (24 to 32 um) and opposite-phase drives (3 to 6 um square) gave a gain that followed the added load closely: 0.884 at ff_hot for 2.5 fF more differential load, 0.904 for 4.6 fF and 0.920 for 6.6 fF (outputs transfer and gneg at ss_hot in scratch copies, 2026-12-24). Nx=3 gives a little more gain than Nx=4 for the same load. The follower now has 20 um couplers, Nx=3 followers, 32 um sinks and a 5.5 um drive, and the base wire estimate carries the coupler's bottom plate (5 fF). Its mirror first sat 12 mV below saturation at ss_hot (margins at ss_hot, the same -12.2 mV as runs/margins with the former follower), so MB2 and MB3 are now 16 and 64 um at 0.13 um, which gives 50.0 mV at ss_hot and 122.7 mV at ss_cold (margins at ss_hot and ss_cold).
+
+| Corner | Held swing a side (mV) | Output (mV) | Gain a side | Emitter's least level (mV) | Follower current (mA) |
+|---|---|---|---|---|---|
+| tt | 275 | 392.6 | 0.714 | 111 | 6.12 |
+| ss_cold | 350 | 338.1 | 0.483 | 75 | 4.30 |
+| ff_cold | 200 | 370.4 | 0.926 | 177 | 7.84 |
+| ff_hot | 200 | 367.8 | 0.920 | 260 | 9.12 |
+
+The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable.
+
+**Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
+
+| Corner | det - ref at rest (mV) | Threshold against ref (mV) | Detector rise at 50 / 100 mV a side (mV) | osc_ok at 100 mV (ns) | trip_100mv_ok |
+|---|---|---|---|---|---|
+| tt | -2.03 | 11.2 | 6.17 / 21.87 | 2.53 | 1 |
+| ss_hot | -2.16 | 9.3 | 4.55 / 16.93 | 4.13 | 1 |
+| ss_cold | -4.65 | 12.8 | 7.57 / 25.68 | 3.01 | 1 |
+| ff_cold | -1.05 | 11.2 | 7.86 / 26.15 | 1.52 | 1 |
+| ff_hot | 2.04 | 7.8 | 4.79 / 17.72 | 1.71 | 1 |
+
+The detector must rise by the threshold plus ref less det at rest, so the trip lies 5.5 mV (ss_hot) to 13.9 mV (ff_cold) below the rise at 100 mV a side, and 5.8 mV (ff_hot) to 17.5 mV (ss_cold) above the stuck case. osc_ok stays low at 50 mV a side at every corner (trip_low_ok = 1). The detector was not changed, so its load on the open end stays at 6.0 fF at ss_hot and 4.9 fF at ff_hot. The stuck bench reads stuck_ok = 1 and restart_ok = 1 at tt and ff_hot with the new comparator and follower (stuck at tt and ff_hot). The detector's offset at rest depends on the current that the bias returns into ref (MR3 matches it at 12.5 uA), so the threshold must be checked again when the bias changes.
+
+**The outputs bench voided its own run.** On this netlist the outputs bench stopped at tt, ss_cold, ss_hot and ff_hot with "the measure t_ok found nothing, and other figures rest on it", because osc_ok never rose at 100 mV a side and the time to osc_ok was measured unconditionally. Its figures then read trip_high_ok = 0 with a detector rise of 22.7, 27.9, 17.7 and 18.1 mV (outputs at tt, ss_cold, ss_hot and ff_hot, first runs of 2026-12-24). The time to osc_ok is now measured only once osc_ok is high, and the bench prints trip_100mv_ok, which is 1 when osc_ok is high after 10 ns at 100 mV a side and low with the drive off. The row comparator_trip gates on it, and on signoff/teklo.toml with the drawn bias it is met at tt (outputs at tt, osc_ok 2.70 ns after the drive starts). The bench also drives the open end from 2 Ohm sources now, as the gain figures above were taken, instead of a stand-in tank behind 100 Ohm, which read the former follower's gain at ff_hot as 0.665 against 0.778 from the stiff drive (outputs at ff_hot, both drives, 2026-12-24).
+
+**Open-end capacitance budget.** gneg on signoff/teklo.toml (drawn varactors, pair and bias, line at 1.36 pH) prints each part's differential capacitance at the open end's resonance. The bench's pair figure (c_pair) also holds the 3 fF a side of open-end wiring that the bench adds, 1.5 fF differential, which is taken out of the pair's line below and given on its own.
+
+| Part (fF, differential) | ss_hot, Vtune = 0 | ss_hot, vcc | ff_hot, Vtune = 0 | ff_hot, vcc |
+|---|---|---|---|---|
+| Pair, drawn | 68.8 | 68.5 | 58.7 | 58.7 |
+| Follower with the mixer model | 28.6 | 28.9 | 23.9 | 24.4 |
+| Detector | 6.0 | 6.0 | 4.9 | 4.9 |
+| Wiring (estimate) | 1.5 | 1.5 | 1.5 | 1.5 |
+| Open end, equivalent (half the susceptance slope) | 202.6 | 159.8 | 194.4 | 146.3 |
+| Resonance by AC (GHz) | 54.17 | 60.56 | 55.70 | 63.84 |
+
+With the former follower (24.0 and 18.6 fF at Vtune = 0 at ss_hot and ff_hot) AC gave 61.40 GHz for f_high at ss_hot and 56.51 GHz for f_low at ff_hot, a tuning ratio of 1.0867. The resized follower adds 4.6 fF at ss_hot and 5.4 fF at ff_hot, so f_low at ff_hot falls a little more than f_high at ss_hot, and the ratio is 1.0873 (60.56 over 55.70 GHz). The limits need 1.0862 and the design targets 1.104, so the band still has almost no margin, and any further capacitance at the open end must be paid for elsewhere. The pair is by far the largest fixed part.
+
 ## Benches
 
 **The sequencer image runs once an ngspice process.** The tune bench first ran three transients with `alter` between them, and the second failed with "This VVP simulation has already run and can not be reused". The three tuning points now follow one another in a single transient, with Vtune stepped through its 1 kOhm source.
@@ -246,46 +286,6 @@ The macro's gneg bench shows what this does to the band. The table compares the 
 | ff_hot | 58.51 / 55.83 | 67.18 / 66.21 | 2.16 / 1.62 | 3.87 / 3.17 | 31.2 / 25.7 |
 
 The low end of the band moves up by 2.2 to 2.8 GHz, so band_low (at most 58.0 GHz from the transient) is expected to fail at every corner on the drawn core. The conductance ratios rise because the extracted varactors lose less (line and varactor loss at Vtune = 0 falls from 7.6 to 5.1 mS at tt), not because the pair gains. The extracted array also holds 192 single-finger varactors with the RF network where the schematic holds 32 lines of m=6, which is the cost that the tune run met before (see "Varactor fingers cost CPU" above).
-
-The entries below come from `signoff sim` runs of 2026-12-24 on a scratch configuration with every cell on its schematic (benches/margins.toml with the outputs, stuck and gneg benches added, build/outputs/scratch.toml), and from gneg on signoff/teklo.toml with the drawn core (`make layout folded`). Each names its bench and corner, with `--samples 0 -j 1`.
-
-**The outputs bench voided its own run.** On this netlist the outputs bench stopped at tt, ss_cold, ss_hot and ff_hot with "the measure t_ok found nothing, and other figures rest on it", because osc_ok never rose at 100 mV a side and the time to osc_ok was measured unconditionally. Its figures then read trip_high_ok = 0 with a detector rise of 22.7, 27.9, 17.7 and 18.1 mV (outputs at tt, ss_cold, ss_hot and ff_hot, first runs of 2026-12-24). The time to osc_ok is now measured only once osc_ok is high, and the bench prints trip_100mv_ok, which is 1 when osc_ok is high after 10 ns at 100 mV a side and low with the drive off. The row comparator_trip gates on it, and on signoff/teklo.toml with the drawn bias it is met at tt (outputs at tt, osc_ok 2.70 ns after the drive starts). The bench also drives the open end from 2 Ohm sources now, as the gain figures above were taken, instead of a stand-in tank behind 100 Ohm, which read the former follower's gain at ff_hot as 0.665 against 0.778 from the stiff drive (outputs at ff_hot, both drives, 2026-12-24).
-
-**Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
-
-| Corner | det - ref at rest (mV) | Threshold against ref (mV) | Detector rise at 50 / 100 mV a side (mV) | osc_ok at 100 mV (ns) | trip_100mv_ok |
-|---|---|---|---|---|---|
-| tt | -2.03 | 11.2 | 6.17 / 21.87 | 2.53 | 1 |
-| ss_hot | -2.16 | 9.3 | 4.55 / 16.93 | 4.13 | 1 |
-| ss_cold | -4.65 | 12.8 | 7.57 / 25.68 | 3.01 | 1 |
-| ff_cold | -1.05 | 11.2 | 7.86 / 26.15 | 1.52 | 1 |
-| ff_hot | 2.04 | 7.8 | 4.79 / 17.72 | 1.71 | 1 |
-
-The detector must rise by the threshold plus ref less det at rest, so the trip lies 5.5 mV (ss_hot) to 13.9 mV (ff_cold) below the rise at 100 mV a side, and 5.8 mV (ff_hot) to 17.5 mV (ss_cold) above the stuck case. osc_ok stays low at 50 mV a side at every corner (trip_low_ok = 1). The detector was not changed, so its load on the open end stays at 6.0 fF at ss_hot and 4.9 fF at ff_hot. The stuck bench reads stuck_ok = 1 and restart_ok = 1 at tt and ff_hot with the new comparator and follower (stuck at tt and ff_hot). The detector's offset at rest depends on the current that the bias returns into ref (MR3 matches it at 12.5 uA), so the threshold must be checked again when the bias changes.
-
-**Follower resized on this netlist.** Driven from 2 Ohm sources at the held 0.2 V a side, a grid of couplers (10 to 24 um square), followers (Nx=3 and 4), sinks (24 to 32 um) and opposite-phase drives (3 to 6 um square) gave a gain that followed the added load closely: 0.884 at ff_hot for 2.5 fF more differential load, 0.904 for 4.6 fF and 0.920 for 6.6 fF (outputs transfer and gneg at ss_hot in scratch copies, 2026-12-24). Nx=3 gives a little more gain than Nx=4 for the same load. The follower now has 20 um couplers, Nx=3 followers, 32 um sinks and a 5.5 um drive, and the base wire estimate carries the coupler's bottom plate (5 fF). Its mirror first sat 12 mV below saturation at ss_hot (margins at ss_hot, the same -12.2 mV as runs/margins with the former follower), so MB2 and MB3 are now 16 and 64 um at 0.13 um, which gives 50.0 mV at ss_hot and 122.7 mV at ss_cold (margins at ss_hot and ss_cold).
-
-| Corner | Held swing a side (mV) | Output (mV) | Gain a side | Emitter's least level (mV) | Follower current (mA) |
-|---|---|---|---|---|---|
-| tt | 275 | 392.6 | 0.714 | 111 | 6.12 |
-| ss_cold | 350 | 338.1 | 0.483 | 75 | 4.30 |
-| ff_cold | 200 | 370.4 | 0.926 | 177 | 7.84 |
-| ff_hot | 200 | 367.8 | 0.920 | 260 | 9.12 |
-
-The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable.
-
-**Open-end capacitance budget.** gneg on signoff/teklo.toml (drawn varactors, pair and bias, line at 1.36 pH) prints each part's differential capacitance at the open end's resonance. The pair's figure holds the 3 fF a side of open-end wiring that the bench adds, 1.5 fF differential, which is given on its own line below.
-
-| Part (fF, differential) | ss_hot, Vtune = 0 | ss_hot, vcc | ff_hot, Vtune = 0 | ff_hot, vcc |
-|---|---|---|---|---|
-| Pair, drawn | 68.8 | 68.5 | 58.7 | 58.7 |
-| Follower with the mixer model | 28.6 | 28.9 | 23.9 | 24.4 |
-| Detector | 6.0 | 6.0 | 4.9 | 4.9 |
-| Wiring (estimate) | 1.5 | 1.5 | 1.5 | 1.5 |
-| Whole tank, equivalent | 202.6 | 159.8 | 194.4 | 146.3 |
-| Resonance by AC (GHz) | 54.17 | 60.56 | 55.70 | 63.84 |
-
-With the former follower (24.0 and 18.6 fF at Vtune = 0 at ss_hot and ff_hot) AC gave 61.40 GHz for f_high at ss_hot and 56.51 GHz for f_low at ff_hot, a tuning ratio of 1.0867. The resized follower adds 4.6 fF at ss_hot and 5.4 fF at ff_hot, so f_low at ff_hot falls a little more than f_high at ss_hot, and the ratio is 1.0873 (60.56 over 55.70 GHz). The limits need 1.0862 and the design targets 1.104, so the band still has almost no margin, and any further capacitance at the open end must be paid for elsewhere. The pair is by far the largest fixed part.
 
 The tune bench on the same scratch configuration and the same first layouts at tt confirms both. It reads f_low = 58.71 GHz (band_low missed, 56.92 GHz on the schematic in runs/2026-12-23-ci), f_high = 66.85 GHz, amp_min_mv = 587, idd_ma = 18.7 and vce_max_v = 1.666 (collector_peak missed, 1.56 on the schematic), and it took 2450 CPU seconds against 430 s for the schematic run at tt in runs/2026-12-23-ci. The band rows on the drawn core therefore need the line re-centred, and CI needs a cheaper varactor netlist, for example a project netlist (`extracted = "path"`) that folds each node's six extracted fingers back into one m=6 line with Magic's capacitances.
 
