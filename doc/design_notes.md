@@ -106,7 +106,7 @@ The entries below come from `signoff sim` runs of 2026-12-24 on a scratch config
 | ff_cold | 200 | 370.4 | 0.926 | 177 | 7.84 |
 | ff_hot | 200 | 367.8 | 0.920 | 260 | 9.12 |
 
-The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable.
+The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable, and the wake-up, read at the follower output, moved from 5.25 ns to 8.81 ns at tt while ready still rose 38.49 ns after the enable (wake at tt on signoff/teklo.toml with the drawn core, 2026-12-24, against build/wake-tt of commit 1162745). The base settling is the likely cause, which was not checked by a run. The limit is 30 ns and the design target 15 ns, and a shorter base feed would bring it back.
 
 **Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
 
