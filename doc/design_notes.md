@@ -81,6 +81,50 @@ In attempts 2 and 3 the sink gate rose over 4 to 6 ns, vbp fell by 60 to 80 mV a
 
 The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = vcc, so that the start-up current still follows the replica, it runs in moderate inversion at the held current of 1 to 1.5 mA a device, where the swing doubles for about 50 mV on vt. The start needs vt from about 0.45 V at ff_cold to 0.7 V at ss_hot, so a ramp fast enough for ss_hot crosses the whole ff_cold range in under a nanosecond, faster than the detector and the loop filter act, and at tt and ss_hot the loop idles with vt at vcc in triode, where it has little authority after a Vtune step. The held level was also too high, because the threshold node refl carries only MLB's gate and its 10 kOhm feed, and the gate capacitance to lt kicked it by -45 to +370 mV while the tank swung (at tt the loop held det - ref at 266 mV against 132 mV with the tank still). The 0.6 pF foot capacitors were needed because, with the tail device saturated, the emitter node saw the tail rppd in series with about 100 fF, so the pair acted as emitter followers with a capacitive emitter and oscillated in common mode near 108 GHz. The start-up ratio at ss_hot was 1.875 at full current, as with the 10 Ohm tail (1.872 on the same bench). The ways not yet tried are a tail whose current follows vt less steeply (resistance under the device's source), a vt ramp that jumps to a preset near the start level and then slows, and a capacitor on refl with a threshold that does not follow Vbe. The macro keeps the fixed 10 Ohm tail with the loop open.
 
+### Tail mirror and integrating loop
+
+The pair now runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
+
+**Loop threshold.** The threshold refl is the detector's replica level ref plus a 20 kOhm rppd (ROS) carrying MO1's 17 uA less a sink that a 43 kOhm rppd from vcc sets through the 4 um by 1 um diode MVD. The ratio of the two rppd sets how fast the held swing falls with vcc, free of the rppd corner, and MVD's falling Vgs lowers the threshold when hot. The detector's rise det - ref was taken from a sine drive of the detector alone (60 GHz, 3 ns), and refl - ref from the operating point with the detector's own ref:
+
+| Corner | det - ref at the window's swing (mV) | refl - ref (mV) | swing that it holds, by the detector's transfer |
+|---|---|---|---|
+| ss_hot, 1.08 V | 135.2 at 0.38 V | 150.1 | about 0.41 V |
+| ss_cold, 1.08 V | 154.8 at 0.38 V | 166.0 | about 0.40 V |
+| tt, 1.2 V | 105.7 at 0.29 V | 127.8 | about 0.34 V |
+| ff_cold, 1.32 V | 71.2 at 0.20 V | 72.8 | about 0.20 V |
+| ff_hot, 1.32 V | 59.1 at 0.20 V | 69.9 | about 0.22 V |
+
+MO1 was then cut from 12.4 to 12 um, which lowers refl by about 12 mV at every corner (not rerun). A first sink with a 0.5 um by 4 um diode in strong inversion gave the opposite temperature term (refl - ref 93 mV at ss_cold against 119 mV at ss_hot), and the 8 um by 0.5 um diode too much of it. The rppd in ROS still moves the held level with the resistor corner, because MO1's current comes from iref.
+
+**Start-up ratio at full control current.** gneg forces the full control current by holding the bias's det input at vss, so the integrator rails. At ss_hot (build/loop/gneg1 to gneg7):
+
+| Step | Change | Pair current (mA) | ratio_sweep_min |
+|---|---|---|---|
+| gneg1 | 960 um tail, 4.5 Ohm a side, 40 um steering pair | 4.42 | 0.822 |
+| gneg2 | 120 um steering pair, which had needed 0.7 V of source-gate voltage and starved MCT | 6.75 | 1.065 |
+| gneg3 | 1440 um tail, 3 Ohm a side | 7.12 | 1.194 |
+| gneg4 | header MH1 from 32 to 96 um (vccs had dropped 143 mV under the replica's current), 2.3 Ohm a side | 8.60 | 1.381 |
+| gneg5 | as gneg4 with the emitter resistors shorted, as a check | 8.76 | 1.631 |
+| gneg6 | 1.6 Ohm a side, MTD 100 um, 30 Ohm feed | 10.15 | 1.586 (2.553 at ff_hot, 22.18 mA) |
+| gneg7 | MCT 800 um | 11.49 | 1.686 |
+
+Every ohm of emitter resistor costs ratio, because each side's rppd degenerates the differential gm (1.63 shorted against 1.38 with 2.3 Ohm). The full current is then limited by headroom at 1.08 V: at ss_hot the tail sits near 0.13 V at DC with a saturation voltage of 0.18 V, and MCT falls into triode (ct at 0.99 V). Open: ratio_sweep_min 1.686 at ss_hot on the schematic, against 2.
+
+**Loop attempts.**
+
+| Attempt | Loop | ss_hot | ff_cold |
+|---|---|---|---|
+| 8 | 20 um transconductor inputs with 2 kOhm degeneration, MCT 600 um, floor 150 uA | vint slewed at 17 mV/ns, tank started 10.5 ns after the enable, swing 0.16 V a side at 17 ns and still rising; after the Vtune step 0.378 V with det - refl at -3.6 mV at 29 ns, strip 1.419 V, collector-emitter 1.137 V, 16.35 mA (quick transient) | |
+| 9 | 80 um inputs without degeneration, MCT 800 um, header 128 um, 15 Ohm feed | low deck stopped at 26 ns without a reading, 20.4 mA and still creeping (tune2_ss_hot) | loop at its floor from 5.5 ns and still 0.258 V a side at Vtune = 0 and 0.549 V at vcc, strip 1.815 V, collector-emitter 1.347 V, 21.0 mA (low deck, tune2_ff_cold) |
+| 10 | floor 50 uA, follower reference at a fourth of the floor's density, 50 Ohm steering resistors, vfix 0.3 vcc | tank started about 14 ns after the enable, swing 0.216 V a side at 17 ns with vint near full and still rising; after the Vtune step 0.443 V at 21 ns (16% over the 0.38 V target, det - refl +24 mV) falling at about 5 mV/ns, 0.414 V at 29 ns, strip 1.483 V, collector-emitter 1.215 V, 18.8 mA (quick transient) | low deck of tune (tune3_ff_cold): tank started 8.5 ns after the enable without squegging, held 0.199 V a side (output 321 mV, det - ref 66.5 mV) at 18.9 mA; the Vtune step to vcc overshot to 0.475 V a side (strip 1.748 V, collector-emitter 1.347 V) and came back to 0.198 V within about 6 ns at 14.8 mA. The mid and high decks were not run |
+
+In attempt 8 the transconductor's tail starved, because its pMOS inputs at the detector's level of about 0.5 V put the tail node within 80 mV of vcc at ss_hot. In attempt 9 the floor alone held more swing than the window allows at ff_cold. The floor pMOS gave about 210 uA there, the precharge follower kept conducting at the floor's level, and MCA still passed about 5% of MCT's 1.6 mA with vint at vss and vfix at 0.2 vcc. The floor is now 50 uA, the follower's reference diode runs at a fourth of the floor's density, the steering pair's resistors are 50 Ohm and vfix is 0.3 vcc. By operating point the tail then carries 1.9 mA at ff_cold and 1.5 mA at ss_hot at the floor, and 20.4, 10.7 and 7.3 mA at full current at ff_cold, ss_hot and ss_cold.
+
+With attempt 10, gneg reads ratio_sweep_min 1.615 at 10.56 mA at ss_hot and 2.671 at 25.18 mA at ff_hot (build/loop/gneg8), and f_low and f_high by AC 52.11 and 59.87 GHz at ss_hot against 52.51 and 60.49 GHz for the old core on the same configuration. The margins bench at ss_cold (build/loop/margins_ssc) gives the pair's tail -4.0 mV at 7.19 mA, the replica's tail -4.9 mV, MCT -65.7 mV with 799 uA into tg, the transconductor's tail 67.5 mV and every other source at least 53.5 mV, with vbp 30 mV under vcc.
+
+The loop is too slow. At ff_cold a Vtune step that halves the loss at once more than doubles the swing before the integrator acts, which sets the strip peak of attempt 10. At ss_hot the integrator needs about 12 ns to bring the tail from the floor to the start, and it winds up to full current while the tank cannot reach its target at Vtune = 0, so the step to vcc overshoots by 16% and decays at a few millivolts a nanosecond. The transconductor gives only about 20 uA for 20 mV of error. Still to do: a larger transconductance with the same slew (a wider input pair on a larger tail, or a smaller integrator capacitor with a resistor in series for the zero), a floor set by the start-up at ss_hot rather than by ff_cold, and more headroom for the full current at 1.08 V. tune at tt and the wake bench were not run on this design.
+
 ## Outputs
 
 **Follower sink gate at AC ground.** With the pull-down's gate held at AC ground only the HBT drives the mixer load, and the output was 1.02 times the tank swing. Driving the sink gate from the opposite phase raised it to 1.32. The drive capacitor was later cut to 3 by 3 um to lower the end load, which leaves 303 mV at ss_cold with 0.28 V of tank drive.
