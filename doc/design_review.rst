@@ -346,3 +346,140 @@ netlists gave AR-1 to AR-6. No limit was eased.
      - Row no_false_ready_after_pd (stuck.restart_ok): the stuck bench
        charges the hold node during a power-down and enables with the pair
        held off.
+
+Review of the drawn core and of the revised loop plan
+-----------------------------------------------------
+
+The drawn core was rerun from a clean clone and three held-out runs were made
+(CR-1 to CR-10), and the revised plan for the amplitude loop was then worked by
+hand from the kit's model cards (LR-1 to LR-5). The table gives the state of
+each finding on the main line. Rows that stay open are in signoff/pending with
+their best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - tune at ff_cold with the loop open: strip 2.23 V and collector-emitter
+       2.05 V against 1.6 V. The pair on a 10 Ohm tail runs voltage-limited
+       class C, so its swing follows neither vbp nor a tail gate.
+     - serious
+     - A tail mirror on the loop's bounded control current, a tail
+       capacitor, a replica half-circuit and an integrating loop. Built on
+       branch dev-loop (attempts 8 to 10 in doc/design_notes.md): at
+       ff_cold the loop holds 0.199 V a side without squegging, but a Vtune
+       step still takes the strip to 1.748 V. Not on the main line.
+     - Rows collector_peak and varactor_peak (open, signoff/pending); the
+       tune bench's peaks over the whole run; no loop bench yet.
+   * - CR-2
+     - active_current 30.03 mA at tt, a row the first cut met.
+     - serious
+     - The running current is to be what the loop leaves. Open with the
+       loop.
+     - Row active_current (open, signoff/pending).
+   * - CR-3
+     - The band with the swing regulated moves f_low up at the fast
+       corners, and the open end's fixed capacitance leaves little ratio.
+     - serious
+     - The open end was budgeted from the gneg bench's parts (table in
+       doc/design_notes.md, Outputs). The resized follower adds about 5 fF,
+       which a line of 1.32 pH instead of 1.36 pH would make up; both stay
+       on branch dev-outputs (CR-9). The re-centring with the loop closed
+       waits for the loop.
+     - Rows band_low and band_high at five corners in CI.
+   * - CR-4
+     - Pushing at tt follows the unregulated swing (+0.79 GHz for +50 mV).
+     - minor (no row)
+     - To be printed by a short run once the swing is regulated.
+     - None yet.
+   * - CR-5
+     - The truncated-waveform cases were no longer read by any test.
+     - serious
+     - The tests of the per-point measurement read short_12_cycles.txt and
+       cut_mid_line.txt in the single deck's format, directly and through
+       the tune command, and each must fail with its message.
+     - make test (tests/test_wave.py).
+   * - CR-6
+     - osc_ok did not rise at 100 mV a side at four corners.
+     - serious
+     - The comparator's second-stage pull-up was as wide as its tail, which
+       doubled its threshold. It is now half, and the threshold resistor is
+       about 0.9 kOhm, which puts the trip at 7.8 to 12.8 mV, between the
+       pair-held-off case and the detector's rise at 100 mV a side.
+     - Row comparator_trip (outputs.trip_100mv_ok) at five corners; rows
+       no_false_ready and no_false_ready_after_pd.
+   * - CR-7
+     - ss_cold: vbp 110 mV under vcc against 130 mV, replica feed in
+       triode.
+     - serious
+     - The replica half-circuit fed from vccs through rppd is on branch
+       dev-loop, with the pMOS feed removed. Not on the main line.
+     - Row vbp_headroom of signoff/teklo_bias.toml (open); make margins.
+   * - CR-8
+     - CI 1898 s and 219 CPU minutes; three near-copy tune decks run as one
+       job.
+     - serious
+     - One deck, benches/tune.sp, run twice by parameter (a start at
+       Vtune = 0 with a ramp to vcc, and a start at vcc/2), each point read
+       once steady to 1% and each run stopped once its figures are taken.
+       The ramp run costs about 53 CPU s/ns at tt with the swing open.
+     - The tune command prints each run's CPU time; CI time in README.md
+       (row ci_time, open).
+   * - CR-9
+     - The macro's follower gained 0.78 to 0.81 a side at 1.32 V.
+     - serious
+     - A resized follower (Nx=3, 0.6 pF couplers, 32 um sinks) gives 0.926
+       and 0.920 at ff_cold and ff_hot and 338 mV from 0.35 V a side at
+       ss_cold, on branch dev-outputs. With it the tune bench's ramp run
+       stopped with a collapsed time step at ff_cold, so it is not merged.
+     - Row follower_gain_ff in signoff/pending; the outputs bench prints the
+       transfer at five corners in CI.
+   * - CR-10
+     - tune_high's frequency rose with every refinement of the step.
+     - minor
+     - The halving test is to be repeated on the single deck with the swing
+       regulated.
+     - Row tune_high_step_check in signoff/pending.
+   * - LR-1
+     - ss_hot at 0.40 V held swing with the bases near vccs: the pair's least
+       collector-emitter voltage falls to 0.11 to 0.22 V.
+     - serious
+     - The tune bench prints the pair's least collector-emitter voltage
+       (tune.vce_min_v, 0.155 V at tt with the loop open). vbp at the
+       tail's saturation plus 50 mV is part of the dev-loop design.
+     - tune.vce_min_v, printed with no row.
+   * - LR-2
+     - The band against the start-up target: a larger pair would take
+       f_high at ss_hot to about 62 GHz.
+     - serious
+     - The start-up ratio is to come from current density. On dev-loop the
+       per-emitter rppd cost ratio (1.686 at best at ss_hot).
+     - Rows gneg_low and gneg_sweep (open); the capacitance budget in
+       doc/design_notes.md.
+   * - LR-3
+     - A 700 to 1000 um tail gate fed by a small mirror input has its pole
+       near the loop's crossover.
+     - serious
+     - On dev-loop the tail gate is a 100 um diode with a precharge follower
+       at the enable. Not on the main line.
+     - No loop bench yet (row amplitude_loop in signoff/pending).
+   * - LR-4
+     - A Vtune step through 1 kOhm halves the loss in about 1.2 ns, faster
+       than any loop of tens of megahertz.
+     - serious
+     - The tune bench ramps Vtune to vcc in 20 ns, the specified slew, and
+       reads the peaks over the ramp and the settling from its end.
+     - Rows collector_peak, varactor_peak, loop_settling and loop_overshoot
+       on benches/tune.sp.
+   * - LR-5
+     - The tune bench's CPU time would exceed the CI budget.
+     - serious
+     - One deck in two runs, each read once steady to 1%. At tt it costs 33.5
+       CPU minutes with the swing open, against 24 planned.
+     - Row ci_time in signoff/pending.

@@ -14,30 +14,30 @@ C {devices/ipin.sym} -200 -400 0 0 {name=p6 lab=vccs}
 C {devices/ipin.sym} -200 -360 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} -200 -320 0 0 {name=p8 lab=off}
 C {devices/iopin.sym} -200 -280 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CP1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -600 0 0 {name=CP1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l10 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l11 sig_type=std_logic lab=ta}
-T {* 20x20 um, 0.6 pF, gain 0.92 at ff_hot for about 5 fF more end load} 360 -650 0 0 0.20 0.20 {}
+T {* 10x10 um, 150 fF, base swing 0.83 of the tank} 360 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 720 -600 0 0 {name=RP1 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l12 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l13 sig_type=std_logic lab=bp}
-T {* 5.5 kOhm, about 3.3 ns with the 0.6 pF coupler} 780 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 1140 -600 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=3}
+T {* 5.5 kOhm, settles the base in under 1 ns} 780 -650 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 1140 -600 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 1160 -630 0 1 {name=l14 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l15 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1160 -570 0 1 {name=l16 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {* Nx=3 at 3 to 4 mA, the least input capacitance that holds the gain} 1200 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -600 0 0 {name=MP1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=6.71p ad=6.08p ps=42.70u pd=38.08u}
+T {* Nx=8 keeps Vbe low at 3 to 8 mA} 1200 -650 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -600 0 0 {name=MP1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=8.2p ad=7.6p ps=52.2u pd=47.6u}
 C {devices/lab_pin.sym} 1580 -630 0 1 {name=l18 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l19 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1580 -570 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 -600 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {* 16 x gpd, 32 um, 3.2 mA at tt, deep triode at ss_cold} 1620 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 1980 -600 0 0 {name=CP2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+T {* 40 x gpd, 4.6 mA at tt, deep triode at ss_cold} 1620 -650 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 1980 -600 0 0 {name=CP2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -630 0 0 {name=l22 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1980 -570 0 0 {name=l23 sig_type=std_logic lab=tb}
-T {* 5.5x5.5 um opposite-phase drive, the least that gives 0.9 a side at 1.32 V} 2040 -650 0 0 0.20 0.20 {}
+T {* 3x3 um, light opposite-phase drive keeps the input C low} 2040 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 300 -340 0 0 {name=RP2 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -370 0 0 {name=l24 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 300 -310 0 0 {name=l25 sig_type=std_logic lab=gp}
@@ -52,10 +52,10 @@ C {sg13g2_pr/cap_cpara.sym} 1140 -340 0 0 {name=CWP1 model=cparasitic C=8f spice
 C {devices/lab_pin.sym} 1140 -370 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1140 -310 0 0 {name=l31 sig_type=std_logic lab=vss}
 T {* route to the mixer} 1200 -390 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 -340 0 0 {name=CWP2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1560 -340 0 0 {name=CWP2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -370 0 0 {name=l32 sig_type=std_logic lab=bp}
 C {devices/lab_pin.sym} 1560 -310 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {* base wire and the coupler bottom plate} 1620 -390 0 0 0.20 0.20 {}
+T {* base wire} 1620 -390 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 1980 -340 0 0 {name=CWP3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -370 0 0 {name=l34 sig_type=std_logic lab=ta}
 C {devices/lab_pin.sym} 1980 -310 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -64,30 +64,30 @@ C {sg13g2_pr/cap_cpara.sym} 300 -80 0 0 {name=CWP4 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 300 -110 0 0 {name=l36 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 300 -50 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {* cross-over to the sink gate} 360 -130 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CN1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CN1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -110 0 0 {name=l38 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l39 sig_type=std_logic lab=tb}
-T {* 20x20 um, 0.6 pF, gain 0.92 at ff_hot for about 5 fF more end load} 780 -130 0 0 0.20 0.20 {}
+T {* 10x10 um, 150 fF, base swing 0.83 of the tank} 780 -130 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 1140 -80 0 0 {name=RN1 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1140 -110 0 0 {name=l40 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 1140 -50 0 0 {name=l41 sig_type=std_logic lab=bn}
-T {* 5.5 kOhm, about 3.3 ns with the 0.6 pF coupler} 1200 -130 0 0 0.20 0.20 {}
-C {sg13g2_pr/npn13G2.sym} 1560 -80 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=3}
+T {* 5.5 kOhm, settles the base in under 1 ns} 1200 -130 0 0 0.20 0.20 {}
+C {sg13g2_pr/npn13G2.sym} 1560 -80 0 0 {name=QN1 model=npn13G2 spiceprefix=X Nx=8}
 C {devices/lab_pin.sym} 1580 -110 0 1 {name=l42 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1540 -80 0 0 {name=l43 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1580 -50 0 1 {name=l44 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1580 -80 0 1 {name=l45 sig_type=std_logic lab=vss}
-T {* Nx=3 at 3 to 4 mA, the least input capacitance that holds the gain} 1620 -130 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -80 0 0 {name=MN1 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=6.71p ad=6.08p ps=42.70u pd=38.08u}
+T {* Nx=8 keeps Vbe low at 3 to 8 mA} 1620 -130 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -80 0 0 {name=MN1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=8.2p ad=7.6p ps=52.2u pd=47.6u}
 C {devices/lab_pin.sym} 2000 -110 0 1 {name=l46 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1960 -80 0 0 {name=l47 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2000 -50 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -80 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {* 16 x gpd, 32 um, 3.2 mA at tt, deep triode at ss_cold} 2040 -130 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cmim.sym} 300 180 0 0 {name=CN2 model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+T {* 40 x gpd, 4.6 mA at tt, deep triode at ss_cold} 2040 -130 0 0 0.20 0.20 {}
+C {sg13g2_pr/cap_cmim.sym} 300 180 0 0 {name=CN2 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 150 0 0 {name=l50 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 300 210 0 0 {name=l51 sig_type=std_logic lab=ta}
-T {* 5.5x5.5 um opposite-phase drive, the least that gives 0.9 a side at 1.32 V} 360 130 0 0 0.20 0.20 {}
+T {* 3x3 um, light opposite-phase drive keeps the input C low} 360 130 0 0 0.20 0.20 {}
 C {sg13g2_pr/rhigh.sym} 720 180 0 0 {name=RN2 w=0.5e-6 l=1.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 150 0 0 {name=l52 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 720 210 0 0 {name=l53 sig_type=std_logic lab=gn}
@@ -102,10 +102,10 @@ C {sg13g2_pr/cap_cpara.sym} 1560 180 0 0 {name=CWN1 model=cparasitic C=8f spicep
 C {devices/lab_pin.sym} 1560 150 0 0 {name=l58 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1560 210 0 0 {name=l59 sig_type=std_logic lab=vss}
 T {* route to the mixer} 1620 130 0 0 0.20 0.20 {}
-C {sg13g2_pr/cap_cpara.sym} 1980 180 0 0 {name=CWN2 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1980 180 0 0 {name=CWN2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1980 150 0 0 {name=l60 sig_type=std_logic lab=bn}
 C {devices/lab_pin.sym} 1980 210 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {* base wire and the coupler bottom plate} 2040 130 0 0 0.20 0.20 {}
+T {* base wire} 2040 130 0 0 0.20 0.20 {}
 C {sg13g2_pr/cap_cpara.sym} 300 440 0 0 {name=CWN3 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 300 410 0 0 {name=l62 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 300 470 0 0 {name=l63 sig_type=std_logic lab=vss}
@@ -120,24 +120,24 @@ C {devices/lab_pin.sym} 1120 440 0 0 {name=l67 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1160 470 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 440 0 1 {name=l69 sig_type=std_logic lab=vss}
 T {* 50 uA from vbn} 1200 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MB2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=3.4p ad=2.72p ps=23.4u pd=18.72u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 440 0 0 {name=MB2 l=0.25u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1580 470 0 1 {name=l70 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1540 440 0 0 {name=l71 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1580 410 0 1 {name=l72 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 1580 440 0 1 {name=l73 sig_type=std_logic lab=vccs}
 T {* mirror input} 1620 390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 440 0 0 {name=MB3 l=0.13u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=11.56p ad=10.88p ps=79.56u pd=74.88u m=@m" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 440 0 0 {name=MB3 l=0.25u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=6.12p ad=5.44p ps=42.12u pd=37.44u m=@m" as=2.12p ad=1.52p ps=14.12u pd=9.52u}
 C {devices/lab_pin.sym} 2000 470 0 1 {name=l74 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 1960 440 0 0 {name=l75 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 2000 410 0 1 {name=l76 sig_type=std_logic lab=vccs}
 C {devices/lab_pin.sym} 2000 440 0 1 {name=l77 sig_type=std_logic lab=vccs}
-T {* 4 x 50 uA into the gpd diode, 64 um at 0.13 um for 50 mV of margin at ss_hot} 2040 390 0 0 0.20 0.20 {}
+T {* 4 x 50 uA into the gpd diode} 2040 390 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MB4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=0.68p ad=0.34p ps=5.36u pd=2.68u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l78 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l79 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {* two 1 um fingers, the 32 um sinks carry 16 times MB3} 360 650 0 0 0.20 0.20 {}
+T {* two 1 um fingers, the 40 um sinks carry 20 times MB3} 360 650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 700 0 0 {name=MB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 740 670 0 1 {name=l82 sig_type=std_logic lab=gpd}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l83 sig_type=std_logic lab=off}

@@ -83,7 +83,7 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 ### Tail mirror and integrating loop
 
-The pair now runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
+In the design of branch dev-loop of this repository (commit b128bf3) the pair runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. The macro on the main line keeps the fixed 10 Ohm tail with the loop open, because this design does not yet meet the start-up ratio or the strip peak, and its layout (the pair and the bias drawn by layout/teklo_core.py on branch dev-layout, DRC and LVS clean against a scratch netlist of the pair and the present bias) was not carried to the main line. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
 
 **Loop threshold.** The threshold refl is the detector's replica level ref plus a 20 kOhm rppd (ROS) carrying MO1's 17 uA less a sink that a 43 kOhm rppd from vcc sets through the 4 um by 1 um diode MVD. The ratio of the two rppd sets how fast the held swing falls with vcc, free of the rppd corner, and MVD's falling Vgs lowers the threshold when hot. The detector's rise det - ref was taken from a sine drive of the detector alone (60 GHz, 3 ns), and refl - ref from the operating point with the detector's own ref:
 
@@ -141,7 +141,7 @@ The loop is too slow. At ff_cold a Vtune step that halves the loss at once more 
 
 The entries below come from `signoff sim` runs of 2026-12-24 on a scratch configuration with every cell on its schematic (benches/margins.toml with the outputs, stuck and gneg benches added, build/outputs/scratch.toml), and from gneg on signoff/teklo.toml with the drawn core (`make layout folded`). Each names its bench and corner, with `--samples 0 -j 1`.
 
-**Follower resized on this netlist.** Driven from 2 Ohm sources at the held 0.2 V a side, a grid of couplers (10 to 24 um square), followers (Nx=3 and 4), sinks (24 to 32 um) and opposite-phase drives (3 to 6 um square) gave a gain that followed the added load closely: 0.884 at ff_hot for 2.5 fF more differential load, 0.904 for 4.6 fF and 0.920 for 6.6 fF (outputs transfer and gneg at ss_hot in scratch copies, 2026-12-24). Nx=3 gives a little more gain than Nx=4 for the same load. The follower now has 20 um couplers, Nx=3 followers, 32 um sinks and a 5.5 um drive, and the base wire estimate carries the coupler's bottom plate (5 fF). Its mirror first sat 12 mV below saturation at ss_hot (margins at ss_hot, the same -12.2 mV as runs/margins with the former follower), so MB2 and MB3 are now 16 and 64 um at 0.13 um, which gives 50.0 mV at ss_hot and 122.7 mV at ss_cold (margins at ss_hot and ss_cold).
+**Follower resized, not merged.** Driven from 2 Ohm sources at the held 0.2 V a side, a grid of couplers (10 to 24 um square), followers (Nx=3 and 4), sinks (24 to 32 um) and opposite-phase drives (3 to 6 um square) gave a gain that followed the added load closely: 0.884 at ff_hot for 2.5 fF more differential load, 0.904 for 4.6 fF and 0.920 for 6.6 fF (outputs transfer and gneg at ss_hot in scratch copies, 2026-12-24). Nx=3 gives a little more gain than Nx=4 for the same load. The resized follower, on branch dev-outputs of this repository (commit b011622), has 20 um couplers, Nx=3 followers, 32 um sinks and a 5.5 um drive, and its base wire estimate carries the coupler's bottom plate (5 fF). Its mirror first sat 12 mV below saturation at ss_hot (margins at ss_hot, the same -12.2 mV as runs/margins with the former follower), so MB2 and MB3 there are 16 and 64 um at 0.13 um, which gives 50.0 mV at ss_hot and 122.7 mV at ss_cold (margins at ss_hot and ss_cold).
 
 | Corner | Held swing a side (mV) | Output (mV) | Gain a side | Emitter's least level (mV) | Follower current (mA) |
 |---|---|---|---|---|---|
@@ -150,7 +150,9 @@ The entries below come from `signoff sim` runs of 2026-12-24 on a scratch config
 | ff_cold | 200 | 370.4 | 0.926 | 177 | 7.84 |
 | ff_hot | 200 | 367.8 | 0.920 | 260 | 9.12 |
 
-The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable, and the wake-up, read at the follower output, moved from 5.25 ns to 8.81 ns at tt while ready still rose 38.49 ns after the enable (wake at tt on signoff/teklo.toml with the drawn core, 2026-12-24, against build/wake-tt of commit 1162745). The base settling is the likely cause, which was not checked by a run. The limit is 30 ns and the design target 15 ns, and a shorter base feed would bring it back.
+The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable, and with this follower the wake-up, read at the follower output, moved from 5.25 ns to 8.81 ns at tt while ready still rose 38.49 ns after the enable (wake at tt on signoff/teklo.toml with the drawn core, 2026-12-24, against build/wake-tt of commit 1162745). The base settling is the likely cause, which was not checked by a run. The limit is 30 ns and the design target 15 ns, and a shorter base feed would bring it back.
+
+**The resized follower stopped the tune bench at ff_cold.** With the resized follower the open end carries about 5 fF more, so the line was shortened from 1.36 to 1.32 pH a strip to keep both band ends (the AC ratio f_high at ss_hot over f_low at ff_hot is 1.0873 with it). With both changes the ramp run of the tune bench at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at exactly 7 ns, 0.5 ns before its first reading, while the tank swung 0.79 V a side with the loop open (`signoff sim signoff/teklo.toml tune --corner ff_cold --samples 0 -j 1 --out build/pre-ff_cold`, 2026-12-24). Copies of that run's deck passed the same point with a 0.1 ps step limit, and with the former follower and 1.36 pH, but failed again with `option itl4=100` at the same instant (build/exp-v1 to v3). A change of the step limit would have to be checked at every corner, so the follower and the shorter line stay on branch dev-outputs, and the main line keeps the former follower at 1.36 pH until the tune bench runs with them at every corner, which the regulated swing of the amplitude loop should make easier.
 
 **Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
 
