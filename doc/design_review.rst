@@ -49,7 +49,8 @@ project that covers the finding.
        50 mV with little capacitance, at least 0.2 V per side at its base,
        and its input capacitance counted in the resonator's end load.
      - Row amplitude at every corner, read at Vtune = 0, vcc/2 and vcc
-       (the tune command and benches/tune.sp).
+       (the tune command, benches/tune_low.sp, tune_mid.sp and
+       tune_high.sp).
    * - DR-5
      - gneg at ss_hot, Vtune = 0, with the pair sized for a ratio of 3 at tt:
        gm falls and the tank loss rises, so the ratio reads 1.4 to 2.15.
@@ -75,7 +76,8 @@ project that covers the finding.
        end, once after the operating point in pn, and every 0.5 ns from the
        start in tune and from the enable edge in wake until the tank passes
        10 mV.
-     - Rows wakeup and function; the start of benches/tune.sp.
+     - Rows wakeup and function; the start of benches/tune_low.sp,
+       tune_mid.sp and tune_high.sp.
    * - DR-8
      - ff at vcc = 1.08 V, Vtune = 0, with the accumulation varactor: the
        low-end C falls and f_low moves to 58.7 GHz.
@@ -354,7 +356,11 @@ The drawn core was rerun from a clean clone and three held-out runs were made
 (CR-1 to CR-10), and the revised plan for the amplitude loop was then worked by
 hand from the kit's model cards (LR-1 to LR-5). The table gives the state of
 each finding on the main line. Rows that stay open are in signoff/pending with
-their best figure.
+their best figure. Work on branches dev-tune and dev-outputs was merged into
+commit 3a0548b (branch ci-3a0548b), whose CI failed at tune at ff_cold and at the
+model bench at ss_hot and ff_hot (doc/design_notes.md, "Work not merged after
+the CI of commit 3a0548b"), so the main line keeps the circuits and benches of
+commit c238885.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +394,10 @@ their best figure.
        corners, and the open end's fixed capacitance leaves little ratio.
      - serious
      - The open end was budgeted from the gneg bench's parts (table in
-       doc/design_notes.md, Outputs). The resized follower adds about 5 fF,
-       which a line of 1.32 pH instead of 1.36 pH would make up; both stay
-       on branch dev-outputs (CR-9). The re-centring with the loop closed
-       waits for the loop.
+       doc/design_notes.md, Outputs, on branch dev-outputs). The resized
+       follower adds about 5 fF, which a line of 1.32 pH instead of 1.36 pH
+       would make up; both stay on branch dev-outputs (CR-9). The
+       re-centring with the loop closed waits for the loop.
      - Rows band_low and band_high at five corners in CI.
    * - CR-4
      - Pushing at tt follows the unregulated swing (+0.79 GHz for +50 mV).
@@ -401,19 +407,23 @@ their best figure.
    * - CR-5
      - The truncated-waveform cases were no longer read by any test.
      - serious
-     - The tests of the per-point measurement read short_12_cycles.txt and
-       cut_mid_line.txt in the single deck's format, directly and through
-       the tune command, and each must fail with its message.
-     - make test (tests/test_wave.py).
+     - On branch dev-tune the tests of the per-point measurement read
+       short_12_cycles.txt and cut_mid_line.txt in the single deck's format,
+       directly and through the tune command, and each must fail with its
+       message. Not on the main line, with the deck (CR-8).
+     - make test on branch dev-tune (tests/test_wave.py).
    * - CR-6
      - osc_ok did not rise at 100 mV a side at four corners.
      - serious
      - The comparator's second-stage pull-up was as wide as its tail, which
        doubled its threshold. It is now half, and the threshold resistor is
        about 0.9 kOhm, which puts the trip at 7.8 to 12.8 mV, between the
-       pair-held-off case and the detector's rise at 100 mV a side.
-     - Row comparator_trip (outputs.trip_100mv_ok) at five corners; rows
-       no_false_ready and no_false_ready_after_pd.
+       pair-held-off case and the detector's rise at 100 mV a side (branch
+       dev-outputs). With it the model bench's qualifier decks printed a
+       singular matrix at ss_hot and ff_hot in the CI of 3a0548b, so it is
+       not on the main line.
+     - Row comparator_trip_100mv in signoff/pending; the outputs bench gave
+       trip_100mv_ok = 1 at five corners in the CI of 3a0548b.
    * - CR-7
      - ss_cold: vbp 110 mV under vcc against 130 mV, replica feed in
        triode.
@@ -427,8 +437,10 @@ their best figure.
      - serious
      - One deck, benches/tune.sp, run twice by parameter (a start at
        Vtune = 0 with a ramp to vcc, and a start at vcc/2), each point read
-       once steady to 1% and each run stopped once its figures are taken.
-       The ramp run costs about 53 CPU s/ns at tt with the swing open.
+       once steady to 1% and each run stopped once its figures are taken, on
+       branch dev-tune. The ramp run costs about 53 CPU s/ns at tt with the
+       swing open, and at ff_cold it did not end within the bench's 60
+       minutes in the CI of 3a0548b, so the main line keeps the three decks.
      - The tune command prints each run's CPU time; CI time in README.md
        (row ci_time, open).
    * - CR-9
@@ -450,10 +462,11 @@ their best figure.
      - ss_hot at 0.40 V held swing with the bases near vccs: the pair's least
        collector-emitter voltage falls to 0.11 to 0.22 V.
      - serious
-     - The tune bench prints the pair's least collector-emitter voltage
-       (tune.vce_min_v, 0.155 V at tt with the loop open). vbp at the
-       tail's saturation plus 50 mV is part of the dev-loop design.
-     - tune.vce_min_v, printed with no row.
+     - The single tune deck of dev-tune prints the pair's least
+       collector-emitter voltage (tune.vce_min_v, 0.155 V at tt with the loop
+       open). vbp at the tail's saturation plus 50 mV is part of the dev-loop
+       design.
+     - None on the main line.
    * - LR-2
      - The band against the start-up target: a larger pair would take
        f_high at ss_hot to about 62 GHz.
@@ -473,13 +486,14 @@ their best figure.
      - A Vtune step through 1 kOhm halves the loss in about 1.2 ns, faster
        than any loop of tens of megahertz.
      - serious
-     - The tune bench ramps Vtune to vcc in 20 ns, the specified slew, and
-       reads the peaks over the ramp and the settling from its end.
+     - The single tune deck of dev-tune ramps Vtune to vcc in 20 ns, the
+       specified slew, and reads the peaks over the ramp and the settling
+       from its end. The main line keeps the step of the three decks.
      - Rows collector_peak, varactor_peak, loop_settling and loop_overshoot
-       on benches/tune.sp.
+       on the three tune decks.
    * - LR-5
      - The tune bench's CPU time would exceed the CI budget.
      - serious
-     - One deck in two runs, each read once steady to 1%. At tt it costs 33.5
-       CPU minutes with the swing open, against 24 planned.
+     - One deck in two runs, each read once steady to 1% (dev-tune). At tt it
+       costs 33.5 CPU minutes with the swing open, against 24 planned.
      - Row ci_time in signoff/pending.

@@ -1,5 +1,6 @@
 """TEKLO waveform measurement tests."""
 
+import itertools
 import os
 import shutil
 import subprocess
@@ -70,155 +71,98 @@ def test_unequal_periods_in_both_orders(case):
     assert amplitude == pytest.approx(0.320, rel=2e-3)
 
 
-# Ramp runs: output amplitude (mV) and frequency (GHz) before and after the ramp, the
-# overshoot (%) over and after the ramp, and the settling (ns) from the ramp's end, whole
-# cycles at the new frequency
-RAMPS = {
-    "ramp_up.txt": (310.0, 56.0, 465.0, 65.0, 20.0, 2 / 65.0),
-    "ramp_down.txt": (420.0, 65.0, 280.0, 56.0, 15.0, 5 / 56.0),
-    "ramp_smooth.txt": (360.0, 60.0, 450.0, 60.0, 0.0, 0.0),
+# Tuning decks: the case's pre-step output amplitude (mV), frequency (GHz), and its step's
+# overshoot (%) and settling (ns) where it has one; settling is whole cycles plus the 2 ps
+# between the step and the next cycle
+POINTS = {
+    "step_up.txt": (310.0, 56.0, 20.0, 10 / 56.0 + 0.002),
+    "step_down.txt": (420.0, 65.0, 15.0, 8 / 65.0 + 0.002),
+    "step_smooth.txt": (360.0, 60.0, 0.0, 4 / 60.0 + 0.002),
+    "flat_360.txt": (360.0, 60.0, None, None),
+    "flat_310.txt": (310.0, 56.0, None, None),
 }
-FLATS = {"flat_360.txt": (360.0, 60.0), "flat_310.txt": (310.0, 56.0)}
 
-# Each order puts the least amplitude at another point: low, mid, then high
+# Each order puts the least amplitude, the worst step and the highest peaks at another point
 ORDERS = [
-    {"ramp": "ramp_up.txt", "mid": "flat_360.txt"},
-    {"ramp": "ramp_smooth.txt", "mid": "flat_310.txt"},
-    {"ramp": "ramp_down.txt", "mid": "flat_360.txt"},
+    {"low": "step_up.txt", "mid": "flat_360.txt", "high": "step_down.txt"},
+    {"low": "step_down.txt", "mid": "flat_310.txt", "high": "step_smooth.txt"},
+    {"low": "step_smooth.txt", "mid": "flat_360.txt", "high": "step_up.txt"},
 ]
-LEAST = [310.0, 310.0, 280.0]
-
-# vce_max_v, strip_vss_max_v, strip_vtune_max_v and vce_min_v of the two runs, each
-# worst in one run or the other
-PEAKS = [(1.41, 1.52, 0.91, 0.31), (1.55, 1.38, 1.02, 0.27)]
-CPU = {"ramp": 1500.0, "mid": 400.0}
+PEAKS = [(1.41, 1.52, 0.91), (1.55, 1.38, 0.87), (1.39, 1.47, 1.02)]
 
 
-def stage_runs(folder, order, rotation):
-    for index, run in enumerate(["ramp", "mid"]):
-        place = folder / run
+def stage_points(folder, order, rotation):
+    for index, point in enumerate(["low", "mid", "high"]):
+        place = folder / point
         place.mkdir()
-        shutil.copy(CASES / order[run], place / "tune_wave.txt")
-        vce, strip, gate, least = PEAKS[(index + rotation) % 2]
-        lines = [f"vce_max_v = {vce}", f"strip_vss_max_v = {strip}", f"strip_vtune_max_v = {gate}",
-                 f"vce_min_v = {least}"]
-        if run == "mid":
+        shutil.copy(CASES / order[point], place / "tune_wave.txt")
+        vce, strip, gate = PEAKS[(index + rotation) % 3]
+        lines = [f"vce_max_v = {vce}", f"strip_vss_max_v = {strip}", f"strip_vtune_max_v = {gate}"]
+        if point == "mid":
             lines += ["idd_ma = 15.5", "iref_margin_v = 0.42"]
         (place / "run.log").write_text("Circuit: tune\n" + "\n".join(lines) + "\n")
-        (place / "cpu.txt").write_text(f"{CPU[run]}\n")
 
 
-def test_ramp_of_known_response():
-    for case, (low_amp, low_freq, high_amp, high_freq, overshoot, settling) in RAMPS.items():
-        figures = teklo_wave.measure_point(CASES / case, True)
-        print(f"{case}: {figures}")
-        assert figures["low_frequency"] == pytest.approx(low_freq * 1e9, rel=1e-4)
-        assert figures["low_amplitude"] == pytest.approx(low_amp * 1e-3, rel=2e-3)
-        assert figures["high_frequency"] == pytest.approx(high_freq * 1e9, rel=1e-4)
-        assert figures["high_amplitude"] == pytest.approx(high_amp * 1e-3, rel=2e-3)
-        assert figures["overshoot"] == pytest.approx(overshoot, abs=0.05)
-        assert figures["settling"] == pytest.approx(settling * 1e-9, abs=1e-12)
-
-
-def test_ramp_ends_from_the_source():
-    # Ramp over cycles 30 to 50 of the 56 GHz plan and its 20 swept cycles
-    figures = teklo_wave.measure_point(CASES / "ramp_up.txt", True)
-    sweep = sum(1.0 / (56e9 + 9e9 * (index + 0.5) / 20) for index in range(20))
-    print(f"ramp from {figures['ramp_begin'] * 1e9:.5f} to {figures['ramp_end'] * 1e9:.5f} ns")
-    assert figures["ramp_begin"] == pytest.approx(30 / 56e9, abs=1e-14)
-    assert figures["ramp_end"] == pytest.approx(30 / 56e9 + sweep, abs=1e-14)
-
-
-def test_flat_point_of_known_frequency():
-    for case, (amplitude, frequency) in FLATS.items():
-        figures = teklo_wave.measure_point(CASES / case, False)
+def test_step_of_known_response():
+    for case, (amplitude, frequency, overshoot, settling) in POINTS.items():
+        figures = teklo_wave.measure_point(CASES / case, overshoot is not None)
         print(f"{case}: {figures}")
         assert figures["frequency"] == pytest.approx(frequency * 1e9, rel=1e-4)
         assert figures["amplitude"] == pytest.approx(amplitude * 1e-3, rel=2e-3)
+        if overshoot is not None:
+            assert figures["overshoot"] == pytest.approx(overshoot, abs=0.05)
+            assert figures["settling"] == pytest.approx(settling * 1e-9, abs=1e-12)
 
 
-@pytest.mark.parametrize("rotation", [0, 1])
-@pytest.mark.parametrize("index", range(len(ORDERS)))
-def test_tune_command_picks_the_worst_in_every_order(tmp_path, index, rotation):
-    order = ORDERS[index]
-    stage_runs(tmp_path, order, rotation)
+@pytest.mark.parametrize("rotation", [0, 1, 2])
+@pytest.mark.parametrize("order", ORDERS)
+def test_tune_command_picks_the_worst_in_every_order(tmp_path, order, rotation):
+    stage_points(tmp_path, order, rotation)
     result = run_tool("tune", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
-    low_amp, low_freq, high_amp, high_freq, overshoot, settling = RAMPS[order["ramp"]]
-    mid_amp, mid_freq = FLATS[order["mid"]]
-    assert values["f_low_ghz"] == pytest.approx(low_freq, abs=0.01)
-    assert values["f_mid_ghz"] == pytest.approx(mid_freq, abs=0.01)
-    assert values["f_high_ghz"] == pytest.approx(high_freq, abs=0.01)
-    assert values["amp_low_mv"] == pytest.approx(low_amp, abs=0.5)
-    assert values["amp_mid_mv"] == pytest.approx(mid_amp, abs=0.5)
-    assert values["amp_high_mv"] == pytest.approx(high_amp, abs=0.5)
-    assert values["amp_min_mv"] == pytest.approx(LEAST[index], abs=0.5)
+    for point in ["low", "mid", "high"]:
+        amplitude, frequency, _, _ = POINTS[order[point]]
+        assert values[f"f_{point}_ghz"] == pytest.approx(frequency, abs=0.01)
+        assert values[f"amp_{point}_mv"] == pytest.approx(amplitude, abs=0.5)
+    assert values["amp_min_mv"] == pytest.approx(310.0, abs=0.5)
     assert values["idd_ma"] == pytest.approx(15.5)
     assert values["iref_margin_v"] == pytest.approx(0.42)
     assert values["vce_max_v"] == pytest.approx(1.55)
-    assert values["vce_min_v"] == pytest.approx(0.27)
     assert values["strip_vss_max_v"] == pytest.approx(1.52)
     assert values["strip_vtune_max_v"] == pytest.approx(1.02)
     assert values["strip_peak_v"] == pytest.approx(1.52)
-    assert values["step_overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
-    assert values["step_settle_ns"] == pytest.approx(settling, abs=0.001)
-
-    # CPU time against the simulated time of each run
-    for run in ["ramp", "mid"]:
-        _, columns = teklo_wave.read_waveform(CASES / order[run])
-        simulated = columns[0][-1] * 1e9
-        assert values[f"{run}_sim_ns"] == pytest.approx(simulated, abs=0.01)
-        assert values[f"{run}_cpu_s"] == pytest.approx(CPU[run])
-        assert values[f"{run}_cpu_s_per_ns"] == pytest.approx(CPU[run] / simulated, rel=1e-3)
-    assert values["cpu_min"] == pytest.approx(sum(CPU.values()) / 60.0, abs=0.01)
+    steps = {"up": POINTS[order["low"]], "down": POINTS[order["high"]]}
+    for step, (_, _, overshoot, settling) in steps.items():
+        assert values[f"step_{step}_overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
+        assert values[f"step_{step}_settle_ns"] == pytest.approx(settling, abs=0.002)
+    assert values["step_overshoot_pct"] == pytest.approx(max(step[2] for step in steps.values()), abs=0.05)
+    assert values["step_settle_ns"] == pytest.approx(max(step[3] for step in steps.values()), abs=0.002)
 
 
-@pytest.mark.parametrize("case, ramped, message", [
-    ("flat_360.txt", True, "no Vtune ramp"),
-    ("ramp_up.txt", False, "a Vtune ramp in column 'vsource' where none belongs"),
+@pytest.mark.parametrize("case, stepped, message", [
+    ("flat_360.txt", True, "no Vtune step"),
+    ("step_up.txt", False, "a Vtune step"),
     ("sine_60ghz.txt", True, "3 columns, expected time, output, tank and Vtune source"),
 ])
-def test_point_with_the_wrong_ramp_fails(case, ramped, message):
+def test_point_with_the_wrong_step_fails(case, stepped, message):
     with pytest.raises(teklo_wave.WaveformError, match=message):
-        teklo_wave.measure_point(CASES / case, ramped)
-
-
-@pytest.mark.parametrize("case, ramped, message", [
-    ("short_12_cycles.txt", False, "short_12_cycles.txt: 11 cycles after the start of oscillation, 20 are needed"),
-    ("cut_mid_line.txt", False, "cut_mid_line.txt:775: 2 columns where the header names 4"),
-    ("ramp_cut.txt", True, "ramp_cut.txt: 0 cycles after the Vtune ramp's end at 0.674 ns, 20 are needed"),
-])
-def test_truncated_point_fails(case, ramped, message):
-    with pytest.raises(teklo_wave.WaveformError) as failure:
-        teklo_wave.measure_point(CASES / case, ramped)
-    print(failure.value)
-    assert message in str(failure.value)
+        teklo_wave.measure_point(CASES / case, stepped)
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda folder: (folder / "ramp" / "tune_wave.txt").unlink(), "ramp/tune_wave.txt: no such file"),
+    (lambda folder: (folder / "high" / "tune_wave.txt").unlink(), "high/tune_wave.txt: no such file"),
     (lambda folder: shutil.copy(CASES / "garbled_value.txt", folder / "mid" / "tune_wave.txt"),
      "mid/tune_wave.txt:21: unparsed line"),
-    (lambda folder: shutil.copy(CASES / "short_12_cycles.txt", folder / "mid" / "tune_wave.txt"),
-     "mid/tune_wave.txt: 11 cycles after the start of oscillation, 20 are needed"),
-    (lambda folder: shutil.copy(CASES / "cut_mid_line.txt", folder / "mid" / "tune_wave.txt"),
-     "mid/tune_wave.txt:775: 2 columns where the header names 4"),
-    (lambda folder: shutil.copy(CASES / "ramp_cut.txt", folder / "ramp" / "tune_wave.txt"),
-     "ramp/tune_wave.txt: 0 cycles after the Vtune ramp's end"),
-    (lambda folder: (folder / "ramp" / "run.log").write_text(
-        "vce_max_v = 1.41\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 0.9\n"),
-     "ramp/run.log: no figure vce_min_v"),
+    (lambda folder: (folder / "low" / "run.log").write_text("vce_max_v = 1.41\nstrip_vss_max_v = 1.5\n"),
+     "low/run.log: no figure strip_vtune_max_v"),
     (lambda folder: (folder / "mid" / "run.log").write_text(
-        "vce_max_v = 1.4\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 1.0\nvce_min_v = 0.3\nidd_ma = 1x5\n"
-        "iref_margin_v = 0.4\n"),
+        "vce_max_v = 1.4\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 1.0\nidd_ma = 1x5\niref_margin_v = 0.4\n"),
      "unparsed figure line 'idd_ma = 1x5'"),
-    (lambda folder: (folder / "mid" / "run.log").unlink(), "mid/run.log: no such file"),
-    (lambda folder: (folder / "ramp" / "cpu.txt").unlink(), "ramp/cpu.txt: no such file"),
-    (lambda folder: (folder / "mid" / "cpu.txt").write_text("12O.5\n"), "mid/cpu.txt: unparsed CPU time '12O.5'"),
+    (lambda folder: (folder / "high" / "run.log").unlink(), "high/run.log: no such file"),
 ])
 def test_bad_tune_input_fails_without_figures(tmp_path, damage, message):
-    stage_runs(tmp_path, ORDERS[0], 0)
+    stage_points(tmp_path, ORDERS[0], 0)
     damage(tmp_path)
     result = run_tool("tune", tmp_path)
     assert result.returncode != 0
@@ -268,63 +212,18 @@ def test_no_run_folder_fails(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-PAIR_SHARED = """.subckt teklo_pair ta tb vbp off vss
-XQA1 ta ba e vss npn13g2 nx=8
-XQB1 tb bb e vss npn13g2 nx=8
-.ends
-"""
-PAIR_OWN = """.subckt teklo_pair ta tb vbp tg off vss
-XQA1 ta ba ea vss npn13G2 Nx=8
-XREA1 ea tail vss rppd w=16e-6 l=1e-6 m=1 b=0
-XQB1 tb bb eb vss npn13G2 Nx=8
-+ 
-XREB1 eb tail vss rppd w=16e-6 l=1e-6 m=1 b=0
-.ends
-"""
-
-
-def cells(folder, pair):
-    path = folder / "cells.spice"
-    path.write_text(".subckt teklo_line a b\nR1 a e 1\n.ends\n" + pair)
-    return path
-
-
-@pytest.mark.parametrize("run, pair, ramp_run, emitters", [
-    ("ramp", PAIR_SHARED, 1, 1), ("mid", PAIR_SHARED, 0, 1), ("ramp", PAIR_OWN, 1, 2), ("mid", PAIR_OWN, 0, 2),
-])
-def test_tune_deck_carries_the_run_and_the_halving_change(tmp_path, monkeypatch, run, pair, ramp_run, emitters):
+def test_tune_deck_carries_the_run_and_the_halving_change(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells(tmp_path, pair)))
-    text = teklo_wave.tune_deck_text(ROOT, run, step="0.065p", reltol="1e-5").splitlines()
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = teklo_wave.tune_deck_text(ROOT, "high", step="0.065p", reltol="1e-5").splitlines()
     print("\n".join(text[:3]))
     assert text[0].startswith("TEKLO tune bench")
-    assert text[1:3] == [".include /run/header.spice", f".include {tmp_path / 'cells.spice'}"]
-    assert f".param ramp_run={ramp_run}" in text
-    assert f".param pair_emitters={emitters}" in text
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".param tune_step=0.065p" in text
     assert text[text.index(".control") + 1] == "option reltol=1e-5"
     assert [line for line in text if line.startswith("option reltol")] == ["option reltol=1e-5"]
     assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
     assert any(line.startswith(".subckt teklo_seqio") for line in text), "the macro was not inlined"
-
-
-def test_tune_deck_probes_both_pairs():
-    text = (ROOT / "benches" / "tune.sp").read_text()
-    for probe in ["v(xdut.xcore.xpair.e)", "v(xdut.xcore.xpair.ea)", "v(xdut.xcore.xpair.eb)"]:
-        assert probe in text, f"no probe {probe}"
-    assert ".param slew_time=20n" in text
-
-
-@pytest.mark.parametrize("pair, message", [
-    ("", "no subcircuit teklo_pair"),
-    (".subckt teklo_pair ta tb vbp off vss\nXQA1 ta ba em vss npn13g2\n.ends\n",
-     "teklo_pair has neither the emitters ea and eb nor the emitter e"),
-])
-def test_tune_deck_without_a_known_pair_fails(tmp_path, monkeypatch, pair, message):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells(tmp_path, pair)))
-    with pytest.raises(teklo_wave.WaveformError, match=message):
-        teklo_wave.tune_deck_text(ROOT, "ramp")
 
 
 def test_tune_deck_without_the_run_fails(monkeypatch):
@@ -335,8 +234,8 @@ def test_tune_deck_without_the_run_fails(monkeypatch):
 
 
 @pytest.mark.parametrize("script, message", [
-    ("echo 'Error: no such vector vd'", "tune mid: exit 0\n  Error: no such vector vd"),
-    ("exit 1", "tune ramp: exit 1"),
+    ("echo 'Error: no such vector vd'", "tune_mid: exit 0\n  Error: no such vector vd"),
+    ("exit 1", "tune_low: exit 1"),
 ])
 def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
     stub = tmp_path / "bin" / "ngspice"
@@ -345,7 +244,7 @@ def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells(tmp_path, PAIR_SHARED)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     with pytest.raises(teklo_wave.WaveformError) as failure:
         teklo_wave.simulate_tune(ROOT, tmp_path / "run", 2)
     print(failure.value)

@@ -876,7 +876,7 @@ def parse_model_output(text, points):
 
 
 def whole_circuit(folder):
-    """f and amplitude of the whole circuit at vcc/2 by the mid run of benches/tune.sp, or None when the tank is dead."""
+    """f and amplitude of the whole circuit at vcc/2 by benches/tune_mid.sp, or None when the tank is dead."""
     place = folder / "transistors"
     try:
         teklo_wave.simulate_tune(ROOT, place, 1, ("mid",))

@@ -13,13 +13,12 @@ from pathlib import Path
 WINDOW_CYCLES = 20
 SETTLE_BAND = 0.10
 HYSTERESIS = 0.2
-TUNE_RUNS = {"ramp": 1, "mid": 0}
-TUNE_DECK = "benches/tune.sp"
+TUNE_POINTS = ("low", "mid", "high")
+STEPS = {"low": "up", "high": "down"}
+TUNE_DECK = "benches/tune_{point}.sp"
 TUNE_WAVE = "tune_wave.txt"
-PEAK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
-DECK_FIGURES = PEAK_FIGURES + ("vce_min_v",)
+DECK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
 MID_FIGURES = ("idd_ma", "iref_margin_v")
-RAMP_FLAT = 0.1
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -147,10 +146,11 @@ def cycles_of(time, signal, start=None):
             for begin, end in zip(crossings, crossings[1:])]
 
 
-def final_window(path, time, signal, cycles, where="after the start of oscillation"):
+def final_window(path, time, signal, cycles):
     """Frequency and amplitude over the last cycles, after checking that they have settled."""
     if len(cycles) < WINDOW_CYCLES:
-        raise WaveformError(f"{path}: {len(cycles)} cycles {where}, {WINDOW_CYCLES} are needed")
+        raise WaveformError(f"{path}: {len(cycles)} cycles after the start of oscillation,"
+                            f" {WINDOW_CYCLES} are needed")
     window = cycles[-WINDOW_CYCLES:]
     begin, end = window[0][0], window[-1][1]
     frequency = WINDOW_CYCLES / (end - begin)
@@ -179,87 +179,64 @@ def measure_tune(path):
     return final_window(path, time, signal, cycles)
 
 
-def first_passage(time, level, target, rising):
+def step_time(time, level):
+    """Time at which a stepped column passes halfway between its first and last values, or None."""
+    first, last = level[0], level[-1]
+    if abs(last - first) < 0.1:
+        return None
     for index in range(1, len(time)):
-        if (level[index] >= target) if rising else (level[index] <= target):
-            return crossing_time(time[index - 1], level[index - 1], time[index], level[index], target)
+        if abs(level[index] - first) > 0.5 * abs(last - first):
+            midway = 0.5 * (first + last)
+            return crossing_time(time[index - 1], level[index - 1], time[index], level[index], midway)
     return None
 
 
-def ramp_times(time, level):
-    """Start and end of a linear ramp in a source column, or None when the column holds still.
+def measure_point(path, stepped):
+    """Figures of one tuning deck's waveform.
 
-    The ends are extrapolated from the 10% and 90% passages, so they do not depend on
-    where the time steps fall.
-    """
-    first, last = level[0], level[-1]
-    if max(abs(value - first) for value in level) < RAMP_FLAT:
-        return None
-    span = last - first
-    if abs(span) < RAMP_FLAT:
-        raise WaveformError(f"Vtune source ends at {last:.3f} V, near its start of {first:.3f} V")
-    rising = span > 0
-    early = first_passage(time, level, first + 0.1 * span, rising)
-    late = first_passage(time, level, first + 0.9 * span, rising)
-    return early - (late - early) / 8.0, late + (late - early) / 8.0
-
-
-def measure_point(path, ramped):
-    """Figures of one run of the tune deck.
-
-    A run without a ramp is read over the last 20 cycles of the output. A ramp run is
-    read over the last 20 cycles before the Vtune ramp and the last 20 after it, and the
-    ramp response is taken from the tank's cycle amplitudes.
+    The point is read over the last 20 cycles of the output before the Vtune step (or
+    before the end), and the step response is taken from the tank's cycle amplitudes.
     """
     names, columns = read_waveform(path)
     if len(columns) != 4:
         raise WaveformError(f"{path}: {len(columns)} columns, expected time, output, tank and Vtune source")
     time, output, tank, source = columns
-    try:
-        ramp = ramp_times(time, source)
-    except WaveformError as error:
-        raise WaveformError(f"{path}: {error}") from None
-    if ramped and ramp is None:
-        raise WaveformError(f"{path}: no Vtune ramp in column '{names[3]}'")
-    if not ramped and ramp is not None:
-        raise WaveformError(f"{path}: a Vtune ramp in column '{names[3]}' where none belongs")
+    edge = step_time(time, source)
+    if stepped and edge is None:
+        raise WaveformError(f"{path}: no Vtune step in column '{names[3]}'")
+    if not stepped and edge is not None:
+        raise WaveformError(f"{path}: a Vtune step in column '{names[3]}' where none belongs")
 
-    # Read the point, or the points either side of the ramp
+    # Read the point before the step
     cycles = cycles_of(time, output)
     if not cycles:
         raise WaveformError(f"{path}: no oscillation in column '{names[1]}'")
-    figures = {"stop": time[-1]}
-    if ramp is None:
-        figures["frequency"], figures["amplitude"] = final_window(path, time, output, cycles)
+    if edge is not None:
+        cycles = [cycle for cycle in cycles if cycle[1] <= edge]
+    frequency, amplitude = final_window(path, time, output, cycles)
+    figures = {"frequency": frequency, "amplitude": amplitude}
+    if edge is None:
         return figures
-    begin, end = ramp
-    before = f"before the Vtune ramp at {begin * 1e9:.3f} ns"
-    after = f"after the Vtune ramp's end at {end * 1e9:.3f} ns"
-    figures["low_frequency"], figures["low_amplitude"] = final_window(
-        path, time, output, [cycle for cycle in cycles if cycle[1] <= begin], before)
-    figures["high_frequency"], figures["high_amplitude"] = final_window(
-        path, time, output, [cycle for cycle in cycles if cycle[0] >= end], after)
 
-    # Ramp response of the tank amplitude
+    # Step response of the tank amplitude
     cycles = cycles_of(time, tank)
-    _, old = final_window(path, time, tank, [cycle for cycle in cycles if cycle[1] <= begin], before)
-    new_frequency, new = final_window(path, time, tank, [cycle for cycle in cycles if cycle[0] >= end], after)
-    during = [cycle for cycle in cycles if cycle[0] >= begin]
-    figures.update(ramp_response(end, old, new, 1.0 / new_frequency, during))
-    figures.update(ramp_begin=begin, ramp_end=end)
+    before = [cycle for cycle in cycles if cycle[1] <= edge]
+    after = [cycle for cycle in cycles if cycle[0] >= edge]
+    _, old = final_window(path, time, tank, before)
+    new_frequency, new = final_window(path, time, tank, after)
+    figures.update(step_response(edge, old, new, 1.0 / new_frequency, after))
     return figures
 
 
-def ramp_response(end, old, new, period, cycles):
-    """Overshoot in percent of the new amplitude over and after the ramp, and seconds from
-    the ramp's end into the 10% band for good (zero when the band is reached during the ramp)."""
+def step_response(edge, old, new, period, cycles):
+    """Overshoot in percent of the new amplitude, and seconds from the step into the 10% band for good."""
     direction = 1.0 if new >= old else -1.0
     beyond = max([direction * (amplitude - new) for _, _, amplitude in cycles] + [0.0])
-    settled = end
-    for begin, stop, amplitude in cycles:
-        if abs(amplitude - new) > SETTLE_BAND * new or stop - begin > 1.5 * period:
-            settled = max(settled, stop)
-    return {"overshoot": 100.0 * beyond / new, "settling": settled - end, "old": old, "new": new}
+    settled = edge
+    for begin, end, amplitude in cycles:
+        if abs(amplitude - new) > SETTLE_BAND * new or end - begin > 1.5 * period:
+            settled = end
+    return {"overshoot": 100.0 * beyond / new, "settling": settled - edge, "old": old, "new": new}
 
 
 def falling_edge(time, level, supply):
@@ -330,69 +307,42 @@ def deck_figures(path, names):
     return found
 
 
-def cpu_seconds(path):
-    try:
-        text = Path(path).read_text().strip()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: no such file") from None
-    try:
-        seconds = float(text)
-    except ValueError:
-        raise WaveformError(f"{path}: unparsed CPU time '{text}'") from None
-    if not math.isfinite(seconds) or seconds < 0.0:
-        raise WaveformError(f"{path}: CPU time {text} is not a time")
-    return seconds
-
-
 def run_tune(folder):
     errors = []
     points = {}
     logs = {}
-    cpu = {}
-    for run, ramped in TUNE_RUNS.items():
-        wave = folder / run / TUNE_WAVE
+    for point in TUNE_POINTS:
+        wave = folder / point / TUNE_WAVE
         print(f"measuring {wave}", file=sys.stderr)
         try:
-            points[run] = measure_point(wave, bool(ramped))
-            logs[run] = deck_figures(folder / run / "run.log", DECK_FIGURES + (() if ramped else MID_FIGURES))
-            cpu[run] = cpu_seconds(folder / run / "cpu.txt")
+            points[point] = measure_point(wave, point in STEPS)
+            names = DECK_FIGURES + (MID_FIGURES if point == "mid" else ())
+            logs[point] = deck_figures(folder / point / "run.log", names)
         except WaveformError as error:
             errors.append(str(error))
     if errors:
         raise WaveformError("\n".join(errors))
 
-    # Band and amplitude at the three points
-    ramp, mid = points["ramp"], points["mid"]
-    frequencies = {"low": ramp["low_frequency"], "mid": mid["frequency"], "high": ramp["high_frequency"]}
-    amplitudes = {"low": ramp["low_amplitude"], "mid": mid["amplitude"], "high": ramp["high_amplitude"]}
-    lines = [f"f_{point}_ghz = {frequency * 1e-9:.4f}" for point, frequency in frequencies.items()]
-    lines += [f"amp_{point}_mv = {amplitude * 1e3:.2f}" for point, amplitude in amplitudes.items()]
-    lines.append(f"amp_min_mv = {min(amplitudes.values()) * 1e3:.2f}")
+    lines = [f"f_{point}_ghz = {points[point]['frequency'] * 1e-9:.4f}" for point in TUNE_POINTS]
+    lines += [f"amp_{point}_mv = {points[point]['amplitude'] * 1e3:.2f}" for point in TUNE_POINTS]
+    lines.append(f"amp_min_mv = {min(points[point]['amplitude'] for point in TUNE_POINTS) * 1e3:.2f}")
     lines += [f"{name} = {logs['mid'][name]:.4f}" for name in MID_FIGURES]
 
-    # Voltage peaks, the highest of the two runs, and the pair's least vce
-    for name in PEAK_FIGURES:
-        lines.append(f"{name} = {max(logs[run][name] for run in TUNE_RUNS):.4f}")
-    strip = max(logs[run][name] for run in TUNE_RUNS for name in PEAK_FIGURES[1:])
+    # Voltage peaks, the highest of the three runs
+    for name in DECK_FIGURES:
+        lines.append(f"{name} = {max(logs[point][name] for point in TUNE_POINTS):.4f}")
+    strip = max(logs[point][name] for point in TUNE_POINTS for name in DECK_FIGURES[1:])
     lines.append(f"strip_peak_v = {strip:.4f}")
-    lines.append(f"vce_min_v = {min(logs[run]['vce_min_v'] for run in TUNE_RUNS):.4f}")
 
-    # Tank amplitude over and after the Vtune ramp
-    lines.append(f"ramp_from_mv = {ramp['old'] * 1e3:.2f}")
-    lines.append(f"ramp_to_mv = {ramp['new'] * 1e3:.2f}")
-    lines.append(f"ramp_end_ns = {ramp['ramp_end'] * 1e9:.3f}")
-    lines.append(f"step_overshoot_pct = {ramp['overshoot']:.2f}")
-    lines.append(f"step_settle_ns = {ramp['settling'] * 1e9:.3f}")
-
-    # CPU time of each run against its simulated time
-    for run in TUNE_RUNS:
-        simulated = points[run]["stop"] * 1e9
-        lines.append(f"{run}_sim_ns = {simulated:.2f}")
-        lines.append(f"{run}_cpu_s = {cpu[run]:.1f}")
-        lines.append(f"{run}_cpu_s_per_ns = {cpu[run] / simulated:.2f}")
-    total = sum(cpu.values())
-    lines.append(f"cpu_min = {total / 60.0:.2f}")
-    lines.append(f"cpu_s_per_ns = {total / sum(points[run]['stop'] * 1e9 for run in TUNE_RUNS):.2f}")
+    # Amplitude steps, and the worst of the two
+    for point, step in STEPS.items():
+        response = points[point]
+        lines.append(f"step_{step}_from_mv = {response['old'] * 1e3:.2f}")
+        lines.append(f"step_{step}_to_mv = {response['new'] * 1e3:.2f}")
+        lines.append(f"step_{step}_overshoot_pct = {response['overshoot']:.2f}")
+        lines.append(f"step_{step}_settle_ns = {response['settling'] * 1e9:.3f}")
+    lines.append(f"step_overshoot_pct = {max(points[point]['overshoot'] for point in STEPS):.2f}")
+    lines.append(f"step_settle_ns = {max(points[point]['settling'] for point in STEPS) * 1e9:.3f}")
     return lines
 
 
@@ -415,50 +365,18 @@ def project_lines(root, path, depth=0):
     return lines
 
 
-def pair_emitters(netlist):
-    """1 when the run's pair has one shared emitter node e, 2 when it has ea and eb."""
-    try:
-        lines = Path(netlist).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise WaveformError(f"{netlist}: cannot be read ({error})") from None
-    nodes = None
-    for line in lines:
-        fields = line.lower().split()
-        if not fields:
-            continue
-        if nodes is None:
-            if fields[:2] == [".subckt", "teklo_pair"]:
-                nodes = set(fields[2:])
-            continue
-        if fields[0] == ".ends":
-            break
-        if fields[0] == "+" or not fields[0].startswith(("*", ".")):
-            nodes.update(field for field in fields[1:] if "=" not in field)
-    if nodes is None:
-        raise WaveformError(f"{netlist}: no subcircuit teklo_pair")
-    if {"ea", "eb"} <= nodes:
-        return 2
-    if "e" in nodes:
-        return 1
-    raise WaveformError(f"{netlist}: teklo_pair has neither the emitters ea and eb nor the emitter e")
-
-
-def tune_deck_text(root, run, step=None, reltol=None, method=None):
-    """The tune deck for one run, with the run's models and cells, and any halving-test change."""
-    deck = Path(root) / TUNE_DECK
+def tune_deck_text(root, point, step=None, reltol=None, method=None):
+    """A tuning deck with the run's models and cells, and any halving-test change."""
+    deck = Path(root) / TUNE_DECK.format(point=point)
     lines = project_lines(root, deck)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
-    settings = {"ramp_run": TUNE_RUNS[run], "pair_emitters": pair_emitters(netlist)}
-    if step is not None:
-        settings["tune_step"] = step
     text = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
-        name = line[len(".param "):].partition("=")[0] if line.startswith(".param ") else None
-        if name in settings:
-            line = f".param {name}={settings[name]}"
+        if step is not None and line.startswith(".param tune_step="):
+            line = f".param tune_step={step}"
         if reltol is not None and line.strip().startswith("option reltol="):
             continue
         text.append(line)
@@ -466,46 +384,45 @@ def tune_deck_text(root, run, step=None, reltol=None, method=None):
             text.append(f"option reltol={reltol}")
         if method is not None and line.strip() == ".control":
             text.append(f"option method={method}")
-    for name, value in settings.items():
-        if f".param {name}={value}" not in text:
-            raise WaveformError(f"{deck}: no '.param {name}=' line to set")
+    if step is not None and f".param tune_step={step}" not in text:
+        raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
     return "\n".join(text) + "\n"
 
 
-def simulate_tune(root, folder, jobs, runs=tuple(TUNE_RUNS)):
-    """Run the tune deck's runs, at most jobs at once, each in its own folder."""
+def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
+    """Run the tuning decks, at most jobs at once, each in its own folder."""
     step = os.environ.get("TEKLO_TUNE_STEP")
     reltol = os.environ.get("TEKLO_TUNE_RELTOL")
     method = os.environ.get("TEKLO_TUNE_METHOD")
     environment = dict(os.environ, ROOT=str(root))
-    waiting = list(runs)
+    waiting = list(points)
     running = {}
     failures = []
     while waiting or running:
         while waiting and len(running) < jobs:
-            run = waiting.pop(0)
-            place = folder / run
+            point = waiting.pop(0)
+            place = folder / point
             place.mkdir(parents=True, exist_ok=True)
-            (place / "run.sp").write_text(tune_deck_text(root, run, step, reltol, method))
+            (place / "run.sp").write_text(tune_deck_text(root, point, step, reltol, method))
             log = open(place / "run.log", "w")
             process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
                                        stderr=subprocess.STDOUT, env=environment)
             log.close()
-            running[process.pid] = (run, process)
-            print(f"started tune {run} in {place}", file=sys.stderr)
+            running[process.pid] = (point, process)
+            print(f"started tune_{point} in {place}", file=sys.stderr)
         pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             continue
-        run, process = running.pop(pid)
+        point, process = running.pop(pid)
         code = os.waitstatus_to_exitcode(status)
         process.returncode = code
         cpu = usage.ru_utime + usage.ru_stime
-        print(f"tune {run} exit {code}, {cpu / 60:.2f} CPU min", file=sys.stderr)
-        (folder / run / "cpu.txt").write_text(f"{cpu:.1f}\n")
-        log = (folder / run / "run.log").read_text(errors="replace")
+        print(f"tune_{point} exit {code}, {cpu / 60:.2f} CPU min", file=sys.stderr)
+        (folder / point / "cpu.txt").write_text(f"{cpu:.1f}\n")
+        log = (folder / point / "run.log").read_text(errors="replace")
         errors = [line for line in log.splitlines() if line.lower().startswith(("error", "warning: singular"))]
         if code != 0 or errors:
-            failures.append(f"tune {run}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
+            failures.append(f"tune_{point}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
     if failures:
         raise WaveformError("\n".join(failures))
 
@@ -521,10 +438,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=("tune", "wake"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--run", action="store_true", help="run the tuning decks before measuring them")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TEKLO_TUNE_JOBS", "2")),
-                        help="runs of the tune deck at once (default $TEKLO_TUNE_JOBS or 2)")
-    parser.add_argument("--runs", default=",".join(TUNE_RUNS),
-                        help="runs of the tune deck to simulate, for a halving test (default ramp,mid)")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("TEKLO_TUNE_JOBS", "3")),
+                        help="tuning decks run at once (default $TEKLO_TUNE_JOBS or 3)")
+    parser.add_argument("--points", default=",".join(TUNE_POINTS),
+                        help="tuning decks to run, for a halving test (default low,mid,high)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -532,10 +449,10 @@ def main(argv=None):
         if arguments.run:
             if arguments.bench != "tune":
                 raise WaveformError("--run applies to the tune bench only")
-            runs = arguments.runs.split(",")
-            if not runs or not set(runs) <= set(TUNE_RUNS):
-                raise WaveformError(f"--runs takes some of {', '.join(TUNE_RUNS)}")
-            simulate_tune(Path(__file__).resolve().parent.parent, folder, max(1, arguments.jobs), runs)
+            points = arguments.points.split(",")
+            if not points or not set(points) <= set(TUNE_POINTS):
+                raise WaveformError(f"--points takes some of {', '.join(TUNE_POINTS)}")
+            simulate_tune(Path(__file__).resolve().parent.parent, folder, max(1, arguments.jobs), points)
         lines = run_tune(folder) if arguments.bench == "tune" else run_wake(folder)
     except WaveformError as error:
         print(f"teklo_wave: {error}", file=sys.stderr)

@@ -90,37 +90,23 @@ def wake_case(name, envelope, pd_edges, frequency=4e9, stop=20e-9, supply=1.2):
     write(name, ["time", "diff", "v(pd)", "v(vddd)"], [times, diff, pd, [supply] * len(times)])
 
 
-def point_case(name, segments, output_scale, ramp=None, levels=(0.0, 1.2), cut=None):
-    """A tune run's record: output, tank and Vtune source, ramped from the start of cycle
-    ramp[0] to the start of cycle ramp[1], and cut before cycle cut if given."""
+def point_case(name, frequency, tank_segments, output_scale, step_cycle=None, levels=(0.0, 1.2)):
+    """A tuning deck's record: output, tank and Vtune source, stepped 2 ps before cycle step_cycle."""
+    segments = [(cycles, frequency, amplitude) for cycles, amplitude in tank_segments]
     starts, amplitudes = cycle_plan(segments)
-    stop = starts[-1] + 0.3 / segments[-1][1]
-    times = time_steps(stop, 1.0 / (segments[0][1] * 32))
-    if cut is not None:
-        times = [now for now in times if now < starts[cut]]
-    starts.append(starts[-1] + 1.0 / segments[-1][1])
+    stop = starts[-1] + 0.3 / frequency
+    times = time_steps(stop, 1.0 / (frequency * 32))
+    starts.append(starts[-1] + 1.0 / frequency)
     amplitudes.append(amplitudes[-1])
     tank = stepped_sine(times, starts, amplitudes)
     output = [output_scale * value for value in tank]
-    if ramp is None:
+    if step_cycle is None:
         source = [levels[0]] * len(times)
     else:
-        begin, end = starts[ramp[0]], starts[ramp[1]]
-        source = [levels[0] + (levels[1] - levels[0]) * min(max((now - begin) / (end - begin), 0.0), 1.0)
-                  for now in times]
-    write(name, ["time", "vd", "vdt", "vsource"], [times, output, tank, source])
-
-
-def ramp_segments(low, high, before, during, after):
-    """Cycles at low, a linear frequency sweep during the ramp, then cycles at high.
-
-    before and after are lists of (cycles, amplitude), during a list of amplitudes, one a cycle.
-    """
-    segments = [(cycles, low, amplitude) for cycles, amplitude in before]
-    for index, amplitude in enumerate(during):
-        segments.append((1, low + (high - low) * (index + 0.5) / len(during), amplitude))
-    segments += [(cycles, high, amplitude) for cycles, amplitude in after]
-    return segments
+        edge = starts[step_cycle] - 2e-12
+        source = [levels[0] if now < edge - 0.5e-12 else levels[1] if now > edge + 0.5e-12
+                  else levels[0] + (levels[1] - levels[0]) * (now - edge + 0.5e-12) / 1e-12 for now in times]
+    write(name, ["time", "vd", "vdt", "vstep"], [times, output, tank, source])
 
 
 def logistic(now, start, final, initial, tau):
@@ -145,37 +131,34 @@ def main():
     tune_case("amp_360.txt", [(30, 60e9, 0.36)])
     tune_case("amp_420.txt", [(30, 65e9, 0.42)])
 
-    # Tune runs: 30 settled cycles, a 20-cycle Vtune ramp, then the new amplitude
-    # Up from 56 to 65 GHz, 0.20 to 0.30 V with a 20% peak during the ramp, outside the
-    # 10% band for 2 cycles after its end
-    up = ramp_segments(56e9, 65e9, [(30, 0.20)], [0.20 + 0.01 * index for index in range(16)] + [0.36] * 4,
-                       [(2, 0.335), (3, 0.32), (25, 0.30)])
-    point_case("ramp_up.txt", up, 1.55, ramp=(30, 50))
-    # Down from 65 to 56 GHz, 0.30 to 0.20 V with a 15% dip, outside the band for 5 cycles after the end
-    down = ramp_segments(65e9, 56e9, [(30, 0.30)], [0.30 - 0.0065 * index for index in range(20)],
-                         [(3, 0.17), (2, 0.175), (2, 0.19), (25, 0.20)])
-    point_case("ramp_down.txt", down, 1.40, ramp=(30, 50), levels=(1.2, 0.0))
-    # Up at 60 GHz, 0.24 to 0.30 V without overshoot, inside the band before the ramp ends
-    smooth = ramp_segments(60e9, 60e9, [(30, 0.24)], [0.24 + 0.003 * index for index in range(20)], [(30, 0.30)])
-    point_case("ramp_smooth.txt", smooth, 1.50, ramp=(30, 50))
-    # Without a ramp at 60 and 56 GHz
-    point_case("flat_360.txt", [(40, 60e9, 0.24)], 1.50, levels=(0.6, 0.6))
-    point_case("flat_310.txt", [(40, 56e9, 0.24)], 31.0 / 24.0, levels=(0.6, 0.6))
+    # Too few cycles
+    tune_case("short_12_cycles.txt", [(12, 60e9, 0.35)])
 
-    # Truncated runs: too few cycles, a file cut in the middle of a line, and a ramp run
-    # cut 12 cycles before the ramp's end
-    point_case("short_12_cycles.txt", [(12, 60e9, 0.24)], 1.50, levels=(0.6, 0.6))
-    lines = (HERE / "flat_360.txt").read_text().splitlines()
+    # A file cut in the middle of a line
+    text = (HERE / "sine_60ghz.txt").read_text()
+    lines = text.splitlines()
     cut = int(len(lines) * 0.6)
     (HERE / "cut_mid_line.txt").write_text("\n".join(lines[:cut] + [lines[cut][:21]]))
     print("wrote cut_mid_line.txt")
-    point_case("ramp_cut.txt", up, 1.55, ramp=(30, 50), cut=38)
 
     # A garbled value in the middle
-    lines = (HERE / "sine_60ghz.txt").read_text().splitlines()[:40]
+    lines = text.splitlines()[:40]
     lines[20] = " 1.000000000e-11  0.1O23  1.200000000e+00"
     (HERE / "garbled_value.txt").write_text("\n".join(lines) + "\n")
     print("wrote garbled_value.txt")
+
+    # Tuning decks: 30 settled cycles, then a step of the tank amplitude
+    # Up at 56 GHz, 0.20 to 0.30 V with a 20% peak, outside the 10% band for 10 cycles
+    point_case("step_up.txt", 56e9, [(30, 0.20), (3, 0.22), (3, 0.26), (2, 0.36), (2, 0.335), (3, 0.32),
+                                     (25, 0.30)], 1.55, step_cycle=30)
+    # Down at 65 GHz, 0.30 to 0.20 V with a 15% dip, outside the band for 8 cycles
+    point_case("step_down.txt", 65e9, [(30, 0.30), (3, 0.26), (3, 0.17), (2, 0.175), (2, 0.19), (25, 0.20)],
+               1.40, step_cycle=30, levels=(1.2, 0.0))
+    # Up at 60 GHz, 0.24 to 0.30 V with no overshoot, outside the band for 4 cycles
+    point_case("step_smooth.txt", 60e9, [(30, 0.24), (4, 0.26), (30, 0.295)], 1.50, step_cycle=30)
+    # Without a step at 60 and 56 GHz
+    point_case("flat_360.txt", 60e9, [(40, 0.24)], 1.50, levels=(0.6, 0.6))
+    point_case("flat_310.txt", 56e9, [(40, 0.24)], 31.0 / 24.0, levels=(0.6, 0.6))
 
     # pd low, a power-down pulse, then the enable at 2.025 ns
     pulse = [(0.0, 0.0), (0.5e-9, 0.0), (0.55e-9, 1.0), (2.0e-9, 1.0), (2.05e-9, 0.0)]

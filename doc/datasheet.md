@@ -50,8 +50,6 @@ The macro is characterised at five corners: tt (typical, 1.2 V, 27 C), ss_hot an
 
 ## Electrical characteristics
 
-The records below were made on commit 26ac317. Since then the comparator's threshold has been lowered so that osc_ok rises at 100 mV a side, and the tune bench has become one deck with a Vtune ramp. Those changes were checked by single bench runs, and the tables are to be remade from a CI run of the final core.
-
 Each figure below is the least, the typical and the greatest over the five corners, with the corner it came from. "Extracted core" means that the varactor array, the pair and the bias were drawn, extracted (capacitance only) and simulated with the stripline's ladder attached, while the follower, detector and comparator ran as schematics with estimated wire loads. Frequencies and amplitudes come from transients, start-up ratios from AC analysis. The phase noise is an estimate by Leeson's formula from the pair's .noise and the loaded tank Q, because ngspice has no periodic noise analysis.
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Unit | Limit | Source |
@@ -140,7 +138,7 @@ Figures from the CI run in runs/2026-12-24-ci.
 
 With pd high every npn base is pulled to vss, the iref path is opened, the switched rail of the follower and detector feeds is off, and the detector's hold node is discharged. When pd falls, the sequencer releases the bias at once, without the clock, and counts reference-clock cycles. ready rises once the comparator's output has been high for two synchronised cycles, and timeout rises instead if 32 cycles pass first. pd high or rst_n low clears ready and timeout at once. The wake-up time is the time from the enable to within 10% of the final amplitude.
 
-The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of the former mid-point tune deck started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read after that settling.
+The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of benches/tune_mid.sp started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read after that settling.
 
 ![Wake-up at tt](wakeup.png)
 

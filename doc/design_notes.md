@@ -83,7 +83,7 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 ### Tail mirror and integrating loop
 
-In the design of branch dev-loop of this repository (commit b128bf3) the pair runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. The macro on the main line keeps the fixed 10 Ohm tail with the loop open, because this design does not yet meet the start-up ratio or the strip peak, and its layout (the pair and the bias drawn by layout/teklo_core.py on branch dev-layout, DRC and LVS clean against a scratch netlist of the pair and the present bias) was not carried to the main line. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
+In the design of branch dev-loop of this repository (commit b128bf3) the pair runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. The macro on the main line keeps the fixed 10 Ohm tail with the loop open, because this design does not yet meet the start-up ratio or the strip peak. A drawing of a pair with split emitters, four emitter resistors, a tail device in two halves and its capacitors, and of the bias in stacked rows joined by Metal4 columns, is on branch dev-layout (layout/teklo_core.py); the bias drawn that way from the present bias's devices passed DRC and LVS, and the pair passed DRC and LVS against a scratch netlist of a current-tail pair, not against the pair of dev-loop. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
 
 **Loop threshold.** The threshold refl is the detector's replica level ref plus a 20 kOhm rppd (ROS) carrying MO1's 17 uA less a sink that a 43 kOhm rppd from vcc sets through the 4 um by 1 um diode MVD. The ratio of the two rppd sets how fast the held swing falls with vcc, free of the rppd corner, and MVD's falling Vgs lowers the threshold when hot. The detector's rise det - ref was taken from a sine drive of the detector alone (60 GHz, 3 ns), and refl - ref from the operating point with the detector's own ref:
 
@@ -125,6 +125,17 @@ With attempt 10, gneg reads ratio_sweep_min 1.615 at 10.56 mA at ss_hot and 2.67
 
 The loop is too slow. At ff_cold a Vtune step that halves the loss at once more than doubles the swing before the integrator acts, which sets the strip peak of attempt 10. At ss_hot the integrator needs about 12 ns to bring the tail from the floor to the start, and it winds up to full current while the tank cannot reach its target at Vtune = 0, so the step to vcc overshoots by 16% and decays at a few millivolts a nanosecond. The transconductor gives only about 20 uA for 20 mV of error. Still to do: a larger transconductance with the same slew (a wider input pair on a larger tail, or a smaller integrator capacitor with a resistor in series for the zero), a floor set by the start-up at ss_hot rather than by ff_cold, and more headroom for the full current at 1.08 V. tune at tt and the wake bench were not run on this design.
 
+### Work not merged after the CI of commit 3a0548b
+
+Commit 3a0548b (branch ci-3a0548b of this repository) carried the single tune deck of branch dev-tune (benches/tune.sp, run twice a corner with a Vtune ramp to vcc in 20 ns, the pair's least collector-emitter voltage, each run's CPU time, and the tests of the per-point measurement on the truncated cases short_12_cycles.txt and cut_mid_line.txt again), and the comparator of branch dev-outputs (pull-up at half the tail, threshold about 11 mV, trip at 100 mV a side at every corner on the outputs bench, a row comparator_trip on it). Its CI in a clean clone (2026-12-24, started while four tune runs of the same design shared the machine) failed the specification check for two reasons, and the main line went back to the circuits and benches of commit c238885, which passed CI.
+
+| Failure | Cause | Fix still to make |
+|---|---|---|
+| tune at ff_cold had no figure | the ramp run had not finished after the tune bench's 60 minutes; with the loop open the tank swings 0.79 V a side at ff_cold, the ramp run costs well over the 53 CPU s/ns of tt, and the machine carried about 16 ngspice processes | the regulated swing of the amplitude loop, which sets the cost per ns, and a budget for the bench rebuilt from the measured cost |
+| model had no figure at ss_hot and ff_hot | the model bench's qualifier decks (trip_0.2, trip_0.4) printed "singular matrix" at a node of the extracted bias's replica with the new comparator, and the bench rejects any run that prints it | the same 1 TOhm shunt that the tune decks carry, or a DC path for that node, checked at both corners |
+
+In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.62 GHz and 365 mV at ss_hot, 55.97 to 64.38 GHz and 491 mV at ss_cold, and 57.22 to 65.45 GHz and 756 mV at ff_hot, so band_low, band_high and amplitude held at those four corners, and active_current read 25.30 mA at tt. The resized follower of dev-outputs had been taken out of 3a0548b before its CI, because with it and the line shortened to 1.32 pH the ramp run at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at 7 ns (build/pre-ff_cold, 2026-12-24), while a copy of the deck with the former follower and 1.36 pH ran to its end (build/exp-v3).
+
 ## Outputs
 
 **Follower sink gate at AC ground.** With the pull-down's gate held at AC ground only the HBT drives the mixer load, and the output was 1.02 times the tank swing. Driving the sink gate from the opposite phase raised it to 1.32. The drive capacitor was later cut to 3 by 3 um to lower the end load, which leaves 303 mV at ss_cold with 0.28 V of tank drive.
@@ -137,49 +148,7 @@ The loop is too slow. At ff_cold a Vtune step that halves the loss at once more 
 
 **Follower transfer at the held swing.** The outputs bench now drives the tank stand-in at the swing that the loop is to hold (0.35 V a side at 1.08 V and 0.2 V at 1.32 V, straight between) and prints the follower's gain a side. At ss_cold it gives 339 mV from 0.35 V a side, a gain of 0.48 a side, with the emitter's least level at 72 mV (outputs, ss_cold, scratch configuration). With the vbn units widened, the sinks reached their designed mirror ratio, and with the former 1 um gpd diode the followers drew 12 to 13 mA at ff_cold. The gpd diode is now two fingers, so the 40 um sinks carry 20 times the 200 uA of MB3 (5.1 mA for both followers at ss_cold). At ff_cold the stand-in tank oscillated on its own, through the follower's negative input conductance, even with its source resistors lowered from 170 to 100 Ohm, so the calibration steps read 11 mV where 50 mV was asked and the ff transfer has no figure. Open: the ff gain of 0.9 a side is not shown, and the ff runs have not been repeated with the two-finger diode.
 
-**Follower gain under 0.9 at 1.32 V.** Driven from antiphase sources at vcc through 2 Ohm, which leave the follower's negative input conductance (about -2 mS a side) no resonance to make oscillate, the macro's follower gives 0.81 a side at ff_cold and 0.78 at ff_hot at the held 0.2 V. The gain is lost in the base divider (0.87 of the tank), in the 40 um sink's 20 fF and 1.4 mS at the output, and in large-signal compression. On branch follower the couplers are 24 um, the followers Nx=4, the sinks 32 um and the opposite-phase drive 4.5 um, which gives 0.923 and 0.918, 328 mV from 0.35 V a side at ss_cold, 6.42 mA at tt against 7.53 mA, and saturation margins of 52.6 and 128 mV for the follower's mirror at ss_hot and ss_cold (make outputs and margins on that branch, 2026-12-23). It added 4.3 fF of differential load to the open end, which took f_high at ss_hot from 65.37 to 64.65 GHz in the tune transient. That branch was never merged, and the follower was resized again on this netlist (below). The comparator also failed to trip at 100 mV a side at four corners on that bench, because the detector rose only 17 to 25 mV against its offset.
-
-The entries below come from `signoff sim` runs of 2026-12-24 on a scratch configuration with every cell on its schematic (benches/margins.toml with the outputs, stuck and gneg benches added, build/outputs/scratch.toml), and from gneg on signoff/teklo.toml with the drawn core (`make layout folded`). Each names its bench and corner, with `--samples 0 -j 1`.
-
-**Follower resized, not merged.** Driven from 2 Ohm sources at the held 0.2 V a side, a grid of couplers (10 to 24 um square), followers (Nx=3 and 4), sinks (24 to 32 um) and opposite-phase drives (3 to 6 um square) gave a gain that followed the added load closely: 0.884 at ff_hot for 2.5 fF more differential load, 0.904 for 4.6 fF and 0.920 for 6.6 fF (outputs transfer and gneg at ss_hot in scratch copies, 2026-12-24). Nx=3 gives a little more gain than Nx=4 for the same load. The resized follower, on branch dev-outputs of this repository (commit b011622), has 20 um couplers, Nx=3 followers, 32 um sinks and a 5.5 um drive, and its base wire estimate carries the coupler's bottom plate (5 fF). Its mirror first sat 12 mV below saturation at ss_hot (margins at ss_hot, the same -12.2 mV as runs/margins with the former follower), so MB2 and MB3 there are 16 and 64 um at 0.13 um, which gives 50.0 mV at ss_hot and 122.7 mV at ss_cold (margins at ss_hot and ss_cold).
-
-| Corner | Held swing a side (mV) | Output (mV) | Gain a side | Emitter's least level (mV) | Follower current (mA) |
-|---|---|---|---|---|---|
-| tt | 275 | 392.6 | 0.714 | 111 | 6.12 |
-| ss_cold | 350 | 338.1 | 0.483 | 75 | 4.30 |
-| ff_cold | 200 | 370.4 | 0.926 | 177 | 7.84 |
-| ff_hot | 200 | 367.8 | 0.920 | 260 | 9.12 |
-
-The former follower gave 0.778 at ff_hot and 7.49 mA at tt on the same bench (outputs at ff_hot and tt, first runs of 2026-12-24). The 0.6 pF coupler and the 5.5 kOhm feed give the base a time constant of about 3.3 ns after the enable, and with this follower the wake-up, read at the follower output, moved from 5.25 ns to 8.81 ns at tt while ready still rose 38.49 ns after the enable (wake at tt on signoff/teklo.toml with the drawn core, 2026-12-24, against build/wake-tt of commit 1162745). The base settling is the likely cause, which was not checked by a run. The limit is 30 ns and the design target 15 ns, and a shorter base feed would bring it back.
-
-**The resized follower stopped the tune bench at ff_cold.** With the resized follower the open end carries about 5 fF more, so the line was shortened from 1.36 to 1.32 pH a strip to keep both band ends (the AC ratio f_high at ss_hot over f_low at ff_hot is 1.0873 with it). With both changes the ramp run of the tune bench at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at exactly 7 ns, 0.5 ns before its first reading, while the tank swung 0.79 V a side with the loop open (`signoff sim signoff/teklo.toml tune --corner ff_cold --samples 0 -j 1 --out build/pre-ff_cold`, 2026-12-24). Copies of that run's deck passed the same point with a 0.1 ps step limit, and with the former follower and 1.36 pH, but failed again with `option itl4=100` at the same instant (build/exp-v1 to v3). A change of the step limit would have to be checked at every corner, so the follower and the shorter line stay on branch dev-outputs, and the main line keeps the former follower at 1.36 pH until the tune bench runs with them at every corner, which the regulated swing of the amplitude loop should make easier.
-
-**Comparator threshold twice its design value.** A DC sweep of det against ref (scratch deck of the bias, detector and comparator, run by hand on each corner's header) gave a threshold of 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of the resistor alone. The second stage's pull-up M8 was as wide as the tail M3, so it carried 25 uA against the 12.5 uA that M9 carries at M6's density, and x had to rise well past balance before z fell. M8 is now half of M3, which left the threshold at the resistor's drop, and the resistor is now about 0.9 kOhm (1.8 um by 0.8 um rhigh). The tail M3 and its diode M2 are 16 um, because the 4 um tail sat 21 mV below saturation at ss_hot with the inputs at the detector's idle level (runs/margins). The threshold against ref is now 11.2, 9.3, 12.8, 11.2 and 7.8 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (same DC sweep). The rhigh drop falls with temperature as the detector's rise does, so the trip stays near 70 mV a side.
-
-| Corner | det - ref at rest (mV) | Threshold against ref (mV) | Detector rise at 50 / 100 mV a side (mV) | osc_ok at 100 mV (ns) | trip_100mv_ok |
-|---|---|---|---|---|---|
-| tt | -2.03 | 11.2 | 6.17 / 21.87 | 2.53 | 1 |
-| ss_hot | -2.16 | 9.3 | 4.55 / 16.93 | 4.13 | 1 |
-| ss_cold | -4.65 | 12.8 | 7.57 / 25.68 | 3.01 | 1 |
-| ff_cold | -1.05 | 11.2 | 7.86 / 26.15 | 1.52 | 1 |
-| ff_hot | 2.04 | 7.8 | 4.79 / 17.72 | 1.71 | 1 |
-
-The detector must rise by the threshold plus ref less det at rest, so the trip lies 5.5 mV (ss_hot) to 13.9 mV (ff_cold) below the rise at 100 mV a side, and 5.8 mV (ff_hot) to 17.5 mV (ss_cold) above the stuck case. osc_ok stays low at 50 mV a side at every corner (trip_low_ok = 1). The detector was not changed, so its load on the open end stays at 6.0 fF at ss_hot and 4.9 fF at ff_hot. The stuck bench reads stuck_ok = 1 and restart_ok = 1 at tt and ff_hot with the new comparator and follower (stuck at tt and ff_hot). The detector's offset at rest depends on the current that the bias returns into ref (MR3 matches it at 12.5 uA), so the threshold must be checked again when the bias changes.
-
-**The outputs bench voided its own run.** On this netlist the outputs bench stopped at tt, ss_cold, ss_hot and ff_hot with "the measure t_ok found nothing, and other figures rest on it", because osc_ok never rose at 100 mV a side and the time to osc_ok was measured unconditionally. Its figures then read trip_high_ok = 0 with a detector rise of 22.7, 27.9, 17.7 and 18.1 mV (outputs at tt, ss_cold, ss_hot and ff_hot, first runs of 2026-12-24). The time to osc_ok is now measured only once osc_ok is high, and the bench prints trip_100mv_ok, which is 1 when osc_ok is high after 10 ns at 100 mV a side and low with the drive off. The row comparator_trip gates on it, and on signoff/teklo.toml with the drawn bias it is met at tt (outputs at tt, osc_ok 2.70 ns after the drive starts). The bench also drives the open end from 2 Ohm sources now, as the gain figures above were taken, instead of a stand-in tank behind 100 Ohm, which read the former follower's gain at ff_hot as 0.665 against 0.778 from the stiff drive (outputs at ff_hot, both drives, 2026-12-24).
-
-**Open-end capacitance budget.** gneg on signoff/teklo.toml (drawn varactors, pair and bias, line at 1.36 pH) prints each part's differential capacitance at the open end's resonance. The bench's pair figure (c_pair) also holds the 3 fF a side of open-end wiring that the bench adds, 1.5 fF differential, which is taken out of the pair's line below and given on its own.
-
-| Part (fF, differential) | ss_hot, Vtune = 0 | ss_hot, vcc | ff_hot, Vtune = 0 | ff_hot, vcc |
-|---|---|---|---|---|
-| Pair, drawn | 68.8 | 68.5 | 58.7 | 58.7 |
-| Follower with the mixer model | 28.6 | 28.9 | 23.9 | 24.4 |
-| Detector | 6.0 | 6.0 | 4.9 | 4.9 |
-| Wiring (estimate) | 1.5 | 1.5 | 1.5 | 1.5 |
-| Open end, equivalent (half the susceptance slope) | 202.6 | 159.8 | 194.4 | 146.3 |
-| Resonance by AC (GHz) | 54.17 | 60.56 | 55.70 | 63.84 |
-
-With the former follower (24.0 and 18.6 fF at Vtune = 0 at ss_hot and ff_hot) AC gave 61.40 GHz for f_high at ss_hot and 56.51 GHz for f_low at ff_hot, a tuning ratio of 1.0867. The resized follower adds 4.6 fF at ss_hot and 5.4 fF at ff_hot, so f_low at ff_hot falls a little more than f_high at ss_hot, and the ratio is 1.0873 (60.56 over 55.70 GHz). The limits need 1.0862 and the design targets 1.104, so the band still has almost no margin, and any further capacitance at the open end must be paid for elsewhere. The pair is by far the largest fixed part.
+**Follower gain under 0.9 at 1.32 V.** Driven from antiphase sources at vcc through 2 Ohm, which leave the follower's negative input conductance (about -2 mS a side) no resonance to make oscillate, the macro's follower gives 0.81 a side at ff_cold and 0.78 at ff_hot at the held 0.2 V. The gain is lost in the base divider (0.87 of the tank), in the 40 um sink's 20 fF and 1.4 mS at the output, and in large-signal compression. On branch follower the couplers are 24 um, the followers Nx=4, the sinks 32 um and the opposite-phase drive 4.5 um, which gives 0.923 and 0.918, 328 mV from 0.35 V a side at ss_cold, 6.42 mA at tt against 7.53 mA, and saturation margins of 52.6 and 128 mV for the follower's mirror at ss_hot and ss_cold (make outputs and margins on that branch, 2026-12-23). It adds 4.3 fF of differential load to the open end, which took f_high at ss_hot from 65.37 to 64.65 GHz in the tune transient, and it is not merged until the tune runs at every corner. The comparator also fails to trip at 100 mV a side at four corners on that bench, because the detector rises only 17 to 25 mV against its 32 mV offset.
 
 ## Benches
 
@@ -213,7 +182,7 @@ With the former follower (24.0 and 18.6 fF at Vtune = 0 at ss_hot and ff_hot) AC
 
 **.noise stopped with a stale message.** The pn bench's noise analysis printed "Too many iterations without convergence" at every corner, although op and ac converged, and `.option sparse` (which the deck already held) did not help. The line just before it in the log reads "Noise input source vtune has no AC value". ngspice's noise analysis returned its "ac input not found" error for the input source, which had no `ac` value, and the frontend printed the message left by the first Newton attempt of the operating point that dynamic gmin stepping had then rescued, not the noise analysis's own error. A scratch resistor divider whose operating point converges at once prints "doAnalyses: ac input not found" for the same missing AC value. The deck now names the AC test current Iac as the noise input. The output noise, which the estimate uses, does not depend on that choice. pn_1mhz_dbc now reads -92.59, -82.05, -92.61, -94.12 and -91.59 dBc/Hz at tt, ss_hot, ss_cold, ff_cold and ff_hot (pn runs of 2026-12-23, runs/2026-12-23-tune).
 
-**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the tune deck alone (benches/tune.sp).
+**Singular first step at ss_hot.** With the loop open, every tune deck at ss_hot printed "Warning: singular matrix: check node xdut.xbias.net_337_15_n12_41" at the first Newton step of its operating point, a node between two series pieces of the drawn bias's rppd divider, which floats while the bias is off. Dynamic gmin stepping then converged, but the waveform tool rejects any run that prints the warning, so ss_hot gave no tune figure (tune at ss_hot, 2026-12-23). rshunt=1e12 (1 TOhm from every node to ground) removes it: the same operating point at ss_hot prints no warning with the option (`signoff sim` of an op-only copy of tune_mid.sp with and without it, 2026-12-23). Given to every bench through signoff/teklo.toml, the option made the wake run at tt abort at 29 ns with "Timestep too small" in the pair's HBT (the stopped CI of runs/2026-12-23-core), where the same run without it had reached ready. The option now sits in the three tune decks alone.
 
 **Tune points read during the bias overshoot.** The tune decks read each point once the tank's half swing had moved by under 0.3% over a 0.5 ns chunk, which came 5.5 to 6.5 ns after the enable at tt and ff_cold. The drawn bias is then still overshooting: a block run of the analog blocks without oscillation (the model bench's bias deck at tt, run by hand in a scratch folder) shows the pair current rising about 4.5 ns after the enable to 20 mA, 2.4 times its settled 8.35 mA, and settling about 10 ns after the enable. The voltage-limited swing hardly follows the current, but the pair's capacitance does, so the frequency was read off a moving bias. The decks now read a point only once the supply current has also moved by under 0.5% over each of the last two chunks (a single chunk passed on the overshoot's peak at ff_cold, where f_mid then read at 5.5 ns). Read that way (runs/2026-12-24-tune, line at 1.29 pH), the points moved as below, and band_low, met before, read 58.465 GHz at tt and 58.788 GHz at ff_hot. The reading now comes 8 to 15 ns after the start, and a tune run costs 28 to 42 CPU minutes a corner against 16 to 20 before. At ss_cold the low deck stopped with "Timestep too small" in the pair's npn13G2 1.5 ns after its Vtune step at 15 ns.
 
@@ -227,33 +196,6 @@ With the former follower (24.0 and 18.6 fF at Vtune = 0 at ss_hot and ff_hot) AC
 The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the greatest f_low (58.79 GHz at ff_hot) is 1.112, against the 1.086 that 58 to 63 GHz needs. Every inductor of the differential mode is a line inductor, so the resonance scales as 1/sqrt(lstrip), and lstrip went from 1.29 to 1.36 pH (a factor of 0.974 on frequency), which puts the two ends near 57.3 and 63.7 GHz. Read again at the five corners, the band is 57.21 GHz at ff_hot for the highest f_low and 63.68 GHz at ss_hot for the lowest f_high (runs/2026-12-24-tune).
 
 **Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
-
-**One tune deck, run twice.** benches/tune.sp replaces the three near copies tune_low.sp, tune_mid.sp and tune_high.sp. The tune command writes it twice with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST and `.param ramp_run` set, and runs the two as separate ngspice processes at once (TEKLO_TUNE_JOBS=1 runs them in turn).
-
-| Run | Start | Read | Stops |
-|---|---|---|---|
-| ramp (ramp_run=1) | Vtune = 0 | f_low, then Vtune ramped to vcc in 20 ns through the bench's 1 kOhm, then f_high | once f_high is steady |
-| mid (ramp_run=0) | Vtune = vcc/2 | f_mid, idd_ma and iref_margin_v over the last two chunks | once f_mid is steady |
-
-A point is read once the tank's half swing and the supply current have each moved by under 1% over both of the last two 0.5 ns chunks, and after the ramp once Vtune is also within 1% of vcc. The ramp starts at the first reading, which only the run itself knows, so the Vtune source is a behavioural ramp whose start time is a DC source (ramp_at) that the deck alters at that reading. tools/teklo_wave.py finds the ramp's start and end in the source's column, extrapolated from its 10% and 90% passages, reads f_low over the last 20 cycles before the ramp and f_high over the last 20 after it, and fails when fewer cycles lie there. vce_max_v and strip_peak_v are the highest of both runs from the operating point on, start-up and ramp included, and vce_min_v, the pair's least collector-emitter voltage over the same span, is printed against its design target of 0.25 V without a row. step_overshoot_pct is taken over and after the ramp, and step_settle_ns from the ramp's end (zero when the tank amplitude enters its 10% band during the ramp). The emitter probes follow `.param pair_emitters`, which the command sets from the teklo_pair subcircuit in the run's netlist: 1 for the shared emitter node e, 2 for the emitters ea and eb of a pair with its own tail resistors. A pair with neither fails the bench. The command also prints each run's CPU time, its simulated time and their ratio.
-
-At tt the single deck reads as below against the three decks in the CI of runs/2026-12-24-ci (`signoff sim signoff/teklo.toml tune --corner tt --samples 0 -j 1 --out build/tune-tt`, 2026-12-24, amplitude loop open). Both points of the ramp run and f_mid are read at 9.5 ns, and the ramp ends at 29.5 ns. The earlier reading moves f_low by +0.16%, f_mid by +0.15% and idd_ma by -1.3%, because the bias is still settling at 9.5 ns (see "Tune points read during the bias overshoot").
-
-| Figure | tune.sp at tt | three decks, runs/2026-12-24-ci |
-|---|---|---|
-| f_low, f_mid, f_high (GHz) | 56.998, 61.028, 65.274 | 56.907, 60.939, 65.333 |
-| amp_min_mv | 628.51 (at vcc/2) | 629.32 |
-| idd_ma | 25.298 | 25.628 |
-| vce_max_v, strip_peak_v | 1.8205, 1.9736 | 1.8228, 1.9823 |
-| vce_min_v | 0.1547 | not printed |
-| step_overshoot_pct, step_settle_ns | 0.00, 0.000 (ramp) | 0.01, 0.987 (steps) |
-| CPU | ramp 1659 s for 31.0 ns (53.5 s/ns), mid 353 s for 9.5 ns (37.2 s/ns), 33.5 min in all | 28 to 42 min a corner |
-
-At ff_cold only the mid run finished (`signoff sim signoff/teklo.toml tune --corner ff_cold --samples 0 -j 1 --out build/tune-ff_cold`, 2026-12-24). It read f_mid = 60.577 GHz, 785.4 mV and 33.567 mA at 8.0 ns, against 60.385 GHz, 786.6 mV and 34.290 mA in runs/2026-12-24-ci, so the earlier reading moves f_mid by +0.32% and the current by -2.1% there. It cost 8.34 CPU minutes for 8.0 ns (63 s/ns, with the machine shared by four jobs). The ramp run was stopped after about 11 CPU minutes, before its first figure, because it could not end within the time set for this work, so f_low, f_high and the peaks at ff_cold have no figure from the new deck.
-
-The model bench reads its transistor figure from the mid run. At tt (`signoff sim signoff/teklo.toml model --corner tt --samples 0 -j 2 --out build/model-tt`, 2026-12-24) it ran to the end and read 61.028 GHz for the transistors against 60.044 GHz for the model, so error_pct is 1.613 against 1.469 in runs/2026-12-24-ci. model_match stays missed, and the earlier reading adds 0.14 points to the miss. The block runs took 4.47 CPU minutes and the whole circuit 8.44.
-
-**The tune bench misses its CPU budget.** At tt the two runs cost 33.5 CPU minutes against the budget of 24 a corner (tune at tt above, 2026-12-24), although the wall time of the corner falls to that of the ramp run (27.7 CPU minutes on one core). Up to its first reading the ramp run costs what the mid run does (about 37 s/ns), so the ramp and the reading after it cost about 61 s/ns over 21.5 ns. With the loop open the tank swings 0.53 V a side near Vtune = vcc, and gear at reltol=1e-4 takes shorter steps there. The 20 ns ramp alone costs about 20 CPU minutes, so the budget cannot be met at this cost per ns by reading earlier. Not fixed: the cost per ns is to be measured again on the regulated swing of the amplitude loop, where the halving test of the time step is also to be repeated.
 
 ## Planted faults
 
@@ -377,7 +319,7 @@ The tune bench on the same scratch configuration and the same first layouts at t
 
 rtl/teklo_vco.sv is the real-number model of the macro's pins. It holds the real sequencer, whose bias_en starts the tank, and its qualifier drives the sequencer's osc_ok. The model works on the differential half circuit: the 16-section ladder is folded back from the differential short to the open end, with each section's varactor taken at its own swing, and the open end adds the pair, the followers with the mixer model, the detector and the routing. The frequency is the lowest rising zero of the open end's susceptance between 40 and 80 GHz, and the held swing is the one at which its conductance is zero. The envelope after the bias has settled is the van der Pol solution from 0.5 mV a side. Every number comes from a parameter file, whose format is the comment above the reader in the model. The tables hold the block runs at the corner's supply and temperature; temp_c moves only the line resistance, and vcc moves the varactor's gate-to-channel voltage.
 
-The model bench (`signoff sim signoff/teklo.toml model --corner CORNER --samples 0 -j 2 --out build/NAME`) runs `python3 tools/teklo_model.py bench`. It runs the block decks two at a time in the run folder, writes teklo_vco.params there, runs the model with benches/teklo_vco_bench.sv in Icarus at vcc/2, and runs the mid run of benches/tune.sp through tools/teklo_wave.py. `make model-records` runs the same block decks and the model at 41 Vtune points at the five corners (benches/model.toml, `python3 tools/teklo_model.py records`) and writes runs/model/.
+The model bench (`signoff sim signoff/teklo.toml model --corner CORNER --samples 0 -j 2 --out build/NAME`) runs `python3 tools/teklo_model.py bench`. It runs the block decks two at a time in the run folder, writes teklo_vco.params there, runs the model with benches/teklo_vco_bench.sv in Icarus at vcc/2, and runs benches/tune_mid.sp through tools/teklo_wave.py. `make model-records` runs the same block decks and the model at 41 Vtune points at the five corners (benches/model.toml, `python3 tools/teklo_model.py records`) and writes runs/model/.
 
 | Block deck | What it gives | CPU at tt (min) |
 |---|---|---|
