@@ -134,7 +134,7 @@ Commit 3a0548b (branch ci-3a0548b of this repository) carried the single tune de
 | tune at ff_cold had no figure | the ramp run had not finished after the tune bench's 60 minutes; with the loop open the tank swings 0.79 V a side at ff_cold, the ramp run costs well over the 53 CPU s/ns of tt, and the machine carried about 16 ngspice processes | the regulated swing of the amplitude loop, which sets the cost per ns, and a budget for the bench rebuilt from the measured cost |
 | model had no figure at ss_hot and ff_hot | the model bench's qualifier decks (trip_0.2, trip_0.4) printed "singular matrix" at a node of the extracted bias's replica with the new comparator, and the bench rejects any run that prints it | the same 1 TOhm shunt that the tune decks carry, or a DC path for that node, checked at both corners |
 
-In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.62 GHz and 365 mV at ss_hot, 55.97 to 64.38 GHz and 491 mV at ss_cold, and 57.22 to 65.45 GHz and 756 mV at ff_hot, so band_low, band_high and amplitude held at those four corners, and active_current read 25.30 mA at tt. The resized follower of dev-outputs had been taken out of 3a0548b before its CI, because with it and the line shortened to 1.32 pH the ramp run at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at 7 ns (build/pre-ff_cold, 2026-12-24), while a copy of the deck with the former follower and 1.36 pH ran to its end (build/exp-v3).
+In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.62 GHz and 365 mV at ss_hot, 55.97 to 64.38 GHz and 491 mV at ss_cold, and 57.22 to 65.45 GHz and 756 mV at ff_hot, so band_low, band_high and amplitude held at those four corners, and active_current read 25.30 mA at tt. The comparator on the main line does not trip at its design value: a DC sweep of det against ref (scratch deck of the bias, detector and comparator on each corner's header, 2026-12-24) gave 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of its resistor, because the second stage's pull-up is as wide as the tail and carries twice the current that balances it. The comparator of dev-outputs halves that pull-up, which is its fix. The resized follower of dev-outputs had been taken out of 3a0548b before its CI, because with it and the line shortened to 1.32 pH the ramp run at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at 7 ns (build/pre-ff_cold, 2026-12-24), while a copy of the deck with the former follower and 1.36 pH ran to its end (build/exp-v3).
 
 ## Outputs
 
