@@ -407,11 +407,14 @@ commit c238885.
    * - CR-5
      - The truncated-waveform cases were no longer read by any test.
      - serious
-     - On branch dev-tune the tests of the per-point measurement read
-       short_12_cycles.txt and cut_mid_line.txt in the single deck's format,
-       directly and through the tune command, and each must fail with its
-       message. Not on the main line, with the deck (CR-8).
-     - make test on branch dev-tune (tests/test_wave.py).
+     - The two cases are made again in the format of a tuning point's record
+       (output, tank and Vtune source): a Vtune step after 12 cycles of the
+       point, and a point's record cut in the middle of a line. The tune
+       command reads each as one of its three points and must fail with its
+       message and print no figure. Branch dev-tune holds the same tests for
+       the single deck's format.
+     - make test, tests/test_wave.py, test_bad_tune_input_fails_without_figures
+       (the short_12_cycles.txt and cut_mid_line.txt cases).
    * - CR-6
      - osc_ok did not rise at 100 mV a side at four corners.
      - serious

@@ -160,6 +160,10 @@ def test_point_with_the_wrong_step_fails(case, stepped, message):
         "vce_max_v = 1.4\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 1.0\nidd_ma = 1x5\niref_margin_v = 0.4\n"),
      "unparsed figure line 'idd_ma = 1x5'"),
     (lambda folder: (folder / "high" / "run.log").unlink(), "high/run.log: no such file"),
+    (lambda folder: shutil.copy(CASES / "short_12_cycles.txt", folder / "low" / "tune_wave.txt"),
+     "low/tune_wave.txt: 10 cycles after the start of oscillation, 20 are needed"),
+    (lambda folder: shutil.copy(CASES / "cut_mid_line.txt", folder / "mid" / "tune_wave.txt"),
+     "mid/tune_wave.txt:775: 2 columns where the header names 4"),
 ])
 def test_bad_tune_input_fails_without_figures(tmp_path, damage, message):
     stage_points(tmp_path, ORDERS[0], 0)

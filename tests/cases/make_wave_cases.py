@@ -131,17 +131,8 @@ def main():
     tune_case("amp_360.txt", [(30, 60e9, 0.36)])
     tune_case("amp_420.txt", [(30, 65e9, 0.42)])
 
-    # Too few cycles
-    tune_case("short_12_cycles.txt", [(12, 60e9, 0.35)])
-
-    # A file cut in the middle of a line
-    text = (HERE / "sine_60ghz.txt").read_text()
-    lines = text.splitlines()
-    cut = int(len(lines) * 0.6)
-    (HERE / "cut_mid_line.txt").write_text("\n".join(lines[:cut] + [lines[cut][:21]]))
-    print("wrote cut_mid_line.txt")
-
     # A garbled value in the middle
+    text = (HERE / "sine_60ghz.txt").read_text()
     lines = text.splitlines()[:40]
     lines[20] = " 1.000000000e-11  0.1O23  1.200000000e+00"
     (HERE / "garbled_value.txt").write_text("\n".join(lines) + "\n")
@@ -159,6 +150,15 @@ def main():
     # Without a step at 60 and 56 GHz
     point_case("flat_360.txt", 60e9, [(40, 0.24)], 1.50, levels=(0.6, 0.6))
     point_case("flat_310.txt", 56e9, [(40, 0.24)], 31.0 / 24.0, levels=(0.6, 0.6))
+
+    # A Vtune step after only 12 cycles of the point
+    point_case("short_12_cycles.txt", 56e9, [(12, 0.20), (30, 0.30)], 1.55, step_cycle=12)
+
+    # A point's record cut in the middle of a line
+    lines = (HERE / "flat_360.txt").read_text().splitlines()
+    cut = int(len(lines) * 0.6)
+    (HERE / "cut_mid_line.txt").write_text("\n".join(lines[:cut] + [lines[cut][:21]]))
+    print("wrote cut_mid_line.txt")
 
     # pd low, a power-down pulse, then the enable at 2.025 ns
     pulse = [(0.0, 0.0), (0.5e-9, 0.0), (0.55e-9, 1.0), (2.0e-9, 1.0), (2.05e-9, 0.0)]
