@@ -2,14 +2,12 @@ TEKLO output cells bench
 
 .include $ROOT/benches/teklo_fixture.sp
 
-* stand-in tank, 63 GHz
-* The bench inductor resonates the cells' own capacitance with a fixed end
-* capacitance, so a 100 Ohm source can reach the tank swing. The source
-* amplitude is then set from an AC run so that v(ta) has the stated peak.
+* tank drive at 63 GHz
+* The open end is driven from antiphase sources at vdd through 2 Ohm. A stand-in
+* tank behind 100 Ohm oscillated at ff_cold through the follower's negative input
+* conductance. The source amplitude is still set from a short transient so that
+* v(ta) has the stated peak.
 .param fosc=63e9
-.param ctank=150f
-.param cload=85f
-.param ltank={1/((2*3.14159265*fosc)**2*(ctank+cload))}
 .param samp=0
 .csparam vsup={vdd}
 
@@ -31,15 +29,11 @@ Vm_fol_vccs vccs vccs_fol 0
 Vm_det_vccs vccs vccs_det 0
 Vm_cmp_vcc vcc vcc_cmp 0
 
-* tank drive, antiphase sources through 100 Ohm, low enough that the follower's negative input conductance cannot make the stand-in tank oscillate
+* tank drive, antiphase sources
 Vsp sp 0 dc {vdd} ac 1 sin({vdd} {samp} {fosc})
 Vsn sn 0 dc {vdd} ac 1 180 sin({vdd} {-samp} {fosc})
-Rsp sp ta 100
-Rsn sn tb 100
-Ltp ta vcc {ltank}
-Ltn tb vcc {ltank}
-Ctp ta 0 {ctank}
-Ctn tb 0 {ctank}
+Rsp sp ta 2
+Rsn sn tb 2
 
 * cells under test
 Xfollower ta tb outp outn vcc_fol vccs_fol vbn off 0 teklo_follower
@@ -73,6 +67,7 @@ let offset_mv = (ref_idle - det_idle)*1000
 let detector_ua = idet_avg*1e6
 let comparator_ua = icmp_avg*1e6
 echo "stuck_ok = $&stuck_ok"
+set stuck_text = "$&stuck_ok"
 echo "det_ref_offset_mv = $&offset_mv"
 set det_idle_text = "$&det_idle"
 echo "detector_ua = $&detector_ua"
@@ -117,15 +112,24 @@ meas tran ok_high find v(osc_ok) at=9.9n
 meas tran det_high avg v(det) from=9.5n to=9.9n
 meas tran ta_hi_max max v(ta) from=9.5n to=9.9n
 meas tran ta_hi_min min v(ta) from=9.5n to=9.9n
-meas tran t_ok when v(osc_ok)=0.6 rise=1
 let tank_high_mv = (ta_hi_max - ta_hi_min)/2*1000
 let trip_high_ok = ok_high gt 0.5*vsup
 let det_rise_high_mv = (det_high - $det_idle_text)*1000
-let osc_ok_ns = t_ok*1e9
 echo "tank_high_mv = $&tank_high_mv"
 echo "det_rise_high_mv = $&det_rise_high_mv"
-echo "osc_ok_ns = $&osc_ok_ns"
 echo "trip_high_ok = $&trip_high_ok"
+
+* time to osc_ok, taken only once it has risen, because a failed measure voids the run
+if ok_high > 0.5*vsup
+  let half = 0.5*vsup
+  meas tran t_ok when v(osc_ok)=$&half rise=1
+  let osc_ok_ns = t_ok*1e9
+  echo "osc_ok_ns = $&osc_ok_ns"
+end
+
+* the row's figure: osc_ok high at 100 mV a side and low with the tank still
+let trip_100mv_ok = trip_high_ok*$stuck_text
+echo "trip_100mv_ok = $&trip_100mv_ok"
 
 * tank swing that the amplitude loop holds, 0.35 V a side at 1.08 V
 * and 0.2 V at 1.32 V, straight between

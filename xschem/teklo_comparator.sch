@@ -18,28 +18,28 @@ C {devices/lab_pin.sym} 280 -600 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {* 25 uA from vbn} 360 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -600 0 0 {name=M2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=1.36p ad=0.68p ps=9.36u pd=4.68u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -600 0 0 {name=M2 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=3.4p ad=2.72p ps=23.4u pd=18.72u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 740 -570 0 1 {name=l12 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 700 -600 0 0 {name=l13 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 740 -630 0 1 {name=l14 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 740 -600 0 1 {name=l15 sig_type=std_logic lab=vcc}
 T {* mirror input} 780 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -600 0 0 {name=M3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=1.36p ad=0.68p ps=9.36u pd=4.68u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 -600 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=3.4p ad=2.72p ps=23.4u pd=18.72u m=@m" as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 1160 -570 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l17 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1160 -630 0 1 {name=l18 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1160 -600 0 1 {name=l19 sig_type=std_logic lab=vcc}
-T {* 25 uA tail} 1200 -650 0 0 0.20 0.20 {}
+T {* 25 uA tail, 16 um for a low saturation voltage under the inputs at ss_hot} 1200 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -600 0 0 {name=M4 l=0.25u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 1580 -570 0 1 {name=l20 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1540 -600 0 0 {name=l21 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1580 -630 0 1 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1580 -600 0 1 {name=l23 sig_type=std_logic lab=tail}
 T {* input pair, well on the tail for headroom at ff_hot} 1620 -650 0 0 0.20 0.20 {}
-C {sg13g2_pr/rhigh.sym} 1980 -600 0 0 {name=R1 w=1e-6 l=0.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1980 -600 0 0 {name=R1 w=1.8e-6 l=0.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1980 -630 0 0 {name=l24 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1980 -570 0 0 {name=l25 sig_type=std_logic lab=tailr}
-T {* 1.3 kOhm at 12.5 uA, 16 mV offset, trips near 70 mV a side with the detector at 0.55 of the swing} 2040 -650 0 0 0.20 0.20 {}
+T {* about 0.9 kOhm at 12.5 uA, an 11 mV threshold that falls with temperature as the detector rise does} 2040 -650 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -340 0 0 {name=M5 l=0.25u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=1.36p ad=0.76p ps=9.36u pd=4.76u}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l26 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 280 -340 0 0 {name=l27 sig_type=std_logic lab=ref}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 1120 -340 0 0 {name=l35 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1160 -310 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -340 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {* mirror load} 1200 -390 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -340 0 0 {name=M8 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=1.36p ad=0.68p ps=9.36u pd=4.68u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -340 0 0 {name=M8 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=2.04p ad=1.36p ps=14.04u pd=9.36u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1580 -310 0 1 {name=l38 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1540 -340 0 0 {name=l39 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1580 -370 0 1 {name=l40 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1580 -340 0 1 {name=l41 sig_type=std_logic lab=vcc}
-T {* 12.5 uA, second stage} 1620 -390 0 0 0.20 0.20 {}
+T {* half of M3, 12.5 uA, so M9 at M6 density adds no offset} 1620 -390 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -340 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=0.68p ad=0.68p ps=4.68u pd=4.68u m=@m" as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 2000 -370 0 1 {name=l42 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1960 -340 0 0 {name=l43 sig_type=std_logic lab=x}
