@@ -265,6 +265,42 @@ def deck_head(corner, title):
             f".include {FIXTURE}", ""]
 
 
+def subckt_hbts(netlist):
+    """npn13G2 instances of each subcircuit of the netlist, by subcircuit name."""
+    hbts = {}
+    name = None
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            name = words[1]
+            hbts[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name and words[0].startswith("x") and "npn13g2" in words:
+            hbts[name].append(words[0])
+    return hbts
+
+
+def ambient_nodeset(lines, netlist):
+    # Hold every npn13G2's thermal node at ambient while the op starts. ngspice opens
+    # each junction at its critical voltage, and the bias's dummy (all pins on vss)
+    # then runs its temperature away to NaN. ngspice clears that NaN only once a
+    # run, so a second one in the first gmin step reaches the matrix and is reported
+    # as a singular matrix at the dummy's base. The nodeset is released before the
+    # op converges, so the operating point itself is unchanged.
+    hbts = subckt_hbts(netlist)
+    nodes = []
+    for line in lines:
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        cell = [word for word in words[1:] if "=" not in word][-1]
+        nodes += [f"v({words[0]}.{device}.t)=0" for device in hbts.get(cell, [])]
+    return [".nodeset " + " ".join(nodes)] if nodes else []
+
+
 def control(lines, shunt=True):
     # 1 TOhm from every node to ground in the decks with the bias, as in the tune
     # decks: without it the first Newton step of the operating point at ss_hot finds
@@ -430,6 +466,7 @@ def pair_deck(corner, frequency):
         "Vmb sb tb 0",
     ]
     step = period / POINTS_PER_CYCLE
+    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save i(vma) i(vmb)",
         f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
@@ -471,6 +508,7 @@ def load_deck(corner):
         "Rdc_db db vcc_d 100meg",
         "Id db da dc 0 ac 1",
     ]
+    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "op",
         f"ac lin {count} {start:g} {stop:g}",
@@ -507,6 +545,7 @@ def load_ls_deck(corner):
         "Xcmp det ref vcc vbn off osc_ok 0 teklo_comparator",
     ]
     step = 1.0 / frequency / POINTS_PER_CYCLE
+    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
         f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
@@ -536,6 +575,7 @@ def trip_deck(corner, rate):
     text += [f"Vamp amp 0 pwl(0 0 0.1n 0 {stop:.6e} {TRIP_TOP_V:g})"]
     text += drive_loads(TRIP_FREQ)
     step = 1.0 / TRIP_FREQ / POINTS_PER_CYCLE
+    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save v(osc_ok) v(amp)",
         f"stop when v(osc_ok) > {corner.vdd / 2:g}",
@@ -566,6 +606,7 @@ def bias_deck(corner):
         "Xdet ta tb vccs vbn det ref off 0 teklo_detector",
         "Xcmp det ref vcc vbn off osc_ok 0 teklo_comparator",
     ]
+    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save v(en) i(vvcc_meter) i(vref_meter) i(vma) i(vmb)",
         f"tran 10p {BIAS_ENABLE_S + BIAS_RUN_S:.6e}",
