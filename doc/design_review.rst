@@ -420,10 +420,12 @@ commit c238885.
        about 0.9 kOhm, which puts the trip at 7.8 to 12.8 mV, between the
        pair-held-off case and the detector's rise at 100 mV a side (branch
        dev-outputs). With it the model bench's qualifier decks printed a
-       singular matrix at ss_hot and ff_hot in the CI of 3a0548b, so it is
-       not on the main line.
-     - Row comparator_trip_100mv in signoff/pending; the outputs bench gave
-       trip_100mv_ok = 1 at five corners in the CI of 3a0548b.
+       singular matrix at ss_hot and ff_hot in the CI of 3a0548b, from the
+       bias's dummy npn13G2, whose thermal node ran to NaN. The block decks
+       now start every npn13G2 at ambient temperature, and the comparator
+       is merged with that change.
+     - Row comparator_trip of signoff/teklo.toml (outputs.trip_100mv_ok at
+       five corners); the model bench at ss_hot and ff_hot.
    * - CR-7
      - ss_cold: vbp 110 mV under vcc against 130 mV, replica feed in
        triode.

@@ -1,6 +1,7 @@
 """TEKLO model and model bench tests."""
 
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -154,6 +155,43 @@ def test_model_output_parser_refuses_garbled_lines():
         teklo_model.parse_model_output(line, 2)
     with pytest.raises(teklo_model.BenchError, match="osc_ok stayed high"):
         teklo_model.parse_model_output(line.replace("osc_ok_after_pd=0", "osc_ok_after_pd=1"), 1)
+
+
+def test_ambient_nodeset_covers_every_hbt_of_the_deck(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt teklo_bias vcc vss\nX444 vss vss vss vss npn13g2 nx=1\nXQR1 vcc b e vss npn13G2 Nx=1\n"
+                       "XM1 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends teklo_bias\n"
+                       ".subckt teklo_comparator a b\nXM2 a b a a sg13_lv_pmos w=1u l=1u\n.ends teklo_comparator\n")
+    lines = ["Xbias vcc 0 teklo_bias", "Xcmp a b teklo_comparator", "Xrail src vcc bench_rail"]
+    print("nodeset:", teklo_model.ambient_nodeset(lines, netlist))
+    assert teklo_model.ambient_nodeset(lines, netlist) == [".nodeset v(xbias.x444.t)=0 v(xbias.xqr1.t)=0"]
+    assert teklo_model.ambient_nodeset(lines[1:], netlist) == []
+
+
+@pytest.mark.parametrize("nodeset", [False, True])
+def test_grounded_dummy_hbt_op_at_125c(tmp_path, nodeset):
+    # A lone npn13G2 with its pins on ground reproduces the model bench's singular
+    # matrix at 125 C, and the ambient nodeset removes it.
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    deck = [
+        "grounded dummy npn13G2",
+        f".lib {models / 'cornerHBT.lib'} hbt_wcs",
+        ".temp 125",
+        "Vvcc vcc 0 1.08",
+        "R1 vcc 0 1k",
+        "X444 0 0 0 0 npn13G2 Nx=1",
+        ".nodeset v(x444.t)=0" if nodeset else "",
+        ".control",
+        "option rshunt=1e12",
+        "op",
+        ".endc",
+        ".end",
+    ]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    print(f"running the grounded dummy, nodeset {nodeset}")
+    result = subprocess.run([tool("ngspice"), "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    log = result.stdout + result.stderr
+    assert ("singular matrix" in log.lower()) != nodeset, log
 
 
 # ---------------------------------------------------------------- model in Icarus

@@ -147,4 +147,4 @@ The CI run of runs/2026-12-24-ci (commit 26ac317) took 3558 s (59.3 minutes) on 
 
 ## Open items
 
-Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, the supply current at tt exceeds 25 mA (25.63 mA), and the start-up ratio at ss_hot is 1.83 against 2. The pair is to get a current-controlled tail for that loop. A first design of it, on branch dev-loop of this repository, holds 0.199 V a side at ff_cold without squegging but takes the strip to 1.748 V after a Vtune step and reaches a start-up ratio of at best 1.686 at ss_hot on the schematics (attempts 8 to 10 in doc/design_notes.md). A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line keeps the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The model reads mid-tune frequency 0.68 to 1.53% low over the corners (1.47% at tt, runs/2026-12-24-ci) against the 1% limit and 0.3% design target of model_match, after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
+Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, the supply current at tt exceeds 25 mA (25.63 mA), and the start-up ratio at ss_hot is 1.83 against 2. The pair is to get a current-controlled tail for that loop. A first design of it, on branch dev-loop of this repository, holds 0.199 V a side at ff_cold without squegging but takes the strip to 1.748 V after a Vtune step and reaches a start-up ratio of at best 1.686 at ss_hot on the schematics (attempts 8 to 10 in doc/design_notes.md). A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line went back to the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The comparator has since been merged, with the block decks of the model bench starting every npn13G2 at ambient temperature, which removed the model bench's failure. The tune deck is not merged. The model reads mid-tune frequency 0.68 to 1.53% low over the corners (1.47% at tt, runs/2026-12-24-ci) against the 1% limit and 0.3% design target of model_match, after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.

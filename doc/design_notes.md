@@ -132,7 +132,7 @@ Commit 3a0548b (branch ci-3a0548b of this repository) carried the single tune de
 | Failure | Cause | Fix still to make |
 |---|---|---|
 | tune at ff_cold had no figure | the ramp run had not finished after the tune bench's 60 minutes; with the loop open the tank swings 0.79 V a side at ff_cold, the ramp run costs well over the 53 CPU s/ns of tt, and the machine carried about 16 ngspice processes | the regulated swing of the amplitude loop, which sets the cost per ns, and a budget for the bench rebuilt from the measured cost |
-| model had no figure at ss_hot and ff_hot | the model bench's qualifier decks (trip_0.2, trip_0.4) printed "singular matrix" at a node of the extracted bias's replica with the new comparator, and the bench rejects any run that prints it | the same 1 TOhm shunt that the tune decks carry, or a DC path for that node, checked at both corners |
+| model had no figure at ss_hot and ff_hot | the model bench's qualifier decks (trip_0.2, trip_0.4) printed "singular matrix" at a node of the extracted bias's dummy npn13G2 with the new comparator, and the bench rejects any run that prints it (the 1 TOhm shunt was already set) | done with the comparator: the block decks start every npn13G2 at ambient temperature (section Outputs, "Qualifier decks stopped on a singular matrix at the hot corners") |
 
 In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.62 GHz and 365 mV at ss_hot, 55.97 to 64.38 GHz and 491 mV at ss_cold, and 57.22 to 65.45 GHz and 756 mV at ff_hot, so band_low, band_high and amplitude held at those four corners, and active_current read 25.30 mA at tt. The comparator on the main line does not trip at its design value: a DC sweep of det against ref (scratch deck of the bias, detector and comparator on each corner's header, 2026-12-24) gave 22.8, 20.3, 25.4 and 18.8 mV at tt, ss_hot, ss_cold and ff_hot, against the 16 mV of its resistor, because the second stage's pull-up is as wide as the tail and carries twice the current that balances it. The comparator of dev-outputs halves that pull-up, which is its fix. The resized follower of dev-outputs had been taken out of 3a0548b before its CI, because with it and the line shortened to 1.32 pH the ramp run at ff_cold stopped with "Timestep too small" in the pair's npn13G2 at 7 ns (build/pre-ff_cold, 2026-12-24), while a copy of the deck with the former follower and 1.36 pH ran to its end (build/exp-v3).
 
@@ -149,6 +149,27 @@ In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.
 **Follower transfer at the held swing.** The outputs bench now drives the tank stand-in at the swing that the loop is to hold (0.35 V a side at 1.08 V and 0.2 V at 1.32 V, straight between) and prints the follower's gain a side. At ss_cold it gives 339 mV from 0.35 V a side, a gain of 0.48 a side, with the emitter's least level at 72 mV (outputs, ss_cold, scratch configuration). With the vbn units widened, the sinks reached their designed mirror ratio, and with the former 1 um gpd diode the followers drew 12 to 13 mA at ff_cold. The gpd diode is now two fingers, so the 40 um sinks carry 20 times the 200 uA of MB3 (5.1 mA for both followers at ss_cold). At ff_cold the stand-in tank oscillated on its own, through the follower's negative input conductance, even with its source resistors lowered from 170 to 100 Ohm, so the calibration steps read 11 mV where 50 mV was asked and the ff transfer has no figure. Open: the ff gain of 0.9 a side is not shown, and the ff runs have not been repeated with the two-finger diode.
 
 **Follower gain under 0.9 at 1.32 V.** Driven from antiphase sources at vcc through 2 Ohm, which leave the follower's negative input conductance (about -2 mS a side) no resonance to make oscillate, the macro's follower gives 0.81 a side at ff_cold and 0.78 at ff_hot at the held 0.2 V. The gain is lost in the base divider (0.87 of the tank), in the 40 um sink's 20 fF and 1.4 mS at the output, and in large-signal compression. On branch follower the couplers are 24 um, the followers Nx=4, the sinks 32 um and the opposite-phase drive 4.5 um, which gives 0.923 and 0.918, 328 mV from 0.35 V a side at ss_cold, 6.42 mA at tt against 7.53 mA, and saturation margins of 52.6 and 128 mV for the follower's mirror at ss_hot and ss_cold (make outputs and margins on that branch, 2026-12-23). It adds 4.3 fF of differential load to the open end, which took f_high at ss_hot from 65.37 to 64.65 GHz in the tune transient, and it is not merged until the tune runs at every corner. The comparator also fails to trip at 100 mV a side at four corners on that bench, because the detector rises only 17 to 25 mV against its 32 mV offset.
+
+**Qualifier decks stopped on a singular matrix at the hot corners.** With the comparator at half pull-up and 0.9 kOhm, the model bench's decks trip_0.2 and trip_0.4 printed "Warning: singular matrix: check node q.xbias.x444.qnpn13g2#baseBP" at ss_hot and ff_hot (`signoff sim signoff/teklo.toml model --corner ss_hot --samples 0 -j 1 --out build/cmp/model0-ss_hot`, 2026-12-24), and the bench rejected the run although option rshunt=1e12 was set. X444 is the bias's dummy npn13G2, with all four pins on vss. ngspice starts every HBT that is not marked off with its junctions at the critical voltage, and the dummy, whose pins hold it at zero, drives its thermal node to NaN in the first Newton iterations. One npn13G2 alone with its pins on ground gives the same NaN and the same singular node at 125 C, and without self-heating on the dummy the trip deck runs clean. ngspice clears a NaN temperature only once a run, so when the dummy runs away again in the first gmin step (gmin 1e-3), the NaN reaches the matrix and the factorisation reports it at the dummy's base. Direct Newton fails at every corner in every block deck with the bias, so every op goes through gmin stepping, and whether the dummy runs away a second time depends on the whole circuit's iterations. An op-only copy of the trip deck on each corner's header, with the comparator's threshold resistor and pull-up varied over 16 sizes (the former comparator among them) showed the warning in 3 of 80 corner cases, among them the new comparator at ss_hot and ff_hot, and the former comparator in none. The block decks with the bias now set a nodeset of 0 on the thermal node of every npn13G2 of their cells, which holds the dummy at ambient while the op starts and is released before it converges. The same 80 cases then ran without the warning, as did op-only copies of every deck with the bias (pair_56, pair_66, load, load_ls, trip, bias) at the five corners, and the nodes checked (det, ref, vbp, vbn and the comparator's output stage) are unchanged to 1e-9 V. The trip decks alone at ff_hot reached osc_ok at the same times with and without the nodeset (1.448 and 1.077 ns), and without it both printed the warning (at baseBI). These scratch decks are under build/cmp/dev. Whole model bench on the extracted bias, 2026-12-24:
+
+| Corner | error_pct | f model / transistors (GHz) | amp_mv model / transistors | trip_mv | trip_delay_ns | pd_ua | Run |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 0.9126 | 59.901 / 60.452 | 462.5 / 420.9 | 188.0 | 0.801 | 0.153 | build/cmp/model-ss_hot |
+| ff_hot | 1.2961 | 59.750 / 60.535 | 850.8 / 756.2 | 148.5 | 0.606 | 1.683 | build/cmp/model-ff_hot |
+
+The former comparator read 226.4 and 191.4 mV for trip_mv and 0.889 and 0.665 ns for the delay at these corners (runs/2026-12-24-ci), and error_pct was 0.911 and 1.281. Every block deck ran without a retry. The outputs bench (`signoff sim signoff/teklo.toml outputs --corner CORNER --samples 0 -j 1 --out build/cmp/outputs-CORNER`, 2026-12-24) gives trip_100mv_ok = 1 at all five corners, with the figures below. The follower's figures are those of the main line's follower (0.81 and 0.78 a side at 1.32 V).
+
+| Corner | det rise at 100 mV (mV) | osc_ok after (ns) | det - ref idle (mV) | comparator (uA) | follower gain a side | follower (mA) |
+|---|---|---|---|---|---|---|
+| tt | 21.68 | 2.71 | -2.16 | 53.8 | 0.670 | 7.53 |
+| ss_hot | 16.93 | 4.44 | -2.30 | 47.2 | 0.493 | 5.73 |
+| ss_cold | 25.25 | 3.32 | -4.83 | 43.2 | 0.470 | 5.00 |
+| ff_cold | 26.09 | 1.60 | -1.15 | 59.6 | 0.809 | 9.43 |
+| ff_hot | 17.69 | 1.81 | 1.94 | 70.9 | 0.778 | 10.53 |
+
+The wake bench at tt reads ready = 1 and wakeup_ns = 5.253 (build/cmp/wake-tt), as on the main line. The 16 um tail gives the comparator's tail source 56 mV of saturation margin at ss_hot and 118 mV at ff_hot, where the former 4 um tail had -21 and 25 mV (`signoff sim benches/margins.toml margins --corner CORNER --samples 0 -j 1 --out build/cmp/margins-CORNER`, five corners, 56 to 256 mV, against runs/margins). The wider pMOS raise the power-down current at ff_hot from 1.665 to 1.682 uA (pd, build/cmp/pd-ff_hot), the comparator's path from 0.193 to 0.208 uA. A test now runs one grounded npn13G2 at 125 C with and without the nodeset and expects the singular matrix only without it.
+
+**osc_ok pulse after the enable at ff_hot.** The stuck bench gives stuck_ok = 1, restart_ok = 1 and no false ready at tt and ff_hot with the new comparator (`signoff sim signoff/teklo.toml stuck --corner CORNER --samples 0 -j 1 --out build/cmp/stuck-CORNER`, 2026-12-24). At ff_hot, however, osc_ok rises to 0.31 V for about 1.5 ns, 4 ns after the enable, where the former comparator left it at 0.65 mV (runs/2026-12-24-ci). After the enable det settles faster than ref and leads it by up to 10 mV between 4 and 7 ns, against a threshold of 7.8 mV there and a settled lead of 1.9 mV (scratch copy of the stuck deck that writes det, ref and osc_ok, build/cmp/dev/stuckff). The sequencer qualifies only on osc_ok at two successive clock edges 10 ns apart, and its input buffer switches near vddd/2, so the pulse cannot raise ready. The margin is smaller than with the former comparator, and the settling of ref against det after the enable is the place to widen it.
 
 ## Benches
 
@@ -378,7 +399,7 @@ At ff_cold the miss comes from the reading time: against the settled copy the mo
 
 **Varactor stairs read too early.** A window that begins at the end of a Vtune or swing ramp still holds the ramp's transient, which at 1 mV gave -10 mS and C 10% high (deck var at tt). Each stair is read over its last cycle, half a cycle after the ramp, and the 1 mV stairs have two cycles more, because at ff_cold the channel at vcc - Vtune = 0.51 V took longer (C moved 1.35% within the stair, build/model-ff_cold before the change).
 
-**Singular node of the dummy npn at ss_hot.** The pair decks at ss_hot printed "singular matrix: check node q.xbias.x444.qnpn13g2#collCI" at the operating point, and the bench refuses such a run. The decks with the bias now set rshunt=1e12 as the tune decks do. In the varactor decks the same option made the first time step collapse at ss_cold ("Timestep too small; time = 4.22391e-15", make model-records), so they go without it. At ss_cold the pair deck at 56 GHz then stopped with "Timestep too small" in an npn13G2 at 9.2 ns, at the end of the ramp to 0.95 V a side (make model-records), and passed with reltol=3e-4 or with trap. A deck whose time step collapses is now run once more with reltol=3e-4, and the bench prints retried_decks (1 at ss_cold in runs/model).
+**Singular node of the dummy npn at ss_hot.** The pair decks at ss_hot printed "singular matrix: check node q.xbias.x444.qnpn13g2#collCI" at the operating point, and the bench refuses such a run. The decks with the bias now set rshunt=1e12 as the tune decks do. In the varactor decks the same option made the first time step collapse at ss_cold ("Timestep too small; time = 4.22391e-15", make model-records), so they go without it. At ss_cold the pair deck at 56 GHz then stopped with "Timestep too small" in an npn13G2 at 9.2 ns, at the end of the ramp to 0.95 V a side (make model-records), and passed with reltol=3e-4 or with trap. A deck whose time step collapses is now run once more with reltol=3e-4, and the bench prints retried_decks (1 at ss_cold in runs/model). The shunt did not remove the cause, the dummy's thermal node running to NaN, and the qualifier decks later met it with the new comparator (section Outputs), so the decks with the bias now also start every npn13G2 at ambient temperature.
 
 **The common mode needs every element's large-signal common-mode admittance (attempt 4, analysis).** With tune_mid reading the settled circuit, the model bench at tt (build/model-tt0, commit b129a1b) reads 62.559 GHz for the transistors against 61.651 GHz for the model, so error_pct is 1.45. The block runs took 3.86 CPU minutes and the whole circuit 9.31. The decks below were run by hand on that run's header and netlist (build/dev/blocks). Each has the pair at 0.726 V a side and 62.65 GHz, and each is read over 8 to 20 cycles once the pair current has settled.
 
