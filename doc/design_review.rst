@@ -378,9 +378,11 @@ commit c238885.
      - serious
      - A tail mirror on the loop's bounded control current, a tail
        capacitor, a replica half-circuit and an integrating loop. Built on
-       branch dev-loop (attempts 8 to 10 in doc/design_notes.md): at
-       ff_cold the loop holds 0.199 V a side without squegging, but a Vtune
-       step still takes the strip to 1.748 V. Not on the main line.
+       branch dev-loop (attempts 8 to 14 in doc/design_notes.md): at
+       ff_cold the loop holds 0.189 V a side without squegging, but a
+       1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V, while a
+       ramp to vcc in 20 ns leaves it at 1.547 V (attempt 14, scratch
+       ramp deck). Not on the main line.
      - Rows collector_peak and varactor_peak (open, signoff/pending); the
        tune bench's peaks over the whole run; no loop bench yet.
    * - CR-2
@@ -477,15 +479,19 @@ commit c238885.
        f_high at ss_hot to about 62 GHz.
      - serious
      - The start-up ratio is to come from current density. On dev-loop the
-       per-emitter rppd cost ratio (1.686 at best at ss_hot).
+       per-emitter rppd cost ratio (1.686 at ss_hot in attempts 8 to 10),
+       and a 2000 um tail device raised it to 1.876 on the schematics
+       (attempts 12 to 14), where the tail runs in triode at 1.08 V.
      - Rows gneg_low and gneg_sweep (open); the capacitance budget in
        doc/design_notes.md.
    * - LR-3
      - A 700 to 1000 um tail gate fed by a small mirror input has its pole
        near the loop's crossover.
      - serious
-     - On dev-loop the tail gate is a 100 um diode with a precharge follower
-       at the enable. Not on the main line.
+     - On dev-loop the tail gate is a 140 um diode with a precharge follower
+       at the enable (attempt 13). A wider tail device that lowered this
+       pole made the loop squeg at ff_cold (attempt 12). Not on the main
+       line.
      - No loop bench yet (row amplitude_loop in signoff/pending).
    * - LR-4
      - A Vtune step through 1 kOhm halves the loss in about 1.2 ns, faster

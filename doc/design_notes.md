@@ -83,7 +83,7 @@ The cause is the tail device's steep transfer. Sized as a 3.9 Ohm short at vt = 
 
 ### Tail mirror and integrating loop
 
-In the design of branch dev-loop of this repository (commit b128bf3) the pair runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. The macro on the main line keeps the fixed 10 Ohm tail with the loop open, because this design does not yet meet the start-up ratio or the strip peak. A drawing of a pair with split emitters, four emitter resistors, a tail device in two halves and its capacitors, and of the bias in stacked rows joined by Metal4 columns, is on branch dev-layout (layout/teklo_core.py); the bias drawn that way from the present bias's devices passed DRC and LVS, and the pair passed DRC and LVS against a scratch netlist of a current-tail pair, not against the pair of dev-loop. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
+In the design of branch dev-loop of this repository (commit b128bf3) the pair runs on a current tail, and spice/teklo.sp closes the loop with the bias's det input on the detector's det node. The macro on the main line keeps the fixed 10 Ohm tail with the loop open, because this design does not yet meet the start-up ratio or the strip peak. The drawing of this pair and bias on branch dev-layout is described at the end of this section. Each npn13G2 (Nx=8) has its own rppd into the node tail, and a 1440 um sg13_lv_nmos (144 fingers of 10 um) on tg sinks it, with a 0.6 pF cap_cmim from tail to vss. tg is the diode MTD (100 um) in teklo_bias, which carries the control current. That current is a floor (MCF) plus the share of a 50 Ohm degenerated pMOS pair (MCA, MCB on the tail MCT) that is steered into tg. The integrator voltage vint on MCB's gate sets the share against vfix (0.3 vcc) on MCA, so vint at vss gives the floor alone and a high vint the full current. A pMOS transconductor (MLA on det, MLB on the threshold refl, 90 uA tail) charges a 1 pF cap_cmim at vint, which off discharges. The replica is one npn13G2 unit on a sixteenth of the tail (MTR), fed from vccs through a 15 Ohm rppd, and its base node is vbp. The figures below come from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on a scratch configuration with every cell on its schematic (a copy of benches/margins.toml with the gneg, tune and wake benches, the tune decks' emitter probes moved to ea and eb), from operating-point decks of the bias with the pair, follower and detector, and from a short transient of the tune_low netlist with a Vtune step at 18 ns and reltol=1e-3 (build/loop/quick), all of 2026-12-24. On this configuration the old core reads ratio_low 1.395 at 6.72 mA and f_low 52.51 GHz at ss_hot (build/loop/gneg0), against 1.775 and 56.27 GHz on the extracted core, so the schematic figures here are lower than the extracted ones.
 
 **Loop threshold.** The threshold refl is the detector's replica level ref plus a 20 kOhm rppd (ROS) carrying MO1's 17 uA less a sink that a 43 kOhm rppd from vcc sets through the 4 um by 1 um diode MVD. The ratio of the two rppd sets how fast the held swing falls with vcc, free of the rppd corner, and MVD's falling Vgs lowers the threshold when hot. The detector's rise det - ref was taken from a sine drive of the detector alone (60 GHz, 3 ns), and refl - ref from the operating point with the detector's own ref:
 
@@ -118,12 +118,20 @@ Every ohm of emitter resistor costs ratio, because each side's rppd degenerates 
 | 8 | 20 um transconductor inputs with 2 kOhm degeneration, MCT 600 um, floor 150 uA | vint slewed at 17 mV/ns, tank started 10.5 ns after the enable, swing 0.16 V a side at 17 ns and still rising; after the Vtune step 0.378 V with det - refl at -3.6 mV at 29 ns, strip 1.419 V, collector-emitter 1.137 V, 16.35 mA (quick transient) | |
 | 9 | 80 um inputs without degeneration, MCT 800 um, header 128 um, 15 Ohm feed | low deck stopped at 26 ns without a reading, 20.4 mA and still creeping (tune2_ss_hot) | loop at its floor from 5.5 ns and still 0.258 V a side at Vtune = 0 and 0.549 V at vcc, strip 1.815 V, collector-emitter 1.347 V, 21.0 mA (low deck, tune2_ff_cold) |
 | 10 | floor 50 uA, follower reference at a fourth of the floor's density, 50 Ohm steering resistors, vfix 0.3 vcc | tank started about 14 ns after the enable, swing 0.216 V a side at 17 ns with vint near full and still rising; after the Vtune step 0.443 V at 21 ns (16% over the 0.38 V target, det - refl +24 mV) falling at about 5 mV/ns, 0.414 V at 29 ns, strip 1.483 V, collector-emitter 1.215 V, 18.8 mA (quick transient) | low deck of tune (tune3_ff_cold): tank started 8.5 ns after the enable without squegging, held 0.199 V a side (output 321 mV, det - ref 66.5 mV) at 18.9 mA; the Vtune step to vcc overshot to 0.475 V a side (strip 1.748 V, collector-emitter 1.347 V) and came back to 0.198 V within about 6 ns at 14.8 mA. The mid and high decks were not run |
+| 11 | transconductor inputs 160 um on a 270 uA tail, integrator 0.38 pF with a 300 Ohm zero, steering pair 200 um on 30 Ohm, vfix 0.22 vcc | tank started about 9 ns after the enable; 0.319 V a side (output 338 mV) at full current with vint still rising and det - ref 121 mV against a threshold near 150 mV, 21.3 mA; after the Vtune step 0.506 V a side, strip 1.542 V, collector-emitter 1.346 V; the deck ended at 18.5 ns, because the voltage-limited swing was steady to 0.3% while vint was still falling (t11_ss_hot) | tank started about 7 ns after the enable; held 0.187 V a side (output 304 mV, det - ref 64 mV) at 18.9 mA; the step took the swing to 0.434 V a side within 1.5 ns (strip 1.684 V, collector-emitter 1.347 V), back under 0.23 V within 2.5 ns and 0.222 V (output 346 mV) at 15.35 mA 5 ns after it (t11_ff_cold) |
+| 12 | as 11 with the tail device 2000 um | tank started about 9 ns after the enable; in regulation at 0.358 V a side (output 364 mV) at 22.3 mA; the step gave 0.505 V a side (32% over the 0.383 V it settled to at 24 ns, 16.8 mA), strip 1.539 V, collector-emitter 1.343 V (t12_ss_hot) | held 0.190 V a side before the step; after it the swing squegged between about 0.24 and 0.47 V a side with a period near 2 ns until the deck stopped at 30 ns with "the tank did not settle after the Vtune step within the run", so no peak was printed (t12_ff_cold, chunk amplitudes from the deck's log) |
+| 13 | as 12 with MTD 140 um and MCT 1100 um (mirror ratio back near 14), steering pair 400 um, vfix 0.25 vcc, pMOS diode at 600 uA, transconductor tail 210 uA | tank started about 10.5 ns after the enable; in regulation at 0.364 V a side at 16.5 ns; the step gave 0.529 V a side, which fell to 0.325 V at 25.5 ns and rose again to 0.352 V at 29.5 ns, and the deck stopped at 30 ns without settling, so no peak was printed (t13_ss_hot) | tank started about 8 ns after the enable; held 0.178 V a side (output 290 mV, det - ref 59 mV) at 19.5 mA; the step gave 0.453 V a side (strip 1.703 V, collector-emitter 1.347 V) and 0.226 V (output 349 mV) at 16.0 mA within 3 ns, with one ring (t13_ff_cold) |
+| 14 | as 13 with MO1 12.4 um, about 12 mV more threshold | not run | tank started about 7.5 ns after the enable and rose to 0.207 V a side (output 333 mV) before it settled; held 0.189 V a side (output 307 mV, det - ref 64.5 mV) at 19.9 mA; the step gave 0.462 V a side (strip 1.713 V, collector-emitter 1.347 V), rang with a period near 1 ns and settled at 0.210 V (output 329 mV) at 16.0 mA about 5 ns after it (t14_ff_cold) |
 
 In attempt 8 the transconductor's tail starved, because its pMOS inputs at the detector's level of about 0.5 V put the tail node within 80 mV of vcc at ss_hot. In attempt 9 the floor alone held more swing than the window allows at ff_cold. The floor pMOS gave about 210 uA there, the precharge follower kept conducting at the floor's level, and MCA still passed about 5% of MCT's 1.6 mA with vint at vss and vfix at 0.2 vcc. The floor is now 50 uA, the follower's reference diode runs at a fourth of the floor's density, the steering pair's resistors are 50 Ohm and vfix is 0.3 vcc. By operating point the tail then carries 1.9 mA at ff_cold and 1.5 mA at ss_hot at the floor, and 20.4, 10.7 and 7.3 mA at full current at ff_cold, ss_hot and ss_cold.
 
 With attempt 10, gneg reads ratio_sweep_min 1.615 at 10.56 mA at ss_hot and 2.671 at 25.18 mA at ff_hot (build/loop/gneg8), and f_low and f_high by AC 52.11 and 59.87 GHz at ss_hot against 52.51 and 60.49 GHz for the old core on the same configuration. The margins bench at ss_cold (build/loop/margins_ssc) gives the pair's tail -4.0 mV at 7.19 mA, the replica's tail -4.9 mV, MCT -65.7 mV with 799 uA into tg, the transconductor's tail 67.5 mV and every other source at least 53.5 mV, with vbp 30 mV under vcc.
 
 The loop is too slow. At ff_cold a Vtune step that halves the loss at once more than doubles the swing before the integrator acts, which sets the strip peak of attempt 10. At ss_hot the integrator needs about 12 ns to bring the tail from the floor to the start, and it winds up to full current while the tank cannot reach its target at Vtune = 0, so the step to vcc overshoots by 16% and decays at a few millivolts a nanosecond. The transconductor gives only about 20 uA for 20 mV of error. Still to do: a larger transconductance with the same slew (a wider input pair on a larger tail, or a smaller integrator capacitor with a resistor in series for the zero), a floor set by the start-up at ss_hot rather than by ff_cold, and more headroom for the full current at 1.08 V. tune at tt and the wake bench were not run on this design.
+
+Attempts 11 to 14 (branch dev-loop, commits de0fbe5, fdadfa3, f4326fe and 0431484, each figure from `signoff sim build/loop/scratch.toml BENCH --corner CORNER --samples 0 -j 1` on the schematics, 2026-12-24, with the low tune deck alone as a bench of that configuration) gave the integrator eight times the slew with a 300 Ohm zero, a 2000 um tail device, a wider tail mirror and steering pair, and 12 mV more threshold. ratio_sweep_min at ss_hot rose to 1.876 at 14.63 mA on the schematic (gneg, g14_ss_hot), against 1.615 in attempt 10 and the limit of 2. The loop starts the tank 7.5 to 10.5 ns after the enable and holds 0.189 V a side at ff_cold without squegging, but a 1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V at ff_cold and overshoots 32 to 45% at ss_hot, because the step carries Vtune through the varactors' C-V step in about 0.5 ns, which would need a loop crossover near 2 GHz that the tail gate's pole forbids (attempt 12, with a lower pole, squegged). With Vtune ramped from 0 to vcc in 20 ns, the slew that the specification gives, the same core held the strip to 1.547 V at ff_cold with a 25% overshoot (a scratch copy of the low deck, build/loop/r14_ff_cold). The mid deck at tt read 20.06 mA (attempt 13), the wake bench at tt raised ready at 8.182 ns (attempt 14), and the margins bench at ss_cold left the pair's tail -48.9 mV and the replica's tail -29.7 mV at full current, because at 1.08 V and -40 C only about 0.1 V is left for the tail. strip_vtune_max_v read 1.657 V at ff_cold in every low deck from attempt 10 to 14, whatever the loop, and its cause was not found. The branch's doc/design_notes.md gives each attempt's cause in full. The next step is to run this core on the single tune deck with the ramp (branch dev-tune), because the step of the present decks is harsher than the specified slew.
+
+The pair and bias of attempt 10 are drawn on branch dev-layout (commit 61ab563, layout/teklo_core.py): the pair in four Nx=4 halves in ABBA with six rppd stacked over each half and the tail device in eight groups of 18 fingers under the halves, 51.76 by 76.17 um, and the bias packed into rows of 125 um, 142.15 by 115.20 um, twice the area of the present bias because the loop's devices (MCT, the header, the 1 pF integrator) are added. Both pass DRC, and both pass LVS against a scratch netlist with the emitter and replica rppd at the drawn 0.5 um length (`signoff run` of copies of signoff/teklo_pair.toml and teklo_bias.toml under build/scratch/, 2026-12-24). Against the branch's schematics LVS fails, because the schematics draw those rppd at l = 0.4 um and the kit's rule Rppd.e sets 0.5 um as the least length: REA1 and REB1 must become w = 120 um, l = 0.5 um and RR w = 15 um, l = 0.5 um, which keeps each body's resistance. The drawing does not yet follow the sizes of attempts 11 to 14.
 
 ### Work not merged after the CI of commit 3a0548b
 
