@@ -344,6 +344,8 @@ The tune bench on the same scratch configuration and the same first layouts at t
 **f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz, and method=trap reads 65.849 GHz at the 0.13 ps limit and 65.959 GHz at 0.065 ps (runs f and g). The strip swings 0.53 V a side there with the fixed bias, and the varactors, which then pass through their abrupt C-V step in every cycle, are suspected to need the finer steps, but this is not confirmed. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
 
 
+**Mid point at ss_cold read during a slow drift.** In the CI of runs/2026-12-24-ci2 the tune bench's mid deck at ss_cold read 61.03 GHz at 18.71 mA at 14.5 ns after the enable, where the same deck on the same core had read 60.46 GHz at 20.13 mA in runs/2026-12-24-ci, and model_match at ss_cold moved from 0.68% to 1.60% with it. The other four corners and the low and high decks at ss_cold read within 0.02%. A copy of that deck kept running past its reading (build/cold-mid, 2026-12-24, the run's own header and netlist, stopped by hand at 24 ns, so it wrote no waveform and gave no frequency after the reading) shows the supply current rising to 20.6 mA at 9 ns, at the bias's overshoot after the enable, then falling by 0.8 to 1.4% every 0.5 ns to 18.72 mA at 14 ns, and steady at 18.70 to 18.73 mA from 14.5 to 24 ns, with the tank's peak at 1.3163 V at 14.5 ns and 1.3162 V at 24 ns. The deck's check asks that the swing moved by under 0.3% and the supply current by under 0.5% over each of the last two chunks of 0.5 ns, and near the top of that overshoot two chunks can pass it, so the earlier run read the point about 4 ns too soon. The figures of runs/2026-12-24-ci2 are the settled ones, and model_match at ss_cold stands at 1.60%. Still to do: a check that cannot pass at a turning point (the same trend over three or more chunks, or a least time after the bias's settling), in the single tune deck too, before the halving test of the regulated swing.
+
 ## Model
 
 rtl/teklo_vco.sv is the real-number model of the macro's pins. It holds the real sequencer, whose bias_en starts the tank, and its qualifier drives the sequencer's osc_ok. The model works on the differential half circuit: the 16-section ladder is folded back from the differential short to the open end, with each section's varactor taken at its own swing, and the open end adds the pair, the followers with the mixer model, the detector and the routing. The frequency is the lowest rising zero of the open end's susceptance between 40 and 80 GHz, and the held swing is the one at which its conductance is zero. The envelope after the bias has settled is the van der Pol solution from 0.5 mV a side. Every number comes from a parameter file, whose format is the comment above the reader in the model. The tables hold the block runs at the corner's supply and temperature; temp_c moves only the line resistance, and vcc moves the varactor's gate-to-channel voltage.
