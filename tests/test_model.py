@@ -162,10 +162,15 @@ def test_ambient_nodeset_covers_every_hbt_of_the_deck(tmp_path):
     netlist.write_text(".subckt teklo_bias vcc vss\nX444 vss vss vss vss npn13g2 nx=1\nXQR1 vcc b e vss npn13G2 Nx=1\n"
                        "XM1 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends teklo_bias\n"
                        ".subckt teklo_comparator a b\nXM2 a b a a sg13_lv_pmos w=1u l=1u\n.ends teklo_comparator\n")
-    lines = ["Xbias vcc 0 teklo_bias", "Xcmp a b teklo_comparator", "Xrail src vcc bench_rail"]
-    print("nodeset:", teklo_model.ambient_nodeset(lines, netlist))
-    assert teklo_model.ambient_nodeset(lines, netlist) == [".nodeset v(xbias.x444.t)=0 v(xbias.xqr1.t)=0"]
-    assert teklo_model.ambient_nodeset(lines[1:], netlist) == []
+    control = ".control\nop\n.endc\n.end\n"
+    deck = "title\nXbias vcc 0 teklo_bias\nXcmp a b teklo_comparator\nXrail src vcc bench_rail\n" + control
+    started = teklo_model.ambient_start(deck, netlist)
+    print(started)
+    assert started == deck.replace(".control", ".nodeset v(xbias.x444.t)=0 v(xbias.xqr1.t)=0\n.control")
+    without = "title\nXcmp a b teklo_comparator\n" + control
+    assert teklo_model.ambient_start(without, netlist) == without
+    with pytest.raises(teklo_model.BenchError, match="without its control section"):
+        teklo_model.ambient_start("title\nXbias vcc 0 teklo_bias\n.end\n", netlist)
 
 
 @pytest.mark.parametrize("nodeset", [False, True])

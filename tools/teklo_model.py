@@ -283,7 +283,7 @@ def subckt_hbts(netlist):
     return hbts
 
 
-def ambient_nodeset(lines, netlist):
+def ambient_start(text, netlist):
     # Hold every npn13G2's thermal node at ambient while the op starts. ngspice opens
     # each junction at its critical voltage, and the bias's dummy (all pins on vss)
     # then runs its temperature away to NaN. ngspice clears that NaN only once a
@@ -291,14 +291,19 @@ def ambient_nodeset(lines, netlist):
     # as a singular matrix at the dummy's base. The nodeset is released before the
     # op converges, so the operating point itself is unchanged.
     hbts = subckt_hbts(netlist)
+    circuit, marker, rest = text.partition("\n.control\n")
     nodes = []
-    for line in lines:
+    for line in circuit.splitlines():
         words = line.lower().split()
         if not words or not words[0].startswith("x"):
             continue
         cell = [word for word in words[1:] if "=" not in word][-1]
         nodes += [f"v({words[0]}.{device}.t)=0" for device in hbts.get(cell, [])]
-    return [".nodeset " + " ".join(nodes)] if nodes else []
+    if not nodes:
+        return text
+    if not marker:
+        raise BenchError("a block deck without its control section")
+    return f"{circuit}\n.nodeset {' '.join(nodes)}{marker}{rest}"
 
 
 def control(lines, shunt=True):
@@ -466,7 +471,6 @@ def pair_deck(corner, frequency):
         "Vmb sb tb 0",
     ]
     step = period / POINTS_PER_CYCLE
-    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save i(vma) i(vmb)",
         f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
@@ -508,7 +512,6 @@ def load_deck(corner):
         "Rdc_db db vcc_d 100meg",
         "Id db da dc 0 ac 1",
     ]
-    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "op",
         f"ac lin {count} {start:g} {stop:g}",
@@ -545,7 +548,6 @@ def load_ls_deck(corner):
         "Xcmp det ref vcc vbn off osc_ok 0 teklo_comparator",
     ]
     step = 1.0 / frequency / POINTS_PER_CYCLE
-    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save i(vfa) i(vfb) i(vda) i(vdb) v(outp) v(outn) i(vvcc_meter)",
         f"tran {step:.4e} {pair_plan()[-1][1] + END_MARGIN_S:.6e} 0 {step:.4e}",
@@ -575,7 +577,6 @@ def trip_deck(corner, rate):
     text += [f"Vamp amp 0 pwl(0 0 0.1n 0 {stop:.6e} {TRIP_TOP_V:g})"]
     text += drive_loads(TRIP_FREQ)
     step = 1.0 / TRIP_FREQ / POINTS_PER_CYCLE
-    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save v(osc_ok) v(amp)",
         f"stop when v(osc_ok) > {corner.vdd / 2:g}",
@@ -606,7 +607,6 @@ def bias_deck(corner):
         "Xdet ta tb vccs vbn det ref off 0 teklo_detector",
         "Xcmp det ref vcc vbn off osc_ok 0 teklo_comparator",
     ]
-    text += ambient_nodeset(text, corner.netlist)
     text += control([
         "save v(en) i(vvcc_meter) i(vref_meter) i(vma) i(vmb)",
         f"tran 10p {BIAS_ENABLE_S + BIAS_RUN_S:.6e}",
@@ -689,6 +689,7 @@ def block_decks(corner, line, route):
     for rate in TRIP_RATES:
         decks.append((f"trip_{rate / 1e9:g}", trip_deck(corner, rate), 8))
     decks.append(("load_ls", load_ls_deck(corner), 55))
+    decks = [(name, ambient_start(text, corner.netlist), weight) for name, text, weight in decks]
     return decks, plans, biases
 
 
