@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := teklo_varactors teklo_pair teklo_bias teklo_follower teklo_detector teklo_comparator
 NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-CROSSINGS := ff_low_hot ff_low_cold ss_best_hot ff_worst_cold
+CROSSINGS := ff_low_hot ff_low_cold ss_high_hot ss_high_cold ss_best_hot ff_worst_cold
 
 .PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins model-records clean
 
@@ -108,7 +108,7 @@ signoff: netlists rtl layout folded
 # Each crossing is its own target, so make -j4 crossings runs them at once.
 crossings: $(CROSSINGS:%=crossing-%)
 
-$(CROSSINGS:%=crossing-%): crossing-%: netlists rtl
+$(CROSSINGS:%=crossing-%): crossing-%: netlists rtl layout folded
 	@mkdir -p runs/crossings
 	@signoff sim benches/crossings.toml tune --corner $* --out build/crossings-$* \
 	  > runs/crossings/tune-$*.log 2>&1; \

@@ -2,6 +2,7 @@ TEKLO tune bench at Vtune = vcc/2
 
 .include $ROOT/spice/teklo.sp
 .include $ROOT/benches/teklo_fixture.sp
+.include $ROOT/benches/teklo_running.sp
 
 * tuning point
 .param vstart={vdd/2}
@@ -9,24 +10,28 @@ TEKLO tune bench at Vtune = vcc/2
 * charge of the 1 mV differential start, C_eq of the open end
 .param ceq=165f
 .param tkick=100p
-.param tstart=2n
+.param tstart=0.1n
 .param ikick={ceq*1m/tkick}
 
-* time step limit, chosen by the halving test in doc/design_notes.md
-.param tune_step=0.13p
+* time step limit: at the large swing of the fast corners the frequency reads up to 2%
+* low at 0.1 ps; it converges to first order in the step, and halving 0.01 ps moves it by
+* about 0.13% (signoff/teklo_step.toml, which reads band_low at 5 fs), so the decks read
+* the band's edges about 0.1 to 0.2% low
+.param tune_step=0.01p
 
 * settling checks: a chunk between checks, the window of each check, the latest start
 * of oscillation after the kick and the latest end
 * A check passes when the tank's half swing moved by under 0.3% since the last chunk.
 * A point is read only once the supply current has also moved by under 0.5% over each
-* of the last two chunks, because the bias overshoots and rings for about 10 ns after the enable,
-* and the pair's capacitance, and with it the frequency, follows the current while the
-* voltage-limited swing does not.
+* of the last two chunks, because the pair's capacitance, and with it the frequency,
+* follows the current while the voltage-limited swing does not.
 .param chunk=0.5n
 .param window=0.45n
 .param settle_band=3m
 .param current_band=5m
-.param tgrow=10n
+* a healthy tank passes 10 mV 0.27 to 0.35 ns after the first kick at ss_hot
+* (runs/2026-12-25-tune), so a dead one is called after 2 ns
+.param tgrow=2n
 .param tlimit=30n
 
 * supplies and reference
@@ -34,6 +39,7 @@ Vvcc vcc_src 0 {vdd}
 Xrail_vcc vcc_src vcc_rail bench_rail
 * meter of the macro's own vcc current, apart from the bench mirror's
 Vvcc_meter vcc_rail vcc 0
+* the logic supply, which holds bias_en high
 Vvddd vddd_src 0 {vddd}
 Xrail_vddd vddd_src vddd bench_rail
 Xiref iref vcc_src 0 bench_iref
@@ -42,22 +48,14 @@ Xiref iref vcc_src 0 bench_iref
 Vtune vtune_src 0 dc {vstart}
 Rtune vtune_src vtune 1k
 
-* running: pd low, reset released at 20 ps, clock idle
-* The sequencer sees no input event at the operating point, so the release
-* is what raises bias_en. The start waits for the bias to settle.
-Vpd pd_in 0 0
-Vrst rst_in 0 pwl(0 0 20p 0 70p {vddd})
-Vclk clk_in 0 0
-Xdrv_pd pd_in pd vddd 0 bench_driver
-Xdrv_rst rst_in rst_n vddd 0 bench_driver
-Xdrv_clk clk_in clk vddd 0 bench_driver
-
-Xdut vcc 0 vddd vtune iref outp outn clk rst_n pd ready timeout teklo
+* the macro running with its bias on from the operating point (benches/teklo_running.sp);
+* the sequencer's start is the wake bench's
+Xdut vcc 0 vddd vtune iref outp outn teklo_running
 Xmix_p outp 0 mixer_load
 Xmix_n outn 0 mixer_load
 
-* start charge every 0.5 ns from tstart until the tank passes 10 mV, because the
-* pair's bias ramps over about 5 ns and a single early kick decays before it has gain
+* start charge every 0.5 ns from tstart until the tank passes 10 mV, so that a tank
+* that a single kick leaves below the latch's level gets another
 * (a bench latch: lat charges while the tank exceeds 10 mV and gates the kicks off)
 * The pulse train is a behavioural source, because a pulse source's edges stay
 * breakpoints for the whole run, and at ss_cold and ff_cold the class-C pair's time

@@ -465,6 +465,11 @@ commit c238885.
      - The halving test is to be repeated on the single deck with the swing
        regulated.
      - Row tune_high_step_check in signoff/pending.
+   * - CR-11
+     - Extracted core read up to 2% low above a 0.01 ps step.
+     - serious
+     - Tune decks at 0.01 ps, bias on from the operating point; line 1.395 pH.
+     - Rows step_halving and band_low of signoff/teklo_step.toml; tune.
    * - LR-1
      - ss_hot at 0.40 V held swing with the bases near vccs: the pair's least
        collector-emitter voltage falls to 0.11 to 0.22 V.

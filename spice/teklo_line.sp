@@ -5,9 +5,10 @@
 * kit model (the kit has no line or inductor device), so its L and R are ideal elements.
 
 * section values
-* 1.36 pH per strip (2.72 pH loop) centres the band of the extracted core as read once the
-* bias has settled, between f_low at ff_hot and f_high at ss_hot
-.param lstrip=1.36p
+* 1.395 pH per strip (2.79 pH loop) centres the band of the extracted core, read at the
+* 0.01 ps step that the frequency needs, between f_low at fast transistors, 1.08 V and
+* 125 C and f_high at ss_hot
+.param lstrip=1.395p
 * Q of 20 at 60 GHz, so R follows L
 .param rstrip={2*3.14159265*60e9*lstrip/20}
 .param cstrip=2.2f

@@ -253,3 +253,82 @@ def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
         teklo_wave.simulate_tune(ROOT, tmp_path / "run", 2)
     print(failure.value)
     assert message in str(failure.value)
+
+
+def write_step_wave(path, frequency, amplitude=0.7, current=0.03, stop=3e-9, points_per_cycle=200):
+    """A halving-test waveform: time, output and supply current columns."""
+    import math
+    count = int(stop * frequency * points_per_cycle)
+    lines = ["time vd idd"]
+    for index in range(count + 1):
+        time = stop * index / count
+        lines.append(f"{time:.9e} {amplitude * math.sin(2 * math.pi * frequency * time):.9e} {-current:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_step_run_reads_its_window(tmp_path):
+    write_step_wave(tmp_path / "wave.txt", 58.2e9)
+    figures = teklo_wave.measure_step(tmp_path / "wave.txt")
+    print(figures)
+    assert figures["frequency"] == pytest.approx(58.2e9, rel=1e-4)
+    assert figures["amplitude"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["idd"] == pytest.approx(0.03, rel=1e-6)
+
+
+@pytest.mark.parametrize("stop, message", [
+    (2.5e-9, "before the window's end"),
+])
+def test_short_step_run_fails(tmp_path, stop, message):
+    write_step_wave(tmp_path / "wave.txt", 58.2e9, stop=stop)
+    with pytest.raises(teklo_wave.WaveformError, match=message):
+        teklo_wave.measure_step(tmp_path / "wave.txt")
+
+
+def test_slow_step_run_has_too_few_cycles(tmp_path):
+    write_step_wave(tmp_path / "wave.txt", 30e9)
+    with pytest.raises(teklo_wave.WaveformError, match="28 cycles from 2 to 3 ns, 40 are needed"):
+        teklo_wave.measure_step(tmp_path / "wave.txt")
+
+
+def figures_at(frequencies):
+    return {limit: {"frequency": f * 1e9} for limit, f in frequencies.items()}
+
+
+def test_halving_picks_the_coarsest_step_in_the_band():
+    # the figures of the 2-to-3 ns window at ff_hot on the extracted core (trap, 2026-12-25)
+    converged, move, moves = teklo_wave.halving(figures_at({40: 57.7145, 20: 58.0652, 10: 58.1729, 5: 58.19}))
+    print(moves)
+    assert converged == 10
+    assert move == pytest.approx(100 * (58.19 - 58.1729) / 58.1729)
+    assert [(coarse, fine) for coarse, fine, _ in moves] == [(40, 20), (20, 10), (10, 5)]
+
+
+def test_halving_that_never_settles_reports_the_finest_move():
+    converged, move, _ = teklo_wave.halving(figures_at({40: 57.7145, 20: 58.0652, 10: 58.1729}))
+    assert converged == 10
+    assert move == pytest.approx(100 * (58.1729 - 58.0652) / 58.0652)
+    assert move > teklo_wave.HALVING_BAND_PCT
+
+
+def test_limits_that_are_not_halvings_fail():
+    with pytest.raises(teklo_wave.WaveformError, match="not a halving"):
+        teklo_wave.halving(figures_at({40: 57.7, 10: 58.2}))
+
+
+def test_step_deck_carries_the_run_and_its_limit(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = teklo_wave.step_deck_text(ROOT, 5).splitlines()
+    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert [line for line in text if line.startswith(".param step_limit=")] == [".param step_limit=5f"]
+    assert any(line.startswith(".subckt teklo_running") for line in text), "the running macro was not inlined"
+    assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
+
+
+def test_halving_method_is_given_once(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    own = [line for line in teklo_wave.tune_deck_text(ROOT, "low").splitlines() if line.startswith("option method=")]
+    assert own == [], "the deck sets its own method, which a halving test could not replace"
+    text = teklo_wave.tune_deck_text(ROOT, "low", method="trap").splitlines()
+    assert [line for line in text if line.startswith("option method=")] == ["option method=trap"]

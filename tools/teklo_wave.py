@@ -17,6 +17,12 @@ TUNE_POINTS = ("low", "mid", "high")
 STEPS = {"low": "up", "high": "down"}
 TUNE_DECK = "benches/tune_{point}.sp"
 TUNE_WAVE = "tune_wave.txt"
+STEP_DECK = "benches/step.sp"
+STEP_WAVE = "step_wave.txt"
+STEP_LIMITS_FS = (40, 20, 10, 5)
+STEP_WINDOW_S = (2e-9, 3e-9)
+STEP_MIN_CYCLES = 40
+HALVING_BAND_PCT = 0.1
 DECK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
 MID_FIGURES = ("idd_ma", "iref_margin_v")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -365,19 +371,26 @@ def project_lines(root, path, depth=0):
     return lines
 
 
-def tune_deck_text(root, point, step=None, reltol=None, method=None):
-    """A tuning deck with the run's models and cells, and any halving-test change."""
-    deck = Path(root) / TUNE_DECK.format(point=point)
-    lines = project_lines(root, deck)
+def run_includes():
+    """The include lines of the run's models and cells, which signoff names."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise WaveformError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the run's models and cells")
-    text = [lines[0], f".include {header}", f".include {netlist}"]
+    return [f".include {header}", f".include {netlist}"]
+
+
+def tune_deck_text(root, point, step=None, reltol=None, method=None):
+    """A tuning deck with the run's models and cells, and any halving-test change."""
+    deck = Path(root) / TUNE_DECK.format(point=point)
+    lines = project_lines(root, deck)
+    text = [lines[0]] + run_includes()
     for line in lines[1:]:
         if step is not None and line.startswith(".param tune_step="):
             line = f".param tune_step={step}"
         if reltol is not None and line.strip().startswith("option reltol="):
+            continue
+        if method is not None and line.strip().startswith("option method="):
             continue
         text.append(line)
         if reltol is not None and line.strip() == ".control":
@@ -389,42 +402,147 @@ def tune_deck_text(root, point, step=None, reltol=None, method=None):
     return "\n".join(text) + "\n"
 
 
+def run_decks(root, jobs, decks):
+    """Run (name, folder, deck text) decks, at most jobs at once, each in its own folder.
+
+    A deck fails on a non-zero exit or on a log line that reports an error, a singular
+    matrix or a collapsed time step.
+    """
+    environment = dict(os.environ, ROOT=str(root))
+    waiting = list(decks)
+    running = {}
+    failures = []
+    while waiting or running:
+        while waiting and len(running) < jobs:
+            name, place, text = waiting.pop(0)
+            place.mkdir(parents=True, exist_ok=True)
+            (place / "run.sp").write_text(text)
+            log = open(place / "run.log", "w")
+            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment)
+            log.close()
+            running[process.pid] = (name, place, process)
+            print(f"started {name} in {place}", file=sys.stderr)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, place, process = running.pop(pid)
+        code = os.waitstatus_to_exitcode(status)
+        process.returncode = code
+        cpu = usage.ru_utime + usage.ru_stime
+        print(f"{name} exit {code}, {cpu / 60:.2f} CPU min", file=sys.stderr)
+        (place / "cpu.txt").write_text(f"{cpu:.1f}\n")
+        log = (place / "run.log").read_text(errors="replace")
+        errors = [line for line in log.splitlines()
+                  if line.lower().startswith(("error", "warning: singular")) or "timestep too small" in line.lower()]
+        if code != 0 or errors:
+            failures.append(f"{name}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
+    if failures:
+        raise WaveformError("\n".join(failures))
+
+
 def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
     """Run the tuning decks, at most jobs at once, each in its own folder."""
     step = os.environ.get("TEKLO_TUNE_STEP")
     reltol = os.environ.get("TEKLO_TUNE_RELTOL")
     method = os.environ.get("TEKLO_TUNE_METHOD")
-    environment = dict(os.environ, ROOT=str(root))
-    waiting = list(points)
-    running = {}
-    failures = []
-    while waiting or running:
-        while waiting and len(running) < jobs:
-            point = waiting.pop(0)
-            place = folder / point
-            place.mkdir(parents=True, exist_ok=True)
-            (place / "run.sp").write_text(tune_deck_text(root, point, step, reltol, method))
-            log = open(place / "run.log", "w")
-            process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=place, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment)
-            log.close()
-            running[process.pid] = (point, process)
-            print(f"started tune_{point} in {place}", file=sys.stderr)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        point, process = running.pop(pid)
-        code = os.waitstatus_to_exitcode(status)
-        process.returncode = code
-        cpu = usage.ru_utime + usage.ru_stime
-        print(f"tune_{point} exit {code}, {cpu / 60:.2f} CPU min", file=sys.stderr)
-        (folder / point / "cpu.txt").write_text(f"{cpu:.1f}\n")
-        log = (folder / point / "run.log").read_text(errors="replace")
-        errors = [line for line in log.splitlines() if line.lower().startswith(("error", "warning: singular"))]
-        if code != 0 or errors:
-            failures.append(f"tune_{point}: exit {code}" + "".join(f"\n  {line}" for line in errors[:5]))
-    if failures:
-        raise WaveformError("\n".join(failures))
+    decks = [(f"tune_{point}", folder / point, tune_deck_text(root, point, step, reltol, method)) for point in points]
+    run_decks(root, jobs, decks)
+
+
+def step_deck_text(root, limit_fs):
+    """The halving-test deck at one time step limit, with the run's models and cells."""
+    deck = Path(root) / STEP_DECK
+    lines = project_lines(root, deck)
+    text = [lines[0]] + run_includes()
+    changed = 0
+    for line in lines[1:]:
+        if line.startswith(".param step_limit="):
+            line = f".param step_limit={limit_fs}f"
+            changed += 1
+        text.append(line)
+    if changed != 1:
+        raise WaveformError(f"{deck}: {changed} '.param step_limit=' lines, one is needed")
+    return "\n".join(text) + "\n"
+
+
+def simulate_step(root, folder, jobs, limits=STEP_LIMITS_FS):
+    """Run the halving-test deck at every step limit, at most jobs at once, each in its own folder."""
+    decks = [(f"step run at {limit} fs", folder / f"{limit}fs", step_deck_text(root, limit)) for limit in limits]
+    run_decks(root, jobs, decks)
+
+
+def measure_step(path):
+    """Frequency, amplitude and supply current of a halving-test run over its reading window."""
+    names, columns = read_waveform(path)
+    if len(columns) != 3:
+        raise WaveformError(f"{path}: {len(columns)} columns, expected time, output and supply current")
+    time, output, current = columns
+    begin, end = STEP_WINDOW_S
+    if time[-1] < end:
+        raise WaveformError(f"{path}: the run ends at {time[-1] * 1e9:.4f} ns, before the window's end")
+    cycles = [cycle for cycle in cycles_of(time, output, start=begin) if cycle[1] <= end]
+    if len(cycles) < STEP_MIN_CYCLES:
+        raise WaveformError(f"{path}: {len(cycles)} cycles from {begin * 1e9:g} to {end * 1e9:g} ns,"
+                            f" {STEP_MIN_CYCLES} are needed")
+    first, last = cycles[0][0], cycles[-1][1]
+    frequency = len(cycles) / (last - first)
+    amplitude = half_swing(time, output, first, last, refine=True)
+    for cycle_begin, _, cycle_amplitude in cycles:
+        if abs(cycle_amplitude - amplitude) > SETTLE_BAND * amplitude:
+            raise WaveformError(f"{path}: not settled, the cycle at {cycle_begin * 1e9:.4f} ns has"
+                                f" {cycle_amplitude * 1e3:.1f} mV against {amplitude * 1e3:.1f} mV")
+    # mean supply current over the cycles, by the trapezoidal rule
+    lo, hi = bisect.bisect_left(time, first), bisect.bisect_right(time, last)
+    charge = sum(0.5 * (current[i] + current[i + 1]) * (time[i + 1] - time[i]) for i in range(lo, hi - 1))
+    idd = abs(charge / (time[hi - 1] - time[lo]))
+    return {"frequency": frequency, "amplitude": amplitude, "idd": idd}
+
+
+def halving(points):
+    """The coarsest limit whose halving moves the frequency by under the band, and that move.
+
+    points maps a step limit in fs to its figures. Where no halving stays in the band, the
+    finest limit is returned with the finest pair's move, so the halving row fails and the
+    frequency is read where it has moved least.
+    """
+    limits = sorted(points, reverse=True)
+    moves = []
+    for coarse, fine in zip(limits, limits[1:]):
+        if fine * 2 != coarse:
+            raise WaveformError(f"step limits {coarse} and {fine} fs are not a halving")
+        f_coarse, f_fine = points[coarse]["frequency"], points[fine]["frequency"]
+        moves.append((coarse, fine, 100.0 * abs(f_fine - f_coarse) / f_coarse))
+    if not moves:
+        raise WaveformError("a halving test needs two step limits or more")
+    for coarse, fine, move in moves:
+        if move < HALVING_BAND_PCT:
+            return coarse, move, moves
+    coarse, fine, move = moves[-1]
+    return fine, move, moves
+
+
+def run_step(folder, limits=STEP_LIMITS_FS):
+    errors = []
+    points = {}
+    for limit in limits:
+        wave = folder / f"{limit}fs" / STEP_WAVE
+        print(f"measuring {wave}", file=sys.stderr)
+        try:
+            points[limit] = measure_step(wave)
+        except WaveformError as error:
+            errors.append(str(error))
+    if errors:
+        raise WaveformError("\n".join(errors))
+    converged, move, moves = halving(points)
+    lines = [f"f_{limit}fs_ghz = {points[limit]['frequency'] * 1e-9:.4f}" for limit in limits]
+    lines += [f"amp_{limit}fs_mv = {points[limit]['amplitude'] * 1e3:.2f}" for limit in limits]
+    lines += [f"idd_{limit}fs_ma = {points[limit]['idd'] * 1e3:.3f}" for limit in limits]
+    lines += [f"halving_{coarse}_{fine}fs_pct = {pct:.4f}" for coarse, fine, pct in moves]
+    lines.append(f"step_fs = {converged}")
+    lines.append(f"halving_pct = {move:.4f}")
+    lines.append(f"f_low_ghz = {points[converged]['frequency'] * 1e-9:.4f}")
+    return lines
 
 
 def run_wake(folder):
@@ -435,25 +553,33 @@ def run_wake(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Frequency, amplitude and wake-up time from TEKLO bench waveforms.")
-    parser.add_argument("bench", choices=("tune", "wake"))
+    parser.add_argument("bench", choices=("tune", "wake", "step"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--run", action="store_true", help="run the tuning decks before measuring them")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("TEKLO_TUNE_JOBS", "3")),
-                        help="tuning decks run at once (default $TEKLO_TUNE_JOBS or 3)")
+                        help="tuning or step decks run at once (default $TEKLO_TUNE_JOBS or 3)")
     parser.add_argument("--points", default=",".join(TUNE_POINTS),
                         help="tuning decks to run, for a halving test (default low,mid,high)")
     arguments = parser.parse_args(argv)
 
     try:
         folder = signoff_dir(arguments.dir)
-        if arguments.run:
-            if arguments.bench != "tune":
-                raise WaveformError("--run applies to the tune bench only")
+        root = Path(__file__).resolve().parent.parent
+        if arguments.run and arguments.bench == "tune":
             points = arguments.points.split(",")
             if not points or not set(points) <= set(TUNE_POINTS):
                 raise WaveformError(f"--points takes some of {', '.join(TUNE_POINTS)}")
-            simulate_tune(Path(__file__).resolve().parent.parent, folder, max(1, arguments.jobs), points)
-        lines = run_tune(folder) if arguments.bench == "tune" else run_wake(folder)
+            simulate_tune(root, folder, max(1, arguments.jobs), points)
+        elif arguments.run and arguments.bench == "step":
+            simulate_step(root, folder, max(1, arguments.jobs))
+        elif arguments.run:
+            raise WaveformError("--run applies to the tune and step benches only")
+        if arguments.bench == "tune":
+            lines = run_tune(folder)
+        elif arguments.bench == "step":
+            lines = run_step(folder)
+        else:
+            lines = run_wake(folder)
     except WaveformError as error:
         print(f"teklo_wave: {error}", file=sys.stderr)
         return 1

@@ -96,7 +96,7 @@ pd high or rst_n low clears bias_en, ready, timeout and the sequencer's counter 
 | teklo_follower | xschem/teklo_follower.sch | Two npn13G2 followers (Nx=8), AC-coupled, fed from vccs, with opposite-phase driven nMOS pull-downs |
 | teklo_detector | xschem/teklo_detector.sch | Two npn13G2 on a common 38 fF cap_cmim hold node with a bleed sink, emptied while off is high, and a replica reference |
 | teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator with a 32 mV resistor offset and an output inverter |
-| teklo_line | spice/teklo_line.sp | RLRC ladder (2.58 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
+| teklo_line | spice/teklo_line.sp | RLRC ladder (2.79 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
 | teklo_core, teklo | spice/teklo_core.sp, spice/teklo.sp | Line, varactors and pair, then the whole macro |
 | teklo_seqio | spice/teklo_seqio.sp | The sequencer in ngspice through d_cosim (Icarus), with a kit standard cell on each crossing |
 | teklo_seq | rtl/teklo_seq.sv | Sequencer, taken through the kit's stock OpenROAD flow by tools/teklo_flow.py (flow/) |
@@ -122,7 +122,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make crossings` | The tune bench at the crossing corners of benches/crossings.toml, logged under runs/crossings/ (outside CI) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs one deck per Vtune point at once (benches/tune_low.sp, tune_mid.sp and tune_high.sp), each from its own operating point, reads each point once the tank has settled, then steps Vtune (0 to vcc and vcc to 0) and prints the amplitude's overshoot and settling.
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs one deck per Vtune point at once (benches/tune_low.sp, tune_mid.sp and tune_high.sp), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), reads each point once the tank has settled, then steps Vtune (0 to vcc and vcc to 0) and prints the amplitude's overshoot and settling. Its step limit is 0.01 ps: at the large swing of the fast corners the frequency of the extracted core reads up to 2% low at a 0.1 ps step. signoff/teklo_step.toml holds the halving test, the frequency at Vtune = 0 at step limits of 40 to 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at 5 fs: the frequency converges only to first order, so the tune decks read the band's edges about 0.1 to 0.2% low (step_halving, open).
 
 ## Layout
 

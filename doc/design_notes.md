@@ -226,6 +226,8 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
 
+**Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 40, 20, 10 and 5 fs on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): the frequency converges only to first order, each halving moving it by about half the last move (0.46, 0.22 and 0.13%), and trap did no better with the line at 1.395 pH (0.48 and 0.19% from 40 to 10 fs there, 0.61 and 0.28% at ff_hot) at about 60% more CPU a step, so the decks keep gear. The 0.1% rule would need 2.5 fs, about 45 CPU minutes a run, so step_halving stays open, band_low is read at 5 fs, and the tune decks run at 10 fs, which reads the band's edges about 0.1 to 0.2% low. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed, and the tune decks now run at 10 fs. To pay for it they start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
+
 ## Planted faults
 
 Two circuit slips stand in signoff/teklo.toml as `[[fault]]` entries, the second of them twice (against gneg_low and against the model's amplitude), beside the sequencer's seq_ready_on_timeout. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
