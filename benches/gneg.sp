@@ -61,6 +61,11 @@ Id db da dc 0 ac 1
 
 .control
 set num_threads=1
+* 1 TOhm from every node to ground, as in the tune decks: at ss_hot the operating point of
+* a Vtune point after the first failed with singular nodes between the series pieces of
+* the drawn bias's rppd divider and at its dummy npn13G2 (gneg at ss_hot in
+* runs/2026-12-25-ci)
+option rshunt=1e12
 option numdgt=8
 op
 let vtop = v(vcc_src)

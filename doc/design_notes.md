@@ -201,7 +201,7 @@ The wake bench at tt reads ready = 1 and wakeup_ns = 5.253 (build/cmp/wake-tt), 
 
 **The sequencer image again.** Because the Icarus image runs once an ngspice process, three decks cannot share a process, and because the locked rows read tune.f_low_ghz and amp_min_mv over all three points, they cannot be three benches either (benches share no results). The tune bench is therefore a command, `python3 tools/teklo_wave.py tune --run`, which writes each deck with the run's $SIGNOFF_HEADER and $SIGNOFF_NETLIST, expands $ROOT in the project's own includes as signoff does (ngspice expands it in an include path but not in the d_cosim image name), runs the three decks at once and reads them. signoff starts each bench at each corner as one job from its pool, in the order of the configuration, and gives a job no core count, so a tune job takes three cores while it runs (TEKLO_TUNE_JOBS=1 runs the decks one after another). That keeps the longest tune process near 9 CPU minutes, against 16 minutes for the three in a row at tt and 19 at ss_cold, so the last jobs of a CI run end together.
 
-**Halving test of the tune decks.** At tt, tightening reltol from 1e-4 to 3e-5 moved f_low, f_mid and f_high by 0.023%, 0.057% and 0.228%, and cutting the step limit from 0.13 ps to 0.045 ps (half the mean step that gear takes in oscillation) moved them by 0.070%, 0.054% and 0.205%. Every amplitude moved by under 0.3% (runs/2026-12-23-tune, runs a to c). The low and mid decks keep reltol=1e-4 and the 0.13 ps limit. The tank settles at the first point in 3.5 to 7 ns after the start pulse, so the settling checks, not a fixed time, end each reading.
+**Halving test of the tune decks.** At tt, tightening reltol from 1e-4 to 3e-5 moved f_low, f_mid and f_high by 0.023%, 0.057% and 0.228%, and cutting the step limit from 0.13 ps to 0.045 ps (half the mean step that gear takes in oscillation) moved them by 0.070%, 0.054% and 0.205%. Every amplitude moved by under 0.3% (runs/2026-12-23-tune, runs a to c). The low and mid decks then kept reltol=1e-4 and the 0.13 ps limit (they now run at 0.01 ps, "Band read low at the coarse time step" below). The tank settles at the first point in 3.5 to 7 ns after the start pulse, so the settling checks, not a fixed time, end each reading.
 
 **Tolerance changes between stop and resume do nothing.** An `option reltol` given between a `stop` and a `resume` left the step count of a scratch oscillator deck unchanged (242 steps for 4 ns whether reltol went from 1e-3 to 1e-6 at 2 ns or stayed at 1e-3, against 537 with 1e-6 from the start), so a loose start-up with a tight reading window is not possible in one transient. An `alter` of a DC source between stop and resume does act, and the decks use it for the Vtune step.
 
@@ -227,6 +227,8 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 **Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
 
 **Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 40, 20, 10 and 5 fs on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): the frequency converges only to first order, each halving moving it by about half the last move (0.46, 0.22 and 0.13%), and trap did no better with the line at 1.395 pH (0.48 and 0.19% from 40 to 10 fs there, 0.61 and 0.28% at ff_hot) at about 60% more CPU a step, so the decks keep gear. The 0.1% rule would need 2.5 fs, about 45 CPU minutes a run, so step_halving stays open, band_low is read at 5 fs, and the tune decks run at 10 fs, which reads the band's edges about 0.1 to 0.2% low. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed, and the tune decks now run at 10 fs. To pay for it they start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
+
+**Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci).
 
 ## Planted faults
 
@@ -343,7 +345,7 @@ The tune bench on the same scratch configuration and the same first layouts at t
 
 ## Open failures
 
-**f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz, and method=trap reads 65.849 GHz at the 0.13 ps limit and 65.959 GHz at 0.065 ps (runs f and g). The strip swings 0.53 V a side there with the fixed bias, and the varactors, which then pass through their abrupt C-V step in every cycle, are suspected to need the finer steps, but this is not confirmed. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit.
+**f_high does not converge with the tolerance.** At Vtune = vcc the tune_high deck reads 65.870, 66.020 and 66.162 GHz at reltol 1e-4, 3e-5 and 1e-5, about 0.2% for each factor of three, and at reltol=3e-6 the transient aborts at 1.3 fs with "Timestep too small" on node vtune (runs/2026-12-23-tune, runs a, b, d and e). A step limit of 0.045 ps at reltol=1e-4 reads 66.005 GHz, and method=trap reads 65.849 GHz at the 0.13 ps limit and 65.959 GHz at 0.065 ps (runs f and g). The strip swings 0.53 V a side there with the fixed bias, and the varactors, which then pass through their abrupt C-V step in every cycle, are suspected to need the finer steps, but this is not confirmed. Every refinement raises f_high, so the committed deck (reltol=1e-4) reads the low side and band_high is judged pessimistically. The high deck does not meet the 0.1% halving rule. The smaller swing that the amplitude loop will hold may change this, so the test is to be repeated on that circuit. The decks now run at 0.01 ps (section Benches, "Band read low at the coarse time step"), where the step was not halved at Vtune = vcc.
 
 
 **Mid point at ss_cold read during a slow drift.** In the CI of runs/2026-12-24-ci2 the tune bench's mid deck at ss_cold read 61.03 GHz at 18.71 mA at 14.5 ns after the enable, where the same deck on the same core had read 60.46 GHz at 20.13 mA in runs/2026-12-24-ci, and model_match at ss_cold moved from 0.68% to 1.60% with it. The other four corners and the low and high decks at ss_cold read within 0.02%. A copy of that deck kept running past its reading (build/cold-mid, 2026-12-24, the run's own header and netlist, stopped by hand at 24 ns, so it wrote no waveform and gave no frequency after the reading) shows the supply current rising to 20.6 mA at 9 ns, at the bias's overshoot after the enable, then falling by 0.8 to 1.4% every 0.5 ns to 18.72 mA at 14 ns, and steady at 18.70 to 18.73 mA from 14.5 to 24 ns, with the tank's peak at 1.3163 V at 14.5 ns and 1.3162 V at 24 ns. The deck's check asks that the swing moved by under 0.3% and the supply current by under 0.5% over each of the last two chunks of 0.5 ns, and near the top of that overshoot two chunks can pass it, so the earlier run read the point about 4 ns too soon. The figures of runs/2026-12-24-ci2 are the settled ones, and model_match at ss_cold stands at 1.60%. Still to do: a check that cannot pass at a turning point (the same trend over three or more chunks, or a least time after the bias's settling), in the single tune deck too, before the halving test of the regulated swing.
