@@ -50,7 +50,7 @@ The macro's datasheet is [doc/datasheet.md](doc/datasheet.md). The tables below 
 The sequencer's rows, at tt alone: seq_bench, failures 0, seq_reset, unknowns 0, seq_routed, violations 0, seq_slack_slow (ns) 1.66, seq_slack_fast (ns) 2.49. Figures from the CI run in runs/2026-12-24-ci2; a blank is a row not judged at that corner.
 <!-- results end -->
 
-Every figure comes from the extracted varactor array, pair and bias, simulated with the stripline's ladder and the schematics of the follower, detector and comparator, except model_match and model_amplitude, which come from the real-number model against those transistors. Frequencies, amplitudes, peaks and currents are read from transients, the start-up ratios from AC analysis, and the phase noise is an estimate by Leeson's formula. Seven rows are outside their limits: gneg_low and gneg_sweep at ss_hot, active_current, collector_peak and varactor_peak with the amplitude loop open, model_match, and the stretch row loop_overshoot at ss_hot. Each of the first six stands in signoff/pending with its reason; a stretch row is reported and gates nothing.
+The tables above come from runs/2026-12-24-ci2, with the line at 1.36 pH and the tune decks at a 0.13 ps step, which read the transient frequencies of the fast corners up to 2% low. The line is now 1.395 pH and the tune decks run at 0.01 ps with the bias on from the operating point: f_low reads 56.98 GHz at tt and 57.26 GHz at ff_hot, f_high 63.34 GHz at ss_hot, and the supply current at tt 22.14 mA (runs/2026-12-25-ci and runs/2026-12-25-tune). The CI of that design stopped the tune bench at its time-out at four corners, so the tables are to be remade from a complete CI run. Every figure comes from the extracted varactor array, pair and bias, simulated with the stripline's ladder and the schematics of the follower, detector and comparator, except model_match and model_amplitude, which come from the real-number model against those transistors. Frequencies, amplitudes, peaks and currents are read from transients, the start-up ratios from AC analysis, and the phase noise is an estimate by Leeson's formula. In the tables, seven rows are outside their limits: gneg_low and gneg_sweep at ss_hot, active_current, collector_peak and varactor_peak with the amplitude loop open, model_match, and the stretch row loop_overshoot at ss_hot. active_current is met at the 0.01 ps step (22.14 mA at tt) and has left signoff/pending; the others stand there with their reasons, and step_halving of signoff/teklo_step.toml with them; a stretch row is reported and gates nothing.
 
 ### Tuning curve
 
@@ -144,8 +144,8 @@ The core is 10632.9 um2 in all, three quarters of it the bias, which is one 390 
 
 ## CI time
 
-The last CI run, runs/2026-12-24-ci2 (commit 3bcece5, with the comparator's trip row and the outputs bench), passed with exit status 0 in 4451 s (74.2 minutes) on eight cores and 438 CPU minutes with nothing else running on the machine: the specification 2961 s and the planted faults 1422 s, as signoff printed. The CI run of runs/2026-12-24-ci (commit 26ac317) took 3558 s (59.3 minutes) on eight cores and 355 CPU minutes, which .ci/run prints at its end, with nothing else running on the machine. A second run, on commit 357a195 (documents, run record and tests changed), passed with the same figures in 3799 s and 367 CPU minutes (same folder). The run before them, on commit 2d1de80, took 3890 s and 386 CPU minutes and failed on the planted faults (doc/design_notes.md, "Fault builds broke each other's drawing"); its record was not kept. All three are over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). The specification check took 2416 s of the 3558 and the planted faults 1081 s, as signoff printed. Each tune command runs its three decks at once while signoff counts one job, each wake run must reach ready (38 to 49 ns after the enable) before it stops, and two of the four faults rebuild the core and rerun the gneg and model benches at five corners, so these set the cost. Earlier CI times are in runs/2026-12-23-ci-core (31.6 minutes with the machine to itself, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
+The CI of commit 75048a6 (runs/2026-12-25-ci), the first with the tune decks at 0.01 ps, failed: signoff stopped the tune command at its 60 minute time-out at four corners and the gneg bench at ss_hot lost an operating point; both are mended (longer time-outs, rshunt in gneg) and not yet run through CI. The last complete CI run, runs/2026-12-24-ci2 (commit 3bcece5, with the comparator's trip row and the outputs bench), passed with exit status 0 in 4451 s (74.2 minutes) on eight cores and 438 CPU minutes with nothing else running on the machine: the specification 2961 s and the planted faults 1422 s, as signoff printed. The CI run of runs/2026-12-24-ci (commit 26ac317) took 3558 s (59.3 minutes) on eight cores and 355 CPU minutes, which .ci/run prints at its end, with nothing else running on the machine. A second run, on commit 357a195 (documents, run record and tests changed), passed with the same figures in 3799 s and 367 CPU minutes (same folder). The run before them, on commit 2d1de80, took 3890 s and 386 CPU minutes and failed on the planted faults (doc/design_notes.md, "Fault builds broke each other's drawing"); its record was not kept. All three are over the budget of 30 minutes on eight cores and 180 CPU minutes, and the miss stands in signoff/pending (ci_time). The specification check took 2416 s of the 3558 and the planted faults 1081 s, as signoff printed. Each tune command runs its three decks at once while signoff counts one job, each wake run must reach ready (38 to 49 ns after the enable) before it stops, and two of the four faults rebuild the core and rerun the gneg and model benches at five corners, so these set the cost. Earlier CI times are in runs/2026-12-23-ci-core (31.6 minutes with the machine to itself, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
 
 ## Open items
 
-Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, the supply current at tt exceeds 25 mA (25.63 mA), and the start-up ratio at ss_hot is 1.83 against 2. The pair is to get a current-controlled tail for that loop. A design of it, on branch dev-loop of this repository, holds 0.189 V a side at ff_cold without squegging and reaches a start-up ratio of 1.876 at ss_hot on the schematics, but a 1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V at ff_cold, and the ramp at the specified slew, which held it at 1.547 V, is not yet in the tune bench (attempts 8 to 14 in doc/design_notes.md). Its pair and bias are drawn on branch dev-layout, and pass LVS once the schematics' 0.4 um rppd take the kit's 0.5 um least length. A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line went back to the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The comparator has since been merged, with the block decks of the model bench starting every npn13G2 at ambient temperature, which removed the model bench's failure. The tune deck is not merged. The model reads mid-tune frequency 0.91 to 1.60% low over the corners (1.46% at tt, runs/2026-12-24-ci2) against the 1% limit and 0.3% design target of model_match, after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
+Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, and the start-up ratio at ss_hot is 1.86 against 2. The pair is to get a current-controlled tail for that loop. A design of it, on branch dev-loop of this repository, holds 0.189 V a side at ff_cold without squegging and reaches a start-up ratio of 1.876 at ss_hot on the schematics, but a 1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V at ff_cold, and the ramp at the specified slew, which held it at 1.547 V, is not yet in the tune bench (attempts 8 to 14 in doc/design_notes.md). Its pair and bias are drawn on branch dev-layout, and pass LVS once the schematics' 0.4 um rppd take the kit's 0.5 um least length. A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line went back to the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The comparator has since been merged, with the block decks of the model bench starting every npn13G2 at ambient temperature, which removed the model bench's failure. The tune deck is not merged. The model's mid-tune frequency is off by 1.11 to 4.40% over the corners against the transistors read at 0.01 ps (3.25% at tt, runs/2026-12-25-ci), against the 1% limit and 0.3% design target of model_match, after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
