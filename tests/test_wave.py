@@ -42,6 +42,25 @@ def stage(folder, mapping):
         shutil.copy(CASES / case, folder / target)
 
 
+CELLS = """* cells of a test run
+.subckt teklo_pair ta tb vbp off vss
+XQA1 ta ba e vss npn13G2 Nx=8
+XQB1 tb bb e vss npn13G2 Nx=8
+.ends
+.subckt teklo_bias vcc vss iref en det ref vbp vbn vccs off
+X444 vss vss vss vss npn13g2 nx=1
+.ends
+"""
+
+
+def run_cells(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return cells
+
+
 def test_sine_of_known_frequency():
     frequency, amplitude = teklo_wave.measure_tune(CASES / "sine_60ghz.txt")
     print(f"sine: {frequency / 1e9:.6f} GHz, {amplitude * 1e3:.3f} mV")
@@ -216,13 +235,12 @@ def test_no_run_folder_fails(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_tune_deck_carries_the_run_and_the_halving_change(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+def test_tune_deck_carries_the_run_and_the_halving_change(tmp_path, monkeypatch):
+    cells = run_cells(tmp_path, monkeypatch)
     text = teklo_wave.tune_deck_text(ROOT, "high", step="0.065p", reltol="1e-5").splitlines()
     print("\n".join(text[:3]))
     assert text[0].startswith("TEKLO tune bench")
-    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert text[1:3] == [".include /run/header.spice", f".include {cells}"]
     assert ".param tune_step=0.065p" in text
     assert text[text.index(".control") + 1] == "option reltol=1e-5"
     assert [line for line in text if line.startswith("option reltol")] == ["option reltol=1e-5"]
@@ -247,8 +265,7 @@ def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
     stub.write_text(f"#!/bin/sh\nif [ \"$(basename \"$PWD\")\" = {message.split(':')[0][5:]} ]; then {script}; fi\n")
     stub.chmod(0o755)
     monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    run_cells(tmp_path, monkeypatch)
     with pytest.raises(teklo_wave.WaveformError) as failure:
         teklo_wave.simulate_tune(ROOT, tmp_path / "run", 2)
     print(failure.value)
@@ -315,20 +332,35 @@ def test_limits_that_are_not_halvings_fail():
         teklo_wave.halving(figures_at({40: 57.7, 10: 58.2}))
 
 
-def test_step_deck_carries_the_run_and_its_limit(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+def test_step_deck_carries_the_run_and_its_limit(tmp_path, monkeypatch):
+    cells = run_cells(tmp_path, monkeypatch)
     text = teklo_wave.step_deck_text(ROOT, 5).splitlines()
-    assert text[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert text[1:3] == [".include /run/header.spice", f".include {cells}"]
     assert [line for line in text if line.startswith(".param step_limit=")] == [".param step_limit=5f"]
     assert any(line.startswith(".subckt teklo_running") for line in text), "the running macro was not inlined"
     assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
 
 
-def test_halving_method_is_given_once(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+def test_halving_method_is_given_once(tmp_path, monkeypatch):
+    run_cells(tmp_path, monkeypatch)
     own = [line for line in teklo_wave.tune_deck_text(ROOT, "low").splitlines() if line.startswith("option method=")]
     assert own == [], "the deck sets its own method, which a halving test could not replace"
     text = teklo_wave.tune_deck_text(ROOT, "low", method="trap").splitlines()
     assert [line for line in text if line.startswith("option method=")] == ["option method=trap"]
+
+
+def test_decks_hold_every_npn_thermal_node_at_ambient(tmp_path, monkeypatch):
+    run_cells(tmp_path, monkeypatch)
+    for text in (teklo_wave.tune_deck_text(ROOT, "mid"), teklo_wave.step_deck_text(ROOT, 10)):
+        lines = text.splitlines()
+        nodes = [line for line in lines if line.startswith(".nodeset")]
+        assert nodes == [".nodeset v(xdut.xcore.xpair.xqa1.t)=0", ".nodeset v(xdut.xcore.xpair.xqb1.t)=0",
+                         ".nodeset v(xdut.xbias.x444.t)=0"]
+        assert lines.index(nodes[-1]) < lines.index(".control")
+
+
+def test_deck_without_a_readable_netlist_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/no-such-cells.spice")
+    with pytest.raises(teklo_wave.WaveformError, match="no-such-cells.spice: cannot be read"):
+        teklo_wave.tune_deck_text(ROOT, "mid")

@@ -380,6 +380,61 @@ def run_includes():
     return [f".include {header}", f".include {netlist}"]
 
 
+def instances(lines):
+    """Subcircuit instances as (name, cell) pairs: those of each subcircuit, and the top level's under None."""
+    found = {None: []}
+    inside = None
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith(("*", "+")):
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            inside = words[1]
+            found.setdefault(inside, [])
+        elif words[0] == ".ends":
+            inside = None
+        elif words[0].startswith("x"):
+            cells = [word for word in words[1:] if "=" not in word]
+            if cells:
+                found.setdefault(inside, []).append((words[0], cells[-1]))
+    return found
+
+
+def ambient_start(text):
+    """The deck's lines with every npn13G2's thermal node held at ambient while the op starts.
+
+    With the bias on at the operating point, ngspice opens each junction at its critical
+    voltage and the bias's dummy npn13G2 (all pins on vss) runs its temperature to NaN;
+    at ss_hot a second NaN reached the matrix of the low deck's operating point and was
+    reported as a singular matrix at the dummy's base (runs/2026-12-25-ci). The nodeset
+    is released before the op converges, so the operating point is unchanged.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        cells = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise WaveformError(f"{netlist}: cannot be read ({error})") from None
+    found = instances(cells)
+    found.update(instances(text))  # the deck's own subcircuits and its top level
+    nodes = []
+
+    def walk(cell, path, depth):
+        if depth > 12:
+            raise WaveformError(f"subcircuits nest too deep at {path}")
+        for name, child in found.get(cell, []):
+            where = f"{path}.{name}" if path else name
+            if child == "npn13g2":
+                nodes.append(f".nodeset v({where}.t)=0")
+            elif child in found:
+                walk(child, where, depth + 1)
+
+    walk(None, "", 0)
+    if ".control" not in text:
+        raise WaveformError("a deck without its control section")
+    index = text.index(".control")
+    return text[:index] + nodes + text[index:]
+
+
 def tune_deck_text(root, point, step=None, reltol=None, method=None):
     """A tuning deck with the run's models and cells, and any halving-test change."""
     deck = Path(root) / TUNE_DECK.format(point=point)
@@ -399,7 +454,7 @@ def tune_deck_text(root, point, step=None, reltol=None, method=None):
             text.append(f"option method={method}")
     if step is not None and f".param tune_step={step}" not in text:
         raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
-    return "\n".join(text) + "\n"
+    return "\n".join(ambient_start(text)) + "\n"
 
 
 def run_decks(root, jobs, decks):
@@ -463,7 +518,7 @@ def step_deck_text(root, limit_fs):
         text.append(line)
     if changed != 1:
         raise WaveformError(f"{deck}: {changed} '.param step_limit=' lines, one is needed")
-    return "\n".join(text) + "\n"
+    return "\n".join(ambient_start(text)) + "\n"
 
 
 def simulate_step(root, folder, jobs, limits=STEP_LIMITS_FS):

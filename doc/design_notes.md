@@ -228,7 +228,7 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 40, 20, 10 and 5 fs on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): the frequency converges only to first order, each halving moving it by about half the last move (0.46, 0.22 and 0.13%), and trap did no better with the line at 1.395 pH (0.48 and 0.19% from 40 to 10 fs there, 0.61 and 0.28% at ff_hot) at about 60% more CPU a step, so the decks keep gear. The 0.1% rule would need 2.5 fs, about 45 CPU minutes a run, so step_halving stays open, band_low is read at 5 fs, and the tune decks run at 10 fs, which reads the band's edges about 0.1 to 0.2% low. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed, and the tune decks now run at 10 fs. To pay for it they start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
 
-**Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci).
+**Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci). The `signoff sim` of tune at ss_hot then had its low deck refused for "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" in the gmin stepping of its operating point, the dummy's thermal NaN again, now that the bias is on there. The tune and step decks now get a .nodeset of every npn13G2's thermal node at ambient, written from the run's netlist by tools/teklo_wave.py, as the model bench's block decks do: an operating-point copy of that low deck prints the warning without them and none with them, at the same operating point (7.5123308e-02 V on the pair's emitter, 2026-12-25). No tune deck has run through with them yet.
 
 ## Planted faults
 

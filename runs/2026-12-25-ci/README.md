@@ -6,4 +6,16 @@
 - gneg at ss_hot lost the operating point of its second Vtune point (singular nodes at the bias's dummy npn13G2 and in the drawn bias's rppd divider, then "Transient op failed"), so gneg_low, gneg_high and gneg_sweep had no value there. At the other corners ratio_low read 3.32462 (tt), 3.32049 (ss_cold), 5.01917 (ff_cold) and 2.50096 (ff_hot).
 - model_match read 3.2469, 1.1113, 3.0178, 4.3957 and 2.916% at tt, ss_hot, ss_cold, ff_cold and ff_hot against the transistors' mid point at 0.01 ps; model_amplitude, wakeup, function, pd_current, active_current (22.1423 mA at tt), comparator_trip, no_false_ready and the sequencer's rows were met.
 
-table.md and values.csv are copied unchanged from build/signoff/teklo/spec/ of that run. Commit 5e7ed2a mends both failures: the tune bench has a 120 minute time-out (the model and step benches 90), and gneg sets rshunt=1e12, with which `signoff sim signoff/teklo.toml gneg --corner ss_hot` ran all its points (ratio_low 1.85916, ratio_high 3.01892, ratio_sweep_min 1.85916). The CI's planted faults and the other configurations were still running when this record was written.
+table.md and values.csv are copied unchanged from build/signoff/teklo/spec/ of that run. Commit 5e7ed2a mends both failures: the tune bench has a 120 minute time-out (the model and step benches 90), and gneg sets rshunt=1e12, with which `signoff sim signoff/teklo.toml gneg --corner ss_hot` ran all its points (ratio_low 1.85916, ratio_high 3.01892, ratio_sweep_min 1.85916). The planted faults then took 2915 s: 3 of 4 passed, and cross_coupler_own_base stood open as its pending row says (its row gneg_low is open), so the faults check was OPEN and teklo's verdict SIGNOFF FAIL for the spec errors above. teklo_bias gave SIGNOFF OPEN (vbp_headroom 0.110631 V at ss_cold, pending) and teklo_pair SIGNOFF PASS. signoff/teklo_step.toml started at about 14:58 and was still running when this record was written.
+
+## Tune at the four other corners
+
+`signoff sim signoff/teklo.toml tune --corner CORNER` on commit 5e7ed2a (the decks of the CI run with the 120 minute time-out), run beside the CI. The figures are those that the tune command printed:
+
+| Corner | f_low (GHz) | f_mid (GHz) | f_high (GHz) | amp_min (mV) | idd at vcc/2 (mA) | strip peak (V) | vce peak (V) | step settling (ns) | CPU, low/mid/high (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 56.4114 | 61.1243 | 64.3112 | 474.37 | 16.4775 | 1.7906 | 1.6497 | 0.765 | 28.6 / 19.5 / 32.9 |
+| ff_cold | 57.1169 | 61.4016 | 67.0316 | 770.95 | 28.8376 | 2.2463 | 2.0732 | 1.052 | 36.0 / 17.0 / 33.5 |
+| ff_hot | 57.2558 | 60.7678 | 66.5613 | 727.78 | 30.0478 | 2.1623 | 1.9817 | 1.205 | 34.0 / 17.4 / 37.8 |
+
+At ss_hot the command refused the low deck, whose operating point printed "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" during gmin stepping; the high and mid decks ran (31.7 and 16.8 CPU minutes). The decks now hold the thermal nodes at ambient while the operating point starts (doc/design_notes.md, "Tune bench timed out in CI").
