@@ -19,3 +19,12 @@ table.md and values.csv are copied unchanged from build/signoff/teklo/spec/ of t
 | ff_hot | 57.2558 | 60.7678 | 66.5613 | 727.78 | 30.0478 | 2.1623 | 1.9817 | 1.205 | 34.0 / 17.4 / 37.8 |
 
 At ss_hot the command refused the low deck, whose operating point printed "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" during gmin stepping; the high and mid decks ran (31.7 and 16.8 CPU minutes). The decks now hold the thermal nodes at ambient while the operating point starts (doc/design_notes.md, "Tune bench timed out in CI").
+
+## signoff/teklo_step.toml in the same CI
+
+Started at about 14:58 with the line at 1.395 pH and gear. The 40, 20 and 10 fs runs had ended when this record was written (read from their waveforms with tools/teklo_wave.py measure_step); the 5 fs runs were still running, so the bench had printed no figure and the configuration had no verdict yet.
+
+| Corner | f at 40 fs (GHz) | 20 fs | 10 fs | moves (%) | amplitude at 10 fs (mV) | vcc current at 10 fs (mA) | CPU at 10 fs (min) |
+|---|---|---|---|---|---|---|---|
+| ff_hot | 56.7807 | 57.1192 | 57.2449 | 0.60, 0.22 | 743.4 | 31.42 | 14.7 |
+| ff, 1.08 V, 125 C | 57.1131 | 57.3888 | 57.5177 | 0.48, 0.22 | 524.1 | 24.09 | 13.6 |
