@@ -354,8 +354,7 @@ def test_decks_hold_every_npn_thermal_node_at_ambient(tmp_path, monkeypatch):
     for text in (teklo_wave.tune_deck_text(ROOT, "mid"), teklo_wave.step_deck_text(ROOT, 10)):
         lines = text.splitlines()
         nodes = [line for line in lines if line.startswith(".nodeset")]
-        assert nodes == [".nodeset v(xdut.xcore.xpair.xqa1.t)=0", ".nodeset v(xdut.xcore.xpair.xqb1.t)=0",
-                         ".nodeset v(xdut.xbias.x444.t)=0"]
+        assert nodes == [".nodeset v(xdut.xcore.xpair.xqa1.t)=0 v(xdut.xcore.xpair.xqb1.t)=0 v(xdut.xbias.x444.t)=0"]
         assert lines.index(nodes[-1]) < lines.index(".control")
 
 

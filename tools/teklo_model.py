@@ -265,45 +265,12 @@ def deck_head(corner, title):
             f".include {FIXTURE}", ""]
 
 
-def subckt_hbts(netlist):
-    """npn13G2 instances of each subcircuit of the netlist, by subcircuit name."""
-    hbts = {}
-    name = None
-    for line in Path(netlist).read_text().splitlines():
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1:
-            name = words[1]
-            hbts[name] = []
-        elif words[0] == ".ends":
-            name = None
-        elif name and words[0].startswith("x") and "npn13g2" in words:
-            hbts[name].append(words[0])
-    return hbts
-
-
 def ambient_start(text, netlist):
-    # Hold every npn13G2's thermal node at ambient while the op starts. ngspice opens
-    # each junction at its critical voltage, and the bias's dummy (all pins on vss)
-    # then runs its temperature away to NaN. ngspice clears that NaN only once a
-    # run, so a second one in the first gmin step reaches the matrix and is reported
-    # as a singular matrix at the dummy's base. The nodeset is released before the
-    # op converges, so the operating point itself is unchanged.
-    hbts = subckt_hbts(netlist)
-    circuit, marker, rest = text.partition("\n.control\n")
-    nodes = []
-    for line in circuit.splitlines():
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
-        cell = [word for word in words[1:] if "=" not in word][-1]
-        nodes += [f"v({words[0]}.{device}.t)=0" for device in hbts.get(cell, [])]
-    if not nodes:
-        return text
-    if not marker:
-        raise BenchError("a block deck without its control section")
-    return f"{circuit}\n.nodeset {' '.join(nodes)}{marker}{rest}"
+    """The block deck with every npn13G2's thermal node held at ambient (teklo_wave.ambient_start)."""
+    try:
+        return "\n".join(teklo_wave.ambient_start(text.split("\n"), netlist))
+    except teklo_wave.WaveformError as error:
+        raise BenchError(f"block deck: {error}") from None
 
 
 def control(lines, shunt=True):

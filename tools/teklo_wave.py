@@ -400,22 +400,23 @@ def instances(lines):
     return found
 
 
-def ambient_start(text):
+def ambient_start(lines, netlist):
     """The deck's lines with every npn13G2's thermal node held at ambient while the op starts.
 
-    With the bias on at the operating point, ngspice opens each junction at its critical
-    voltage and the bias's dummy npn13G2 (all pins on vss) runs its temperature to NaN;
-    at ss_hot a second NaN reached the matrix of the low deck's operating point and was
-    reported as a singular matrix at the dummy's base (runs/2026-12-25-ci). The nodeset
-    is released before the op converges, so the operating point is unchanged.
+    ngspice opens each junction at its critical voltage, and the bias's dummy npn13G2
+    (all pins on vss) then runs its temperature to NaN; ngspice clears that NaN only once
+    a run, so a second one reaches the matrix and is reported as a singular matrix at the
+    dummy's base (the model bench's block decks, and the tune decks at ss_hot with the
+    bias on, runs/2026-12-25-ci). The nodeset is released before the op converges, so the
+    operating point is unchanged. The instances are found through the deck's own
+    subcircuits and those of the run's netlist.
     """
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
         cells = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise WaveformError(f"{netlist}: cannot be read ({error})") from None
     found = instances(cells)
-    found.update(instances(text))  # the deck's own subcircuits and its top level
+    found.update(instances(lines))  # the deck's own subcircuits and its top level
     nodes = []
 
     def walk(cell, path, depth):
@@ -424,15 +425,17 @@ def ambient_start(text):
         for name, child in found.get(cell, []):
             where = f"{path}.{name}" if path else name
             if child == "npn13g2":
-                nodes.append(f".nodeset v({where}.t)=0")
+                nodes.append(f"v({where}.t)=0")
             elif child in found:
                 walk(child, where, depth + 1)
 
     walk(None, "", 0)
-    if ".control" not in text:
+    if not nodes:
+        return lines
+    if ".control" not in lines:
         raise WaveformError("a deck without its control section")
-    index = text.index(".control")
-    return text[:index] + nodes + text[index:]
+    index = lines.index(".control")
+    return lines[:index] + [f".nodeset {' '.join(nodes)}"] + lines[index:]
 
 
 def tune_deck_text(root, point, step=None, reltol=None, method=None):
@@ -454,7 +457,7 @@ def tune_deck_text(root, point, step=None, reltol=None, method=None):
             text.append(f"option method={method}")
     if step is not None and f".param tune_step={step}" not in text:
         raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
-    return "\n".join(ambient_start(text)) + "\n"
+    return "\n".join(ambient_start(text, os.environ["SIGNOFF_NETLIST"])) + "\n"
 
 
 def run_decks(root, jobs, decks):
@@ -518,7 +521,7 @@ def step_deck_text(root, limit_fs):
         text.append(line)
     if changed != 1:
         raise WaveformError(f"{deck}: {changed} '.param step_limit=' lines, one is needed")
-    return "\n".join(ambient_start(text)) + "\n"
+    return "\n".join(ambient_start(text, os.environ["SIGNOFF_NETLIST"])) + "\n"
 
 
 def simulate_step(root, folder, jobs, limits=STEP_LIMITS_FS):
