@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_high_hot ss_high_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins model-records clean
+.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins model-records step-sweep clean
 
 all: netlists rtl layout
 
@@ -112,6 +112,20 @@ $(CROSSINGS:%=crossing-%): crossing-%: netlists rtl layout folded
 	@mkdir -p runs/crossings
 	@signoff sim benches/crossings.toml tune --corner $* --out build/crossings-$* \
 	  > runs/crossings/tune-$*.log 2>&1; \
+	  echo "$*: exit $$?"
+
+# the halving test's frequency down to 2.5 fs with trap and with gear at ff_hot and
+# ff_low_hot, outside CI: the 2.5 fs run takes about an hour on one core; the logs go to
+# runs/step-sweep, the run folders to build/step-sweep-METHOD-CORNER
+STEP_SWEEP_LIMITS ?= 40,20,10,5,2.5
+step-sweep: $(foreach method,trap gear,$(foreach corner,ff_hot ff_low_hot,step-sweep-$(method)-$(corner)))
+
+step-sweep-%: netlists rtl layout folded
+	@mkdir -p runs/step-sweep
+	@method=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
+	  TEKLO_STEP_LIMITS=$(STEP_SWEEP_LIMITS) TEKLO_STEP_METHOD=$$method \
+	  signoff sim signoff/teklo_step.toml step --corner $$corner --samples 0 --out build/step-sweep-$* \
+	  > runs/step-sweep/step-$*.log 2>&1; \
 	  echo "$*: exit $$?"
 
 # current-source margins on the schematics at the five corners, outside CI

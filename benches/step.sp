@@ -38,6 +38,8 @@ Bkick xdut.tb xdut.ta I = (time > {tstart}) * (time < {tstart + tkick}) * {ikick
 
 .control
 set num_threads=1
+* the tune decks' integration method
+option method=trap
 option rshunt=1e12
 set wr_singlescale
 set wr_vecnames

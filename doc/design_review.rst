@@ -49,8 +49,7 @@ project that covers the finding.
        50 mV with little capacitance, at least 0.2 V per side at its base,
        and its input capacitance counted in the resonator's end load.
      - Row amplitude at every corner, read at Vtune = 0, vcc/2 and vcc
-       (the tune command, benches/tune_low.sp, tune_mid.sp and
-       tune_high.sp).
+       (the tune command, benches/tune.sp at the three points).
    * - DR-5
      - gneg at ss_hot, Vtune = 0, with the pair sized for a ratio of 3 at tt:
        gm falls and the tank loss rises, so the ratio reads 1.4 to 2.15.
@@ -76,8 +75,8 @@ project that covers the finding.
        end, once after the operating point in pn, and every 0.5 ns from the
        start in tune and from the enable edge in wake until the tank passes
        10 mV.
-     - Rows wakeup and function; the start of benches/tune_low.sp,
-       tune_mid.sp and tune_high.sp.
+     - Rows wakeup and function; the start of benches/tune.sp and
+       benches/retune.sp.
    * - DR-8
      - ff at vcc = 1.08 V, Vtune = 0, with the accumulation varactor: the
        low-end C falls and f_low moves to 58.7 GHz.
@@ -336,8 +335,9 @@ netlists gave AR-1 to AR-6. No limit was eased.
        step.
      - serious
      - The budget is built from each bench's measured CPU time per simulated
-       ns (runs/2026-12-23-tune/README.md), tune is split over three decks,
-       and every run stops once its figures are taken.
+       ns (runs/2026-12-23-tune/README.md), tune is split over three runs
+       and the Vtune steps over a fourth, and every run stops once its
+       figures are taken.
      - CI time in README.md (runs/2026-12-23-ci-core).
    * - AR-6
      - Re-enable: in power-down the bleed stops and the hold node keeps its
@@ -447,7 +447,8 @@ commit c238885.
        once steady to 1% and each run stopped once its figures are taken, on
        branch dev-tune. The ramp run costs about 53 CPU s/ns at tt with the
        swing open, and at ff_cold it did not end within the bench's 60
-       minutes in the CI of 3a0548b, so the main line keeps the three decks.
+       minutes in the CI of 3a0548b. The main line runs benches/tune.sp
+       once at each point and the Vtune steps in benches/retune.sp.
      - The tune command prints each run's CPU time; CI time in README.md
        (row ci_time, open).
    * - CR-9
@@ -460,7 +461,7 @@ commit c238885.
      - Row follower_gain_ff in signoff/pending; the outputs bench prints the
        transfer at five corners in CI.
    * - CR-10
-     - tune_high's frequency rose with every refinement of the step.
+     - The frequency at Vtune = vcc rose with every refinement of the step.
      - minor
      - The halving test is to be repeated on the single deck with the swing
        regulated.
@@ -468,7 +469,8 @@ commit c238885.
    * - CR-11
      - Extracted core read up to 2% low above a 0.01 ps step.
      - serious
-     - Tune decks at 0.01 ps, bias on from the operating point; line 1.395 pH.
+     - Tune decks with trap at 0.01 ps (halving moves 0.07 to 0.11%), bias
+       on from the operating point; line 1.395 pH.
      - Rows step_halving and band_low of signoff/teklo_step.toml; tune.
    * - LR-1
      - ss_hot at 0.40 V held swing with the bases near vccs: the pair's least
@@ -504,9 +506,10 @@ commit c238885.
      - serious
      - The single tune deck of dev-tune ramps Vtune to vcc in 20 ns, the
        specified slew, and reads the peaks over the ramp and the settling
-       from its end. The main line keeps the step of the three decks.
+       from its end. The main line steps Vtune through 1 kOhm in
+       benches/retune.sp.
      - Rows collector_peak, varactor_peak, loop_settling and loop_overshoot
-       on the three tune decks.
+       on the retune bench.
    * - LR-5
      - The tune bench's CPU time would exceed the CI budget.
      - serious

@@ -90,104 +90,130 @@ def test_unequal_periods_in_both_orders(case):
     assert amplitude == pytest.approx(0.320, rel=2e-3)
 
 
-# Tuning decks: the case's pre-step output amplitude (mV), frequency (GHz), and its step's
-# overshoot (%) and settling (ns) where it has one; settling is whole cycles plus the 2 ps
-# between the step and the next cycle
+# Tuning points: the case's output amplitude (mV) and frequency (GHz)
 POINTS = {
-    "step_up.txt": (310.0, 56.0, 20.0, 10 / 56.0 + 0.002),
-    "step_down.txt": (420.0, 65.0, 15.0, 8 / 65.0 + 0.002),
-    "step_smooth.txt": (360.0, 60.0, 0.0, 4 / 60.0 + 0.002),
-    "flat_360.txt": (360.0, 60.0, None, None),
-    "flat_310.txt": (310.0, 56.0, None, None),
+    "flat_310.txt": (310.0, 56.0),
+    "flat_360.txt": (360.0, 60.0),
+    "flat_420.txt": (420.0, 65.0),
 }
 
-# Each order puts the least amplitude, the worst step and the highest peaks at another point
+# Each order puts the least amplitude at another point
 ORDERS = [
-    {"low": "step_up.txt", "mid": "flat_360.txt", "high": "step_down.txt"},
-    {"low": "step_down.txt", "mid": "flat_310.txt", "high": "step_smooth.txt"},
-    {"low": "step_smooth.txt", "mid": "flat_360.txt", "high": "step_up.txt"},
+    {"low": "flat_310.txt", "mid": "flat_360.txt", "high": "flat_420.txt"},
+    {"low": "flat_420.txt", "mid": "flat_310.txt", "high": "flat_360.txt"},
+    {"low": "flat_360.txt", "mid": "flat_420.txt", "high": "flat_310.txt"},
 ]
-PEAKS = [(1.41, 1.52, 0.91), (1.55, 1.38, 0.87), (1.39, 1.47, 1.02)]
+CURRENTS = {"low": 16.5, "mid": 15.5, "high": 14.5}
 
 
-def stage_points(folder, order, rotation):
-    for index, point in enumerate(["low", "mid", "high"]):
+def stage_points(folder, order):
+    for point in ["low", "mid", "high"]:
         place = folder / point
         place.mkdir()
         shutil.copy(CASES / order[point], place / "tune_wave.txt")
-        vce, strip, gate = PEAKS[(index + rotation) % 3]
-        lines = [f"vce_max_v = {vce}", f"strip_vss_max_v = {strip}", f"strip_vtune_max_v = {gate}"]
-        if point == "mid":
-            lines += ["idd_ma = 15.5", "iref_margin_v = 0.42"]
+        lines = [f"idd_ma = {CURRENTS[point]}", f"iref_margin_v = {0.42 if point == 'mid' else 0.40}"]
         (place / "run.log").write_text("Circuit: tune\n" + "\n".join(lines) + "\n")
 
 
-def test_step_of_known_response():
-    for case, (amplitude, frequency, overshoot, settling) in POINTS.items():
-        figures = teklo_wave.measure_point(CASES / case, overshoot is not None)
+def test_point_of_known_frequency_and_amplitude():
+    for case, (amplitude, frequency) in POINTS.items():
+        figures = teklo_wave.measure_point(CASES / case)
         print(f"{case}: {figures}")
         assert figures["frequency"] == pytest.approx(frequency * 1e9, rel=1e-4)
         assert figures["amplitude"] == pytest.approx(amplitude * 1e-3, rel=2e-3)
-        if overshoot is not None:
-            assert figures["overshoot"] == pytest.approx(overshoot, abs=0.05)
-            assert figures["settling"] == pytest.approx(settling * 1e-9, abs=1e-12)
 
 
-@pytest.mark.parametrize("rotation", [0, 1, 2])
 @pytest.mark.parametrize("order", ORDERS)
-def test_tune_command_picks_the_worst_in_every_order(tmp_path, order, rotation):
-    stage_points(tmp_path, order, rotation)
+def test_tune_command_picks_the_least_amplitude_in_every_order(tmp_path, order):
+    stage_points(tmp_path, order)
     result = run_tool("tune", tmp_path)
     assert result.returncode == 0
     values = figures(result.stdout)
     for point in ["low", "mid", "high"]:
-        amplitude, frequency, _, _ = POINTS[order[point]]
+        amplitude, frequency = POINTS[order[point]]
         assert values[f"f_{point}_ghz"] == pytest.approx(frequency, abs=0.01)
         assert values[f"amp_{point}_mv"] == pytest.approx(amplitude, abs=0.5)
+        assert values[f"idd_{point}_ma"] == pytest.approx(CURRENTS[point])
     assert values["amp_min_mv"] == pytest.approx(310.0, abs=0.5)
     assert values["idd_ma"] == pytest.approx(15.5)
     assert values["iref_margin_v"] == pytest.approx(0.42)
-    assert values["vce_max_v"] == pytest.approx(1.55)
-    assert values["strip_vss_max_v"] == pytest.approx(1.52)
-    assert values["strip_vtune_max_v"] == pytest.approx(1.02)
-    assert values["strip_peak_v"] == pytest.approx(1.52)
-    steps = {"up": POINTS[order["low"]], "down": POINTS[order["high"]]}
-    for step, (_, _, overshoot, settling) in steps.items():
-        assert values[f"step_{step}_overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
-        assert values[f"step_{step}_settle_ns"] == pytest.approx(settling, abs=0.002)
-    assert values["step_overshoot_pct"] == pytest.approx(max(step[2] for step in steps.values()), abs=0.05)
-    assert values["step_settle_ns"] == pytest.approx(max(step[3] for step in steps.values()), abs=0.002)
 
 
-@pytest.mark.parametrize("case, stepped, message", [
-    ("flat_360.txt", True, "no Vtune step"),
-    ("step_up.txt", False, "a Vtune step"),
-    ("sine_60ghz.txt", True, "3 columns, expected time, output, tank and Vtune source"),
+@pytest.mark.parametrize("case, message", [
+    ("step_up.txt", "a Vtune step"),
+    ("sine_60ghz.txt", "3 columns, expected time, output, tank and Vtune source"),
 ])
-def test_point_with_the_wrong_step_fails(case, stepped, message):
+def test_point_with_a_step_or_the_wrong_columns_fails(case, message):
     with pytest.raises(teklo_wave.WaveformError, match=message):
-        teklo_wave.measure_point(CASES / case, stepped)
+        teklo_wave.measure_point(CASES / case)
 
 
 @pytest.mark.parametrize("damage, message", [
     (lambda folder: (folder / "high" / "tune_wave.txt").unlink(), "high/tune_wave.txt: no such file"),
     (lambda folder: shutil.copy(CASES / "garbled_value.txt", folder / "mid" / "tune_wave.txt"),
      "mid/tune_wave.txt:21: unparsed line"),
-    (lambda folder: (folder / "low" / "run.log").write_text("vce_max_v = 1.41\nstrip_vss_max_v = 1.5\n"),
-     "low/run.log: no figure strip_vtune_max_v"),
-    (lambda folder: (folder / "mid" / "run.log").write_text(
-        "vce_max_v = 1.4\nstrip_vss_max_v = 1.5\nstrip_vtune_max_v = 1.0\nidd_ma = 1x5\niref_margin_v = 0.4\n"),
+    (lambda folder: (folder / "low" / "run.log").write_text("idd_ma = 16.1\n"),
+     "low/run.log: no figure iref_margin_v"),
+    (lambda folder: (folder / "mid" / "run.log").write_text("idd_ma = 1x5\niref_margin_v = 0.4\n"),
      "unparsed figure line 'idd_ma = 1x5'"),
     (lambda folder: (folder / "high" / "run.log").unlink(), "high/run.log: no such file"),
-    (lambda folder: shutil.copy(CASES / "short_12_cycles.txt", folder / "low" / "tune_wave.txt"),
-     "low/tune_wave.txt: 10 cycles after the start of oscillation, 20 are needed"),
+    (lambda folder: shutil.copy(CASES / "flat_12_cycles.txt", folder / "low" / "tune_wave.txt"),
+     "low/tune_wave.txt: 11 cycles after the start of oscillation, 20 are needed"),
+    (lambda folder: shutil.copy(CASES / "step_up.txt", folder / "high" / "tune_wave.txt"),
+     "high/tune_wave.txt: a Vtune step"),
     (lambda folder: shutil.copy(CASES / "cut_mid_line.txt", folder / "mid" / "tune_wave.txt"),
      "mid/tune_wave.txt:775: 2 columns where the header names 4"),
 ])
 def test_bad_tune_input_fails_without_figures(tmp_path, damage, message):
-    stage_points(tmp_path, ORDERS[0], 0)
+    stage_points(tmp_path, ORDERS[0])
     damage(tmp_path)
     result = run_tool("tune", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == "", "a figure was printed for a bad input"
+    assert message in result.stderr
+
+
+# The Vtune step run: up from 0.20 to 0.30 V a side with a 20% peak, outside the 10% band
+# for 10 cycles, then down to 0.20 V with a 15% dip, outside it for 8, at 60 GHz; settling
+# is whole cycles plus the 2 ps between each step and the next cycle
+STEP_RESPONSES = {"up": (200.0, 300.0, 20.0, 10 / 60.0 + 0.002), "down": (300.0, 200.0, 15.0, 8 / 60.0 + 0.002)}
+STEP_PEAKS = "Circuit: retune\nvce_max_v = 1.55\nstrip_vss_max_v = 1.47\nstrip_vtune_max_v = 1.52\n"
+
+
+def stage_retune(folder, case="steps_up_down.txt", log=STEP_PEAKS):
+    place = folder / "steps"
+    place.mkdir()
+    shutil.copy(CASES / case, place / "retune_wave.txt")
+    if log is not None:
+        (place / "run.log").write_text(log)
+
+
+def test_retune_command_reads_both_steps_and_the_peaks(tmp_path):
+    stage_retune(tmp_path)
+    result = run_tool("retune", tmp_path)
+    assert result.returncode == 0
+    values = figures(result.stdout)
+    for step, (old, new, overshoot, settling) in STEP_RESPONSES.items():
+        assert values[f"step_{step}_from_mv"] == pytest.approx(old, abs=0.5)
+        assert values[f"step_{step}_to_mv"] == pytest.approx(new, abs=0.5)
+        assert values[f"step_{step}_overshoot_pct"] == pytest.approx(overshoot, abs=0.05)
+        assert values[f"step_{step}_settle_ns"] == pytest.approx(settling, abs=0.002)
+    assert values["step_overshoot_pct"] == pytest.approx(20.0, abs=0.05)
+    assert values["step_settle_ns"] == pytest.approx(10 / 60.0 + 0.002, abs=0.002)
+    assert values["vce_max_v"] == pytest.approx(1.55)
+    assert values["strip_peak_v"] == pytest.approx(1.52)
+
+
+@pytest.mark.parametrize("case, log, message", [
+    ("step_up.txt", STEP_PEAKS, "does not step up and back to its first level"),
+    ("flat_360.txt", STEP_PEAKS, "does not step up and back to its first level"),
+    ("steps_up_down.txt", None, "steps/run.log: no such file"),
+    ("steps_up_down.txt", "vce_max_v = 1.5\nstrip_vss_max_v = 1.4\n", "no figure strip_vtune_max_v"),
+    ("garbled_value.txt", STEP_PEAKS, "retune_wave.txt:21: unparsed line"),
+])
+def test_bad_retune_input_fails_without_figures(tmp_path, case, log, message):
+    stage_retune(tmp_path, case, log)
+    result = run_tool("retune", tmp_path)
     assert result.returncode != 0
     assert result.stdout == "", "a figure was printed for a bad input"
     assert message in result.stderr
@@ -235,17 +261,43 @@ def test_no_run_folder_fails(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_tune_deck_carries_the_run_and_the_halving_change(tmp_path, monkeypatch):
+def test_tune_deck_carries_the_run_the_point_and_the_halving_change(tmp_path, monkeypatch):
     cells = run_cells(tmp_path, monkeypatch)
     text = teklo_wave.tune_deck_text(ROOT, "high", step="0.065p", reltol="1e-5").splitlines()
     print("\n".join(text[:3]))
-    assert text[0].startswith("TEKLO tune bench")
+    assert text[0].startswith("TEKLO tune bench") and text[0].endswith(": high")
     assert text[1:3] == [".include /run/header.spice", f".include {cells}"]
-    assert ".param tune_step=0.065p" in text
+    assert [line for line in text if line.startswith(".param tune_step=")] == [".param tune_step=0.065p"]
+    assert [line for line in text if line.startswith(".param vstart=")] == [".param vstart={vdd}"]
+    assert [line for line in text if line.startswith(".param ceq=")] == [".param ceq=151f"]
     assert text[text.index(".control") + 1] == "option reltol=1e-5"
     assert [line for line in text if line.startswith("option reltol")] == ["option reltol=1e-5"]
     assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
     assert any(line.startswith(".subckt teklo_seqio") for line in text), "the macro was not inlined"
+
+
+def test_each_point_sets_its_own_vtune(tmp_path, monkeypatch):
+    run_cells(tmp_path, monkeypatch)
+    for point, (vstart, ceq) in teklo_wave.POINT_PARAMS.items():
+        text = teklo_wave.tune_deck_text(ROOT, point).splitlines()
+        assert [line for line in text if line.startswith((".param vstart=", ".param ceq="))] == [
+            f".param vstart={vstart}", f".param ceq={ceq}"]
+    with pytest.raises(teklo_wave.WaveformError, match="no tuning point 'top'"):
+        teklo_wave.tune_deck_text(ROOT, "top")
+
+
+def test_a_deck_without_its_parameter_line_fails():
+    with pytest.raises(teklo_wave.WaveformError, match="0 '.param vstart=' lines, one of each is needed"):
+        teklo_wave.set_params("deck.sp", [".param ceq=1f"], {"vstart": "0", "ceq": "2f"})
+
+
+def test_retune_deck_carries_the_run(tmp_path, monkeypatch):
+    cells = run_cells(tmp_path, monkeypatch)
+    text = teklo_wave.retune_deck_text(ROOT).splitlines()
+    assert text[0].startswith("TEKLO Vtune step bench")
+    assert text[1:3] == [".include /run/header.spice", f".include {cells}"]
+    assert any(line.startswith(".subckt teklo_running") for line in text), "the running macro was not inlined"
+    assert not any("$ROOT" in line for line in text), "a $ROOT was left for ngspice"
 
 
 def test_tune_deck_without_the_run_fails(monkeypatch):
@@ -312,18 +364,19 @@ def figures_at(frequencies):
 
 
 def test_halving_picks_the_coarsest_step_in_the_band():
-    # the figures of the 2-to-3 ns window at ff_hot on the extracted core (trap, 2026-12-25)
-    converged, move, moves = teklo_wave.halving(figures_at({40: 57.7145, 20: 58.0652, 10: 58.1729, 5: 58.19}))
+    # the figures of the 2-to-3 ns window at ff_hot on the extracted core, trap (runs/2026-12-25-sweep)
+    converged, move, moves = teklo_wave.halving(figures_at({20: 57.2033, 10: 57.3658, 5: 57.4064}))
     print(moves)
     assert converged == 10
-    assert move == pytest.approx(100 * (58.19 - 58.1729) / 58.1729)
-    assert [(coarse, fine) for coarse, fine, _ in moves] == [(40, 20), (20, 10), (10, 5)]
+    assert move == pytest.approx(100 * (57.4064 - 57.3658) / 57.3658)
+    assert [(coarse, fine) for coarse, fine, _ in moves] == [(20, 10), (10, 5)]
 
 
 def test_halving_that_never_settles_reports_the_finest_move():
-    converged, move, _ = teklo_wave.halving(figures_at({40: 57.7145, 20: 58.0652, 10: 58.1729}))
-    assert converged == 10
-    assert move == pytest.approx(100 * (58.1729 - 58.0652) / 58.0652)
+    # the same window with gear, which converges more slowly (runs/2026-12-25-sweep)
+    converged, move, _ = teklo_wave.halving(figures_at({40: 56.7807, 20: 57.1192, 10: 57.2449, 5: 57.3469}))
+    assert converged == 5
+    assert move == pytest.approx(100 * (57.3469 - 57.2449) / 57.2449)
     assert move > teklo_wave.HALVING_BAND_PCT
 
 
@@ -344,14 +397,15 @@ def test_step_deck_carries_the_run_and_its_limit(tmp_path, monkeypatch):
 def test_halving_method_is_given_once(tmp_path, monkeypatch):
     run_cells(tmp_path, monkeypatch)
     own = [line for line in teklo_wave.tune_deck_text(ROOT, "low").splitlines() if line.startswith("option method=")]
-    assert own == [], "the deck sets its own method, which a halving test could not replace"
-    text = teklo_wave.tune_deck_text(ROOT, "low", method="trap").splitlines()
-    assert [line for line in text if line.startswith("option method=")] == ["option method=trap"]
+    assert own == ["option method=trap"]
+    text = teklo_wave.tune_deck_text(ROOT, "low", method="gear").splitlines()
+    assert [line for line in text if line.startswith("option method=")] == ["option method=gear"]
 
 
 def test_decks_hold_every_npn_thermal_node_at_ambient(tmp_path, monkeypatch):
     run_cells(tmp_path, monkeypatch)
-    for text in (teklo_wave.tune_deck_text(ROOT, "mid"), teklo_wave.step_deck_text(ROOT, 10)):
+    for text in (teklo_wave.tune_deck_text(ROOT, "mid"), teklo_wave.step_deck_text(ROOT, 10),
+                 teklo_wave.retune_deck_text(ROOT)):
         lines = text.splitlines()
         nodes = [line for line in lines if line.startswith(".nodeset")]
         assert nodes == [".nodeset v(xdut.xcore.xpair.xqa1.t)=0 v(xdut.xcore.xpair.xqb1.t)=0 v(xdut.xbias.x444.t)=0"]
@@ -363,3 +417,41 @@ def test_deck_without_a_readable_netlist_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/no-such-cells.spice")
     with pytest.raises(teklo_wave.WaveformError, match="no-such-cells.spice: cannot be read"):
         teklo_wave.tune_deck_text(ROOT, "mid")
+
+
+def test_step_deck_takes_another_method_for_a_sweep(tmp_path, monkeypatch):
+    run_cells(tmp_path, monkeypatch)
+    own = [line for line in teklo_wave.step_deck_text(ROOT, 10).splitlines() if line.startswith("option method=")]
+    assert own == ["option method=trap"], "the halving test runs the tune decks' method"
+    text = teklo_wave.step_deck_text(ROOT, 2.5, method="gear").splitlines()
+    assert [line for line in text if line.startswith("option method=")] == ["option method=gear"]
+    assert [line for line in text if line.startswith(".param step_limit=")] == [".param step_limit=2.5f"]
+
+
+@pytest.mark.parametrize("given, expected", [(None, teklo_wave.STEP_LIMITS_FS), ("40,20,10,5,2.5", (40, 20, 10, 5, 2.5))])
+def test_step_limits_of_a_sweep(monkeypatch, given, expected):
+    if given is None:
+        monkeypatch.delenv("TEKLO_STEP_LIMITS", raising=False)
+    else:
+        monkeypatch.setenv("TEKLO_STEP_LIMITS", given)
+    assert teklo_wave.step_limits() == expected
+
+
+@pytest.mark.parametrize("given, message", [("10", "two limits or more"), ("10,five", "limits in fs"),
+                                            ("10,0", "each above 0")])
+def test_bad_step_limits_fail(monkeypatch, given, message):
+    monkeypatch.setenv("TEKLO_STEP_LIMITS", given)
+    with pytest.raises(teklo_wave.WaveformError, match=message):
+        teklo_wave.step_limits()
+
+
+def test_a_sweep_to_2p5_fs_prints_its_figures(tmp_path):
+    for limit, frequency in ((5, 57.40e9), (2.5, 57.42e9)):
+        place = tmp_path / f"{limit:g}fs"
+        place.mkdir()
+        write_step_wave(place / "step_wave.txt", frequency)
+    lines = teklo_wave.run_step(tmp_path, (5, 2.5))
+    values = figures("\n".join(lines))
+    assert values["f_2p5fs_ghz"] == pytest.approx(57.42, abs=1e-3)
+    assert values["step_fs"] == 5
+    assert values["halving_5_2p5fs_pct"] == pytest.approx(100 * 0.02 / 57.40, rel=0.05)

@@ -885,7 +885,7 @@ def parse_model_output(text, points):
 
 
 def whole_circuit(folder):
-    """f and amplitude of the whole circuit at vcc/2 by benches/tune_mid.sp, or None when the tank is dead."""
+    """f and amplitude of the whole circuit at vcc/2 by the mid point of benches/tune.sp, or None when the tank is dead."""
     place = folder / "transistors"
     try:
         teklo_wave.simulate_tune(ROOT, place, 1, ("mid",))
@@ -898,7 +898,7 @@ def whole_circuit(folder):
         raise BenchError(f"whole circuit: {error}") from None
     cpu = float((place / "mid" / "cpu.txt").read_text())
     try:
-        point = teklo_wave.measure_point(place / "mid" / teklo_wave.TUNE_WAVE, False)
+        point = teklo_wave.measure_point(place / "mid" / teklo_wave.TUNE_WAVE)
     except teklo_wave.WaveformError as error:
         raise BenchError(f"whole circuit: {error}") from None
     return point, cpu

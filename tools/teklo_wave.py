@@ -14,17 +14,21 @@ WINDOW_CYCLES = 20
 SETTLE_BAND = 0.10
 HYSTERESIS = 0.2
 TUNE_POINTS = ("low", "mid", "high")
-STEPS = {"low": "up", "high": "down"}
-TUNE_DECK = "benches/tune_{point}.sp"
+# Vtune and the start charge's C_eq of each tuning point, written into benches/tune.sp
+POINT_PARAMS = {"low": ("0", "197f"), "mid": ("{vdd/2}", "165f"), "high": ("{vdd}", "151f")}
+TUNE_DECK = "benches/tune.sp"
 TUNE_WAVE = "tune_wave.txt"
+RETUNE_DECK = "benches/retune.sp"
+RETUNE_WAVE = "retune_wave.txt"
+RETUNE_FOLDER = "steps"
 STEP_DECK = "benches/step.sp"
 STEP_WAVE = "step_wave.txt"
-STEP_LIMITS_FS = (40, 20, 10, 5)
+STEP_LIMITS_FS = (20, 10, 5)
 STEP_WINDOW_S = (2e-9, 3e-9)
 STEP_MIN_CYCLES = 40
 HALVING_BAND_PCT = 0.1
-DECK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
-MID_FIGURES = ("idd_ma", "iref_margin_v")
+PEAK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
+POINT_FIGURES = ("idd_ma", "iref_margin_v")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -197,41 +201,65 @@ def step_time(time, level):
     return None
 
 
-def measure_point(path, stepped):
-    """Figures of one tuning deck's waveform.
-
-    The point is read over the last 20 cycles of the output before the Vtune step (or
-    before the end), and the step response is taken from the tank's cycle amplitudes.
-    """
+def tune_columns(path):
+    """The four columns of a tuning or Vtune step run: time, output, tank and Vtune source."""
     names, columns = read_waveform(path)
     if len(columns) != 4:
         raise WaveformError(f"{path}: {len(columns)} columns, expected time, output, tank and Vtune source")
-    time, output, tank, source = columns
-    edge = step_time(time, source)
-    if stepped and edge is None:
-        raise WaveformError(f"{path}: no Vtune step in column '{names[3]}'")
-    if not stepped and edge is not None:
-        raise WaveformError(f"{path}: a Vtune step in column '{names[3]}' where none belongs")
+    return names, columns
 
-    # Read the point before the step
+
+def measure_point(path):
+    """Frequency and amplitude of one tuning deck's output over its last 20 cycles."""
+    names, columns = tune_columns(path)
+    time, output, _, source = columns
+    if step_time(time, source) is not None:
+        raise WaveformError(f"{path}: a Vtune step in column '{names[3]}' where none belongs")
     cycles = cycles_of(time, output)
     if not cycles:
         raise WaveformError(f"{path}: no oscillation in column '{names[1]}'")
-    if edge is not None:
-        cycles = [cycle for cycle in cycles if cycle[1] <= edge]
     frequency, amplitude = final_window(path, time, output, cycles)
-    figures = {"frequency": frequency, "amplitude": amplitude}
-    if edge is None:
-        return figures
+    return {"frequency": frequency, "amplitude": amplitude}
 
-    # Step response of the tank amplitude
+
+def crossing_after(time, level, start, threshold, rising):
+    """First time after start at which a column passes threshold in the given direction, or None."""
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        before, after = level[index - 1] - threshold, level[index] - threshold
+        if (before < 0.0 <= after) if rising else (before >= 0.0 > after):
+            return crossing_time(time[index - 1], before, time[index], after)
+    return None
+
+
+def measure_steps(path):
+    """Step responses of the tank amplitude to Vtune stepped up and then back down.
+
+    Each step's edge is where the source passes halfway between its levels; the amplitude
+    before, between and after the steps is read over the last 20 tank cycles of each span.
+    """
+    names, columns = tune_columns(path)
+    time, _, tank, source = columns
+    low, high = source[0], max(source)
+    if high - low < 0.1 or abs(source[-1] - low) > 0.05 * (high - low):
+        raise WaveformError(f"{path}: column '{names[3]}' does not step up and back to its first level")
+    middle = 0.5 * (low + high)
+    edge_up = crossing_after(time, source, time[0], middle, True)
+    edge_down = crossing_after(time, source, edge_up, middle, False) if edge_up is not None else None
+    if edge_up is None or edge_down is None:
+        raise WaveformError(f"{path}: column '{names[3]}' has no step up followed by a step down")
     cycles = cycles_of(time, tank)
-    before = [cycle for cycle in cycles if cycle[1] <= edge]
-    after = [cycle for cycle in cycles if cycle[0] >= edge]
-    _, old = final_window(path, time, tank, before)
-    new_frequency, new = final_window(path, time, tank, after)
-    figures.update(step_response(edge, old, new, 1.0 / new_frequency, after))
-    return figures
+    if not cycles:
+        raise WaveformError(f"{path}: no oscillation in column '{names[2]}'")
+    before = [cycle for cycle in cycles if cycle[1] <= edge_up]
+    between = [cycle for cycle in cycles if cycle[0] >= edge_up and cycle[1] <= edge_down]
+    after = [cycle for cycle in cycles if cycle[0] >= edge_down]
+    _, first = final_window(path, time, tank, before)
+    frequency_up, top = final_window(path, time, tank, between)
+    frequency_down, last = final_window(path, time, tank, after)
+    return {"up": step_response(edge_up, first, top, 1.0 / frequency_up, between),
+            "down": step_response(edge_down, top, last, 1.0 / frequency_down, after)}
 
 
 def step_response(edge, old, new, period, cycles):
@@ -321,9 +349,8 @@ def run_tune(folder):
         wave = folder / point / TUNE_WAVE
         print(f"measuring {wave}", file=sys.stderr)
         try:
-            points[point] = measure_point(wave, point in STEPS)
-            names = DECK_FIGURES + (MID_FIGURES if point == "mid" else ())
-            logs[point] = deck_figures(folder / point / "run.log", names)
+            points[point] = measure_point(wave)
+            logs[point] = deck_figures(folder / point / "run.log", POINT_FIGURES)
         except WaveformError as error:
             errors.append(str(error))
     if errors:
@@ -332,23 +359,26 @@ def run_tune(folder):
     lines = [f"f_{point}_ghz = {points[point]['frequency'] * 1e-9:.4f}" for point in TUNE_POINTS]
     lines += [f"amp_{point}_mv = {points[point]['amplitude'] * 1e3:.2f}" for point in TUNE_POINTS]
     lines.append(f"amp_min_mv = {min(points[point]['amplitude'] for point in TUNE_POINTS) * 1e3:.2f}")
-    lines += [f"{name} = {logs['mid'][name]:.4f}" for name in MID_FIGURES]
+    lines += [f"idd_{point}_ma = {logs[point]['idd_ma']:.4f}" for point in TUNE_POINTS]
+    # the mid point's supply current and iref pin are the rows'
+    lines += [f"{name} = {logs['mid'][name]:.4f}" for name in POINT_FIGURES]
+    return lines
 
-    # Voltage peaks, the highest of the three runs
-    for name in DECK_FIGURES:
-        lines.append(f"{name} = {max(logs[point][name] for point in TUNE_POINTS):.4f}")
-    strip = max(logs[point][name] for point in TUNE_POINTS for name in DECK_FIGURES[1:])
-    lines.append(f"strip_peak_v = {strip:.4f}")
 
-    # Amplitude steps, and the worst of the two
-    for point, step in STEPS.items():
-        response = points[point]
+def run_retune(folder):
+    wave = folder / RETUNE_FOLDER / RETUNE_WAVE
+    print(f"measuring {wave}", file=sys.stderr)
+    steps = measure_steps(wave)
+    peaks = deck_figures(folder / RETUNE_FOLDER / "run.log", PEAK_FIGURES)
+    lines = [f"{name} = {peaks[name]:.4f}" for name in PEAK_FIGURES]
+    lines.append(f"strip_peak_v = {max(peaks[name] for name in PEAK_FIGURES[1:]):.4f}")
+    for step, response in steps.items():
         lines.append(f"step_{step}_from_mv = {response['old'] * 1e3:.2f}")
         lines.append(f"step_{step}_to_mv = {response['new'] * 1e3:.2f}")
         lines.append(f"step_{step}_overshoot_pct = {response['overshoot']:.2f}")
         lines.append(f"step_{step}_settle_ns = {response['settling'] * 1e9:.3f}")
-    lines.append(f"step_overshoot_pct = {max(points[point]['overshoot'] for point in STEPS):.2f}")
-    lines.append(f"step_settle_ns = {max(points[point]['settling'] for point in STEPS) * 1e9:.3f}")
+    lines.append(f"step_overshoot_pct = {max(response['overshoot'] for response in steps.values()):.2f}")
+    lines.append(f"step_settle_ns = {max(response['settling'] for response in steps.values()) * 1e9:.3f}")
     return lines
 
 
@@ -438,14 +468,35 @@ def ambient_start(lines, netlist):
     return lines[:index] + [f".nodeset {' '.join(nodes)}"] + lines[index:]
 
 
+def set_params(deck, lines, values):
+    """The lines with each '.param NAME=' line of values set, each found exactly once."""
+    text = []
+    found = dict.fromkeys(values, 0)
+    for line in lines:
+        for name, value in values.items():
+            if line.startswith(f".param {name}="):
+                line = f".param {name}={value}"
+                found[name] += 1
+        text.append(line)
+    wrong = [name for name, count in found.items() if count != 1]
+    if wrong:
+        raise WaveformError(f"{deck}: " + ", ".join(f"{found[name]} '.param {name}=' lines" for name in wrong)
+                            + ", one of each is needed")
+    return text
+
+
 def tune_deck_text(root, point, step=None, reltol=None, method=None):
-    """A tuning deck with the run's models and cells, and any halving-test change."""
-    deck = Path(root) / TUNE_DECK.format(point=point)
+    """The tuning deck at one point with the run's models and cells, and any halving-test change."""
+    if point not in POINT_PARAMS:
+        raise WaveformError(f"no tuning point '{point}': the points are {', '.join(TUNE_POINTS)}")
+    deck = Path(root) / TUNE_DECK
     lines = project_lines(root, deck)
-    text = [lines[0]] + run_includes()
-    for line in lines[1:]:
-        if step is not None and line.startswith(".param tune_step="):
-            line = f".param tune_step={step}"
+    vstart, ceq = POINT_PARAMS[point]
+    values = {"vstart": vstart, "ceq": ceq}
+    if step is not None:
+        values["tune_step"] = step
+    text = [f"{lines[0]}: {point}"] + run_includes()
+    for line in set_params(deck, lines[1:], values):
         if reltol is not None and line.strip().startswith("option reltol="):
             continue
         if method is not None and line.strip().startswith("option method="):
@@ -455,8 +506,13 @@ def tune_deck_text(root, point, step=None, reltol=None, method=None):
             text.append(f"option reltol={reltol}")
         if method is not None and line.strip() == ".control":
             text.append(f"option method={method}")
-    if step is not None and f".param tune_step={step}" not in text:
-        raise WaveformError(f"{deck}: no '.param tune_step=' line to change")
+    return "\n".join(ambient_start(text, os.environ["SIGNOFF_NETLIST"])) + "\n"
+
+
+def retune_deck_text(root):
+    """The Vtune step deck with the run's models and cells."""
+    lines = project_lines(root, Path(root) / RETUNE_DECK)
+    text = [lines[0]] + run_includes() + lines[1:]
     return "\n".join(ambient_start(text, os.environ["SIGNOFF_NETLIST"])) + "\n"
 
 
@@ -508,25 +564,42 @@ def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
     run_decks(root, jobs, decks)
 
 
-def step_deck_text(root, limit_fs):
+def simulate_retune(root, folder):
+    """Run the Vtune step deck in its own folder of the run folder."""
+    run_decks(root, 1, [("retune", folder / RETUNE_FOLDER, retune_deck_text(root))])
+
+
+def step_deck_text(root, limit_fs, method=None):
     """The halving-test deck at one time step limit, with the run's models and cells."""
     deck = Path(root) / STEP_DECK
     lines = project_lines(root, deck)
-    text = [lines[0]] + run_includes()
-    changed = 0
-    for line in lines[1:]:
-        if line.startswith(".param step_limit="):
-            line = f".param step_limit={limit_fs}f"
-            changed += 1
-        text.append(line)
-    if changed != 1:
-        raise WaveformError(f"{deck}: {changed} '.param step_limit=' lines, one is needed")
+    text = [lines[0]] + run_includes() + set_params(deck, lines[1:], {"step_limit": f"{limit_fs:g}f"})
+    if method is not None:
+        methods = [index for index, line in enumerate(text) if line.strip().startswith("option method=")]
+        if len(methods) != 1:
+            raise WaveformError(f"{deck}: {len(methods)} 'option method=' lines, one is needed")
+        text[methods[0]] = f"option method={method}"
     return "\n".join(ambient_start(text, os.environ["SIGNOFF_NETLIST"])) + "\n"
 
 
-def simulate_step(root, folder, jobs, limits=STEP_LIMITS_FS):
+def step_limits():
+    """The halving test's limits in fs, from $TEKLO_STEP_LIMITS (a longer sweep) or the bench's own."""
+    given = os.environ.get("TEKLO_STEP_LIMITS")
+    if not given:
+        return STEP_LIMITS_FS
+    try:
+        limits = tuple(float(word) for word in given.split(","))
+    except ValueError:
+        raise WaveformError(f"TEKLO_STEP_LIMITS='{given}': limits in fs with commas between them") from None
+    if len(limits) < 2 or any(limit <= 0 for limit in limits):
+        raise WaveformError(f"TEKLO_STEP_LIMITS='{given}': two limits or more, each above 0")
+    return limits
+
+
+def simulate_step(root, folder, jobs, limits=STEP_LIMITS_FS, method=None):
     """Run the halving-test deck at every step limit, at most jobs at once, each in its own folder."""
-    decks = [(f"step run at {limit} fs", folder / f"{limit}fs", step_deck_text(root, limit)) for limit in limits]
+    decks = [(f"step run at {limit:g} fs", folder / f"{limit:g}fs", step_deck_text(root, limit, method))
+             for limit in limits]
     run_decks(root, jobs, decks)
 
 
@@ -584,7 +657,7 @@ def run_step(folder, limits=STEP_LIMITS_FS):
     errors = []
     points = {}
     for limit in limits:
-        wave = folder / f"{limit}fs" / STEP_WAVE
+        wave = folder / f"{limit:g}fs" / STEP_WAVE
         print(f"measuring {wave}", file=sys.stderr)
         try:
             points[limit] = measure_step(wave)
@@ -593,11 +666,14 @@ def run_step(folder, limits=STEP_LIMITS_FS):
     if errors:
         raise WaveformError("\n".join(errors))
     converged, move, moves = halving(points)
-    lines = [f"f_{limit}fs_ghz = {points[limit]['frequency'] * 1e-9:.4f}" for limit in limits]
-    lines += [f"amp_{limit}fs_mv = {points[limit]['amplitude'] * 1e3:.2f}" for limit in limits]
-    lines += [f"idd_{limit}fs_ma = {points[limit]['idd'] * 1e3:.3f}" for limit in limits]
-    lines += [f"halving_{coarse}_{fine}fs_pct = {pct:.4f}" for coarse, fine, pct in moves]
-    lines.append(f"step_fs = {converged}")
+    def name(limit):
+        return f"{limit:g}".replace(".", "p")
+
+    lines = [f"f_{name(limit)}fs_ghz = {points[limit]['frequency'] * 1e-9:.4f}" for limit in limits]
+    lines += [f"amp_{name(limit)}fs_mv = {points[limit]['amplitude'] * 1e3:.2f}" for limit in limits]
+    lines += [f"idd_{name(limit)}fs_ma = {points[limit]['idd'] * 1e3:.3f}" for limit in limits]
+    lines += [f"halving_{name(coarse)}_{name(fine)}fs_pct = {pct:.4f}" for coarse, fine, pct in moves]
+    lines.append(f"step_fs = {converged:g}")
     lines.append(f"halving_pct = {move:.4f}")
     lines.append(f"f_low_ghz = {points[converged]['frequency'] * 1e-9:.4f}")
     return lines
@@ -611,9 +687,9 @@ def run_wake(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Frequency, amplitude and wake-up time from TEKLO bench waveforms.")
-    parser.add_argument("bench", choices=("tune", "wake", "step"))
+    parser.add_argument("bench", choices=("tune", "retune", "wake", "step"))
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--run", action="store_true", help="run the tuning decks before measuring them")
+    parser.add_argument("--run", action="store_true", help="run the bench's decks before measuring them")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("TEKLO_TUNE_JOBS", "3")),
                         help="tuning or step decks run at once (default $TEKLO_TUNE_JOBS or 3)")
     parser.add_argument("--points", default=",".join(TUNE_POINTS),
@@ -629,13 +705,18 @@ def main(argv=None):
                 raise WaveformError(f"--points takes some of {', '.join(TUNE_POINTS)}")
             simulate_tune(root, folder, max(1, arguments.jobs), points)
         elif arguments.run and arguments.bench == "step":
-            simulate_step(root, folder, max(1, arguments.jobs))
+            simulate_step(root, folder, max(1, arguments.jobs), step_limits(),
+                          os.environ.get("TEKLO_STEP_METHOD") or None)
+        elif arguments.run and arguments.bench == "retune":
+            simulate_retune(root, folder)
         elif arguments.run:
-            raise WaveformError("--run applies to the tune and step benches only")
+            raise WaveformError("--run applies to the tune, retune and step benches only")
         if arguments.bench == "tune":
             lines = run_tune(folder)
+        elif arguments.bench == "retune":
+            lines = run_retune(folder)
         elif arguments.bench == "step":
-            lines = run_step(folder)
+            lines = run_step(folder, step_limits())
         else:
             lines = run_wake(folder)
     except WaveformError as error:

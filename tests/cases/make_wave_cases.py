@@ -90,8 +90,12 @@ def wake_case(name, envelope, pd_edges, frequency=4e9, stop=20e-9, supply=1.2):
     write(name, ["time", "diff", "v(pd)", "v(vddd)"], [times, diff, pd, [supply] * len(times)])
 
 
-def point_case(name, frequency, tank_segments, output_scale, step_cycle=None, levels=(0.0, 1.2)):
-    """A tuning deck's record: output, tank and Vtune source, stepped 2 ps before cycle step_cycle."""
+def point_case(name, frequency, tank_segments, output_scale, step_cycles=(), levels=(0.0, 1.2)):
+    """A tuning or Vtune step run's record: output, tank and Vtune source.
+
+    The source starts at levels[0] and steps to the other level 2 ps before each cycle of
+    step_cycles, each step within 1 ps.
+    """
     segments = [(cycles, frequency, amplitude) for cycles, amplitude in tank_segments]
     starts, amplitudes = cycle_plan(segments)
     stop = starts[-1] + 0.3 / frequency
@@ -100,13 +104,19 @@ def point_case(name, frequency, tank_segments, output_scale, step_cycle=None, le
     amplitudes.append(amplitudes[-1])
     tank = stepped_sine(times, starts, amplitudes)
     output = [output_scale * value for value in tank]
-    if step_cycle is None:
-        source = [levels[0]] * len(times)
-    else:
-        edge = starts[step_cycle] - 2e-12
-        source = [levels[0] if now < edge - 0.5e-12 else levels[1] if now > edge + 0.5e-12
-                  else levels[0] + (levels[1] - levels[0]) * (now - edge + 0.5e-12) / 1e-12 for now in times]
-    write(name, ["time", "vd", "vdt", "vstep"], [times, output, tank, source])
+    edges = [starts[cycle] - 2e-12 for cycle in step_cycles]
+
+    def level(now):
+        value = levels[0]
+        for index, edge in enumerate(edges):
+            old, new = levels[index % 2], levels[(index + 1) % 2]
+            if now > edge + 0.5e-12:
+                value = new
+            elif now > edge - 0.5e-12:
+                value = old + (new - old) * (now - edge + 0.5e-12) / 1e-12
+        return value
+
+    write(name, ["time", "vd", "vdt", "vstep"], [times, output, tank, [level(now) for now in times]])
 
 
 def logistic(now, start, final, initial, tau):
@@ -141,18 +151,19 @@ def main():
     # Tuning decks: 30 settled cycles, then a step of the tank amplitude
     # Up at 56 GHz, 0.20 to 0.30 V with a 20% peak, outside the 10% band for 10 cycles
     point_case("step_up.txt", 56e9, [(30, 0.20), (3, 0.22), (3, 0.26), (2, 0.36), (2, 0.335), (3, 0.32),
-                                     (25, 0.30)], 1.55, step_cycle=30)
-    # Down at 65 GHz, 0.30 to 0.20 V with a 15% dip, outside the band for 8 cycles
-    point_case("step_down.txt", 65e9, [(30, 0.30), (3, 0.26), (3, 0.17), (2, 0.175), (2, 0.19), (25, 0.20)],
-               1.40, step_cycle=30, levels=(1.2, 0.0))
-    # Up at 60 GHz, 0.24 to 0.30 V with no overshoot, outside the band for 4 cycles
-    point_case("step_smooth.txt", 60e9, [(30, 0.24), (4, 0.26), (30, 0.295)], 1.50, step_cycle=30)
+                                     (25, 0.30)], 1.55, step_cycles=(30,))
     # Without a step at 60 and 56 GHz
     point_case("flat_360.txt", 60e9, [(40, 0.24)], 1.50, levels=(0.6, 0.6))
     point_case("flat_310.txt", 56e9, [(40, 0.24)], 31.0 / 24.0, levels=(0.6, 0.6))
+    point_case("flat_420.txt", 65e9, [(40, 0.30)], 1.40, levels=(1.2, 1.2))
+    # only 12 cycles
+    point_case("flat_12_cycles.txt", 60e9, [(12, 0.24)], 1.50, levels=(0.6, 0.6))
 
-    # A Vtune step after only 12 cycles of the point
-    point_case("short_12_cycles.txt", 56e9, [(12, 0.20), (30, 0.30)], 1.55, step_cycle=12)
+    # A Vtune step run at 60 GHz: up from 0.20 to 0.30 V with a 20% peak, outside the 10% band
+    # for 10 cycles, then back down to 0.20 V with a 15% dip, outside the band for 8 cycles
+    point_case("steps_up_down.txt", 60e9, [(30, 0.20), (3, 0.22), (3, 0.26), (2, 0.36), (2, 0.335), (3, 0.32),
+                                           (25, 0.30), (3, 0.26), (3, 0.17), (2, 0.175), (2, 0.19), (25, 0.20)],
+               1.50, step_cycles=(30, 68))
 
     # A point's record cut in the middle of a line
     lines = (HERE / "flat_360.txt").read_text().splitlines()

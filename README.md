@@ -120,9 +120,10 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make datasheet-plots CI_RUN=runs/NAME` | The datasheet's tuning, amplitude and wake-up plots in doc/ from runs/model/, that CI run's record and the wake run |
 | `make datasheet CI_RUN=runs/NAME` | doc/datasheet.md from doc/datasheet.in.md, the records of that CI run and runs/model/ |
 | `make crossings` | The tune bench at the crossing corners of benches/crossings.toml, logged under runs/crossings/ (outside CI) |
+| `make step-sweep` | The halving test of the time step from 40 to 2.5 fs with trap and with gear at ff_hot and ff_low_hot, logged under runs/step-sweep/ (outside CI, about an hour a run at 2.5 fs) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs one deck per Vtune point at once (benches/tune_low.sp, tune_mid.sp and tune_high.sp), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), reads each point once the tank has settled, then steps Vtune (0 to vcc and vcc to 0) and prints the amplitude's overshoot and settling. Its step limit is 0.01 ps: at the large swing of the fast corners the frequency of the extracted core reads up to 2% low at a 0.1 ps step. signoff/teklo_step.toml holds the halving test, the frequency at Vtune = 0 at step limits of 40 to 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at 5 fs: the frequency converges only to first order, so the tune decks read the band's edges about 0.1 to 0.2% low (step_halving, open).
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs benches/tune.sp at the three Vtune points at once (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.07% at ff_hot and 0.11% at fast transistors, 1.08 V and 125 C with trap, where gear still moves it by about 0.2% at each halving down to 2.5 fs. signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 20, 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at the coarsest limit whose halving moves it by under 0.1%; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing a few percent high, so its peaks err on the high side.
 
 ## Layout
 
@@ -148,4 +149,4 @@ The CI of commit 75048a6 (runs/2026-12-25-ci), the first with the tune decks at 
 
 ## Open items
 
-Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, and the start-up ratio at ss_hot is 1.86 against 2. The pair is to get a current-controlled tail for that loop. A design of it, on branch dev-loop of this repository, holds 0.189 V a side at ff_cold without squegging and reaches a start-up ratio of 1.876 at ss_hot on the schematics, but a 1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V at ff_cold, and the ramp at the specified slew, which held it at 1.547 V, is not yet in the tune bench (attempts 8 to 14 in doc/design_notes.md). Its pair and bias are drawn on branch dev-layout, and pass LVS once the schematics' 0.4 um rppd take the kit's 0.5 um least length. A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line went back to the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The comparator has since been merged, with the block decks of the model bench starting every npn13G2 at ambient temperature, which removed the model bench's failure. The tune deck is not merged. The model's mid-tune frequency is off by 1.11 to 4.40% over the corners against the transistors read at 0.01 ps (3.25% at tt, runs/2026-12-25-ci), against the 1% limit and 0.3% design target of model_match, after four recorded attempts, and the fault aimed at gneg_low counts only once that row is met. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.
+Every row that is not met, and every part of the specification not yet built, stands in signoff/pending with its figure and reason, and CI prints that list. The largest open item is the amplitude loop, which squegged when closed on vbp and cycled at ff_cold when closed on a current-limited tail, and is left open: the strip and collector peaks then exceed the kit's 1.6 V, and the start-up ratio at ss_hot is 1.86 against 2. The pair is to get a current-controlled tail for that loop. A design of it, on branch dev-loop of this repository, holds 0.189 V a side at ff_cold without squegging and reaches a start-up ratio of 1.876 at ss_hot on the schematics, but a 1 kOhm Vtune step still takes the strip to 1.68 to 1.71 V at ff_cold, and the ramp at the specified slew, which held it at 1.547 V, is not yet in the tune bench (attempts 8 to 14 in doc/design_notes.md). Its pair and bias are drawn on branch dev-layout, and pass LVS once the schematics' 0.4 um rppd take the kit's 0.5 um least length. A single tune deck with a Vtune ramp (branch dev-tune) and a comparator that trips at 100 mV a side (branch dev-outputs) were merged in commit 3a0548b, whose CI failed at tune at ff_cold and at the model bench at ss_hot and ff_hot, so the main line went back to the circuits and benches of commit c238885 (doc/design_notes.md, "Work not merged after the CI of commit 3a0548b"). The comparator has since been merged, with the block decks of the model bench starting every npn13G2 at ambient temperature, which removed the model bench's failure. The tune deck is not merged. The model's mid-tune frequency is off by 1.11 to 4.40% over the corners against the transistors read at 0.01 ps (3.25% at tt, runs/2026-12-25-ci), against the 1% limit and 0.3% design target of model_match, after four recorded attempts. doc/design_review.rst holds the design review with the run or test that covers each finding, and doc/design_notes.md the failures met on the way.

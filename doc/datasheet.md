@@ -67,8 +67,8 @@ Each figure below is the least, the typical and the greatest over the five corne
 | Active supply current | Vtune = vcc/2 | 25.63 | 25.63 |  | mA | at most 25 at tt | extracted core |
 | Supply current at every corner | Vtune = vcc/2 | 18.67 (ss_hot) | 25.63 | 34.30 (ff_cold) | mA |  | extracted core |
 | Power-down supply current | pd high | 1.68 |  |  | uA | at most 2 at ff_hot | extracted core |
-| Pair collector-emitter peak | whole tune run | 1.51 (ss_hot) | 1.82 | 2.07 (ff_cold) | V | at most 1.6 | extracted core |
-| Strip peak against vss and vtune | whole tune run | 1.69 (ss_hot) | 1.98 | 2.24 (ff_cold) | V | at most 1.6 | extracted core |
+| Pair collector-emitter peak | start-up and Vtune steps | 1.51 (ss_hot) | 1.82 | 2.07 (ff_cold) | V | at most 1.6 | extracted core |
+| Strip peak against vss and vtune | start-up and Vtune steps | 1.69 (ss_hot) | 1.98 | 2.24 (ff_cold) | V | at most 1.6 | extracted core |
 | Amplitude settling after a Vtune step | 0 to vcc and back | 0.809 (ss_cold) | 0.987 | 1.2 (ff_hot) | ns | at most 10 | extracted core |
 | vcc less the iref pin voltage | running | 0.322 (ss_cold) | 0.504 | 0.713 (ff_hot) | V | at least 0.25 | extracted core |
 | Phase noise at 1 MHz (Leeson estimate) | estimate from .noise | -100.3 (ff_cold) | -99.02 | -96.04 (ss_hot) | dBc/Hz | at most -85 (stretch) | extracted core |
@@ -139,7 +139,7 @@ Figures from the CI run in runs/2026-12-24-ci2.
 
 With pd high every npn base is pulled to vss, the iref path is opened, the switched rail of the follower and detector feeds is off, and the detector's hold node is discharged. When pd falls, the sequencer releases the bias at once, without the clock, and counts reference-clock cycles. ready rises once the comparator's output has been high for two synchronised cycles, and timeout rises instead if 32 cycles pass first. pd high or rst_n low clears ready and timeout at once. The wake-up time is the time from the enable to within 10% of the final amplitude.
 
-The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of benches/tune_mid.sp started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read with the bias on from the operating point, so they hold after that settling.
+The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of the tune bench's deck at vcc/2 of that date started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read with the bias on from the operating point, so they hold after that settling.
 
 ![Wake-up at tt](wakeup.png)
 

@@ -226,18 +226,22 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **Time step collapsed on a start-pulse edge.** With the longer runs, the low deck at ss_cold stopped with "Timestep too small" in the pair's npn13G2 at 16.501 ns, and the high deck at ff_cold at 6.5 ns, both at the time of an edge of the start-pulse source, whose edges stay breakpoints every 0.5 ns for the whole run although the latch has long gated the pulses off (runs/2026-12-24-tune). The start pulses now come from a behavioural source, which sets no breakpoints, and both decks then ran to the end. The model bench's figure of merit moved with the reference: against the settled reading the model is 1.45% low at tt (attempt 4 below). The wake bench kept its pulse source and stopped the same way at tt in the CI of commit 8b0187f ("Timestep too small" at 23.021 ns, after the kicks had stopped), so function_tt and the wake rows had no figure at tt. Its kicks now come from the same kind of behavioural source, and `make wake-record` at tt then ran to ready (ready_ns = 38.494, wakeup_ns = 5.253, 11 CPU minutes, build/wake-tt of commit 1162745 with that change).
 
-**Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 40, 20, 10 and 5 fs on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): the frequency converges only to first order, each halving moving it by about half the last move (0.46, 0.22 and 0.13%), and trap did no better with the line at 1.395 pH (0.48 and 0.19% from 40 to 10 fs there, 0.61 and 0.28% at ff_hot) at about 60% more CPU a step, so the decks keep gear. The 0.1% rule would need 2.5 fs, about 45 CPU minutes a run, so step_halving stays open, band_low is read at 5 fs, and the tune decks run at 10 fs, which reads the band's edges about 0.1 to 0.2% low. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed, and the tune decks now run at 10 fs. To pay for it they start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
+**Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 20, 10 and 5 fs with trap on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): each halving moved it by about half the last move (0.46, 0.22 and 0.13%), and trap moved it by 0.48 and 0.19% from 40 to 10 fs there with the line at 1.395 pH (0.61 and 0.28% at ff_hot). The finer runs that chose the method and step are in the note "Gear does not converge in the step" below. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed. To pay for the fine step the tune decks start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
 
 **Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci). The `signoff sim` of tune at ss_hot then had its low deck refused for "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" in the gmin stepping of its operating point, the dummy's thermal NaN again, now that the bias is on there. The tune and step decks now get a .nodeset of every npn13G2's thermal node at ambient, written from the run's netlist by tools/teklo_wave.py, as the model bench's block decks do: an operating-point copy of that low deck prints the warning without them and none with them, at the same operating point (7.5123308e-02 V on the pair's emitter, 2026-12-25). No tune deck has run through with them yet.
 
+**Gear does not converge in the step.** Runs of the step deck down to 2.5 fs at ff_hot (runs/2026-12-25-sweep) gave, with gear, 56.781, 57.119, 57.245, 57.347 and 57.465 GHz at 40, 20, 10, 5 and 2.5 fs, a move near 0.2% at every halving from 20 fs on, and at fast transistors, 1.08 V and 125 C 0.13% at both of the last two halvings. With trap the move fell by a factor of four from one halving to the next at ff_hot, 0.284% from 20 to 10 fs and 0.071% from 10 to 5 fs, and at fast transistors, 1.08 V and 125 C by less, 0.191% and 0.113% (57.458, 57.568 and 57.633 GHz, `signoff run signoff/teklo_step.toml` of the working tree, build/dev-step, 2026-12-25); a trap run at 10 fs cost 715 CPU s against 879 s for gear. The tune decks and the step deck therefore integrate with trap at 10 fs, and the step bench runs 20, 10 and 5 fs; step_halving is met at ff_hot and missed at fast transistors, 1.08 V and 125 C, where band_low is read at 5 fs. The two methods still differ at the finest steps (gear at 2.5 fs reads 0.10% above trap at 5 fs), and the amplitude falls by 0.9 to 2.1% at each halving with either method down to 2.5 fs, so the swing is not converged in the step (row step_convergence in signoff/pending). Models turned off one at a time in scratch copies of the kit's cards (the varactors' NQS and gate resistance, the npn13G2's self-heating and quasi-saturation) and tighter chgtol or trtol left the move as it was, and the varactor array alone at 0.9 V a side converged, so the cause was not found.
+
+**CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25).
+
 ## Planted faults
 
-Two circuit slips stand in signoff/teklo.toml as `[[fault]]` entries, the second of them twice (against gneg_low and against the model's amplitude), beside the sequencer's seq_ready_on_timeout. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
+Two circuit slips stand in signoff/teklo.toml as `[[fault]]` entries, beside the sequencer's seq_ready_on_timeout. Each is a patch under signoff/faults/ that signoff applies to a copy of the project, which it then rebuilds with `make netlists layout folded` and on which it reruns one row at every corner of that row. Both patches change one word in layout/teklo_core.py and the matching label in the cell's xschem schematic, so the patched layout still matches its patched schematic and `signoff extract` runs on the copy (teklo_bias through `make folded`, teklo_pair by `signoff extract signoff/teklo_pair.toml teklo_pair`). The layout fault of the varactor array (varactor_strip_open, signoff/teklo_varactors.toml) is the third.
 
 | Fault | Slip | Row | Without | With |
 |---|---|---|---|---|
 | vccs_header_on | The vccs header MH1 of teklo_bias has its gate on `on`, the enable's active-high phase, instead of `off` | pd_current at ff_hot (at most 2 uA) | 1.67 uA | 1037.7 uA, of which 1036.1 uA passes the header |
-| cross_coupler_own_base | The coupler CCA1 of teklo_pair runs from the base ba to its own collector ta instead of tb | gneg_low (at least 2) | 3.17 at tt | -0.55 at tt |
+| cross_coupler_own_base | The coupler CCA1 of teklo_pair runs from the base ba to its own collector ta instead of tb | gneg_high (at least 2) | 6.03 at tt | -1.47 at tt |
 
 The figures come from `signoff sim signoff/teklo.toml pd --corner ff_hot -j 2 --samples 0` and `signoff sim signoff/teklo.toml gneg --corner CORNER -j 2 --samples 0`, run on 2026-12-23 in a patched copy of commit 419cf39 and, without the patch, in the working tree (build/pd-clean and build/gneg-clean). With the header on in power-down, vccs stays at vcc and the rhigh base feeds of the follower and detector conduct into their power-down pull-downs. The same slip turns the header off while the macro runs, which the pd row does not see.
 
@@ -253,7 +257,7 @@ With the coupler on its own collector the pair has no cross-coupled loop left. I
 
 gneg_low is open at ss_hot without the fault (1.78, signoff/pending), so that corner alone cannot show the catch. The other four pass without the fault (runs/2026-12-23-ci-core) and fail with it.
 
-**A fault aimed at an open row.** In the CI of commit 8b0187f the faults check failed on cross_coupler_own_base: its row, gneg_low, is still open at ss_hot (1.83 against 2), and signoff counts a catch only on a check that passes without the fault. Cause: the fault was aimed at the row that the pair's slip moves most, without regard to that row's standing. Fix: the entry stays as it is, and signoff/pending lists it under teklo:faults:cross_coupler_own_base until gneg_low is met; the same patch is caught meanwhile through the model's amplitude (cross_coupler_own_base_model, model_amplitude).
+**A fault aimed at an open row.** In the CI of commit 8b0187f the faults check failed on cross_coupler_own_base: its row, gneg_low, is still open at ss_hot (1.83 against 2), and signoff counts a catch only on a check that passes without the fault. Cause: the fault was aimed at the row that the pair's slip moves most, without regard to that row's standing. Fix: the entry was first listed in signoff/pending and the same patch was aimed a second time at the model's amplitude (cross_coupler_own_base_model), which reran the model bench with its whole-circuit run at five corners. The entry now aims at gneg_high, which is met at every corner and which the slip turns negative at every corner (the table above), and the second entry is gone.
 
 **The fault check reran the whole specification.** `signoff run signoff/teklo.toml --only faults -j 2` started the two patched runs and, beside them, a clean run (`signoff run --only =spec --items=`) with an empty item list, which began the three tune decks at tt. It was stopped after about 45 s, so it reported no verdict. The patched pd run had finished by then and failed as intended (pd_current 1037.68 uA at ff_hot), and the patched gneg run had started four of its five corners. Whether a whole `signoff run` does the same is not known, because none was run.
 
