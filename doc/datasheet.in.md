@@ -49,7 +49,7 @@ The macro is characterised at five corners: tt (typical, 1.2 V, 27 C), ss_hot an
 
 ## Electrical characteristics
 
-Each figure below is the least, the typical and the greatest over the five corners, with the corner it came from. "Extracted core" means that the varactor array, the pair and the bias were drawn, extracted (capacitance only) and simulated with the stripline's ladder attached, while the follower, detector and comparator ran as schematics with estimated wire loads. Frequencies and amplitudes come from transients, start-up ratios from AC analysis. The phase noise is an estimate by Leeson's formula from the pair's .noise and the loaded tank Q, because ngspice has no periodic noise analysis.
+Each figure below is the least, the typical and the greatest over the five corners, with the corner it came from. "Extracted core" means that the varactor array, the pair and the bias were drawn, extracted (capacitance only) and simulated with the stripline's ladder attached, while the follower, detector and comparator ran as schematics with estimated wire loads. Frequencies and amplitudes come from transients with trap at a 0.01 ps step limit, where the frequency is known to about 0.1 to 0.2% and the amplitude to a few percent (a finer step raises the frequency and lowers the swing), and start-up ratios from AC analysis. The phase noise is an estimate by Leeson's formula from the pair's .noise and the loaded tank Q, because ngspice has no periodic noise analysis.
 
 {{characteristics}}
 

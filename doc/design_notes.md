@@ -228,11 +228,11 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **Band read low at the coarse time step.** The tune decks took a 0.13 ps step limit from a halving test made at tt on the schematic netlists of the first cut, and the line was centred on their readings. On the extracted core at ff_hot and Vtune = 0 the frequency rises as the limit falls: 57.44, 57.71, 58.07 and 58.17 GHz at 0.08, 0.04, 0.02 and 0.01 ps with trap, while the swing falls from 765 to 733 mV and the vcc current from 34.05 to 31.09 mA (runs/2026-12-25-step). Tightening trtol at 0.13 ps moved nothing, because the truncation-error control does not see the error. So band_low, read at 57.22 GHz at ff_hot in runs/2026-12-24-ci2, lay at about 58.1 GHz at ff_hot and 58.3 GHz at fast transistors, 1.08 V and 125 C, over the 58.0 GHz limit. signoff/teklo_step.toml now shows it: the frequency at Vtune = 0 at 20, 10 and 5 fs with trap on the extracted core at those two corners, with rows step_halving (the chosen step's halving moves it by under 0.1%) and band_low at that step. With the line at 1.36 pH and gear it read 57.873, 58.141, 58.267 and 58.340 GHz at 40, 20, 10 and 5 fs at fast transistors, 1.08 V and 125 C (runs/2026-12-25-step): each halving moved it by about half the last move (0.46, 0.22 and 0.13%), and trap moved it by 0.48 and 0.19% from 40 to 10 fs there with the line at 1.395 pH (0.61 and 0.28% at ff_hot). The finer runs that chose the method and step are in the note "Gear does not converge in the step" below. Cause of the sensitivity: the swing, not an element of the extracted varactor view. Spreading the array's junction areas evenly or dropping its strip-to-strip capacitors left the 0.08-to-0.04 ps move at 0.48%, while the same extracted core with its swing lowered to 626 mV by 250 Ohm across the open end moved by 0.008%, and with pre_layout=1 on the varactor lines (42% more capacitance, 656 mV) by 0.005%, also with the line shortened to bring the frequency back to 58.4 GHz (518 mV, runs/2026-12-25-step). So nothing in the view was removed. To pay for the fine step the tune decks start the macro with its bias on from the operating point (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench keeps), so a point is read 2.6 to 4.6 ns after the kick instead of after the bias's 10 ns overshoot. Fix of the band: the line goes from 1.36 to 1.395 pH per strip, from the converged band edges at 1.36 pH (the highest f_low 58.32 GHz at fast transistors, 1.08 V and 125 C, the lowest f_high 64.11 GHz at ss_hot, runs/2026-12-25-step) and f about as lstrip^-0.5. Read at 0.01 ps with the new line (runs/2026-12-25-tune), f_low is 57.256 GHz at ff_hot and f_high 63.336 GHz at ss_hot. The layout is unchanged: the ladder lies outside the drawn cells. `.options klu` ran the decks about 10% faster with the same waveform, but at ss_hot it reported singular matrices during the operating point's gmin stepping, where Sparse reports none, and at slow transistors, 1.32 V and 125 C the operating point failed with it, so the decks keep Sparse.
 
-**Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci). The `signoff sim` of tune at ss_hot then had its low deck refused for "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" in the gmin stepping of its operating point, the dummy's thermal NaN again, now that the bias is on there. The tune and step decks now get a .nodeset of every npn13G2's thermal node at ambient, written from the run's netlist by tools/teklo_wave.py, as the model bench's block decks do: an operating-point copy of that low deck prints the warning without them and none with them, at the same operating point (7.5123308e-02 V on the pair's emitter, 2026-12-25). No tune deck has run through with them yet.
+**Tune bench timed out in CI.** The CI of commit 75048a6 (runs/2026-12-25-ci) ran the fifteen tune decks at 0.01 ps beside the wake, gneg, model and other benches on eight cores, about 18 processes at once, and signoff stopped the tune command at its 60 minute time-out at ss_hot, ss_cold, ff_cold and ff_hot, where the low and high decks (about 28 CPU minutes each) had not ended; only tt gave figures. The time-out of the tune bench is now 120 minutes, that of the model bench, whose whole-circuit run is the tune bench's mid deck, 90 minutes, and that of the step bench 90 minutes. The tune figures at the other four corners were then taken by `signoff sim` of the same decks (runs/2026-12-25-ci). In the same CI the gneg bench at ss_hot gave no figure: the operating point of its second Vtune point failed after gmin and source stepping, with singular nodes at the bias's dummy npn13G2 (whose temperature had run to NaN) and between the series pieces of the drawn bias's rppd divider. With the line at 1.36 pH the same deck had passed, so the 1.395 pH line only moved the Newton path. A .nodeset of the three dummies' thermal nodes at ambient did not help (the same failure, `signoff sim` of gneg at ss_hot, 2026-12-25); rshunt=1e12, as in the tune decks, did: the eleven Vtune points ran, with one singular-matrix warning at the dummy, and ratio_low read 1.859 (runs/2026-12-25-ci). The `signoff sim` of tune at ss_hot then had its low deck refused for "Warning: singular matrix: check node q.xdut.xbias.x444.qnpn13g2#baseBP" in the gmin stepping of its operating point, the dummy's thermal NaN again, now that the bias is on there. The tune and step decks now get a .nodeset of every npn13G2's thermal node at ambient, written from the run's netlist by tools/teklo_wave.py, as the model bench's block decks do: an operating-point copy of that low deck prints the warning without them and none with them, at the same operating point (7.5123308e-02 V on the pair's emitter, 2026-12-25), and in the CI of runs/2026-12-25-ci2 every tune deck ran through with them.
 
 **Gear does not converge in the step.** Runs of the step deck down to 2.5 fs at ff_hot (runs/2026-12-25-sweep) gave, with gear, 56.781, 57.119, 57.245, 57.347 and 57.465 GHz at 40, 20, 10, 5 and 2.5 fs, a move near 0.2% at every halving from 20 fs on, and at fast transistors, 1.08 V and 125 C 0.13% at both of the last two halvings. With trap the move fell by a factor of four from one halving to the next at ff_hot, 0.284% from 20 to 10 fs and 0.071% from 10 to 5 fs, and at fast transistors, 1.08 V and 125 C by less, 0.191% and 0.113% (57.458, 57.568 and 57.633 GHz, `signoff run signoff/teklo_step.toml` of the working tree, build/dev-step, 2026-12-25); a trap run at 10 fs cost 715 CPU s against 879 s for gear. The tune decks and the step deck therefore integrate with trap at 10 fs, and the step bench runs 20, 10 and 5 fs; step_halving is met at ff_hot and missed at fast transistors, 1.08 V and 125 C, where band_low is read at 5 fs. The two methods still differ at the finest steps (gear at 2.5 fs reads 0.10% above trap at 5 fs), and the amplitude falls by 0.9 to 2.1% at each halving with either method down to 2.5 fs, so the swing is not converged in the step (row step_convergence in signoff/pending). Models turned off one at a time in scratch copies of the kit's cards (the varactors' NQS and gate resistance, the npn13G2's self-heating and quasi-saturation) and tighter chgtol or trtol left the move as it was, and the varactor array alone at 0.9 V a side converged, so the cause was not found.
 
-**CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25).
+**CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25). The CI of commit a706009 then passed in 4107 s and 494 CPU minutes (runs/2026-12-25-ci2), still over the budget (ci_time).
 
 ## Planted faults
 
