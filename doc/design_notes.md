@@ -232,7 +232,7 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **Gear does not converge in the step.** Runs of the step deck down to 2.5 fs at ff_hot (runs/2026-12-25-sweep) gave, with gear, 56.781, 57.119, 57.245, 57.347 and 57.465 GHz at 40, 20, 10, 5 and 2.5 fs, a move near 0.2% at every halving from 20 fs on, and at fast transistors, 1.08 V and 125 C 0.13% at both of the last two halvings. With trap the move fell by a factor of four from one halving to the next at ff_hot, 0.284% from 20 to 10 fs and 0.071% from 10 to 5 fs, and at fast transistors, 1.08 V and 125 C by less, 0.191% and 0.113% (57.458, 57.568 and 57.633 GHz, `signoff run signoff/teklo_step.toml` of the working tree, build/dev-step, 2026-12-25); a trap run at 10 fs cost 715 CPU s against 879 s for gear. The tune decks and the step deck therefore integrate with trap at 10 fs, and the step bench runs 20, 10 and 5 fs; step_halving is met at ff_hot and missed at fast transistors, 1.08 V and 125 C, where band_low is read at 5 fs. The two methods still differ at the finest steps (gear at 2.5 fs reads 0.10% above trap at 5 fs), and the amplitude falls by 0.9 to 2.1% at each halving with either method down to 2.5 fs, so the swing is not converged in the step (row step_convergence in signoff/pending). Models turned off one at a time in scratch copies of the kit's cards (the varactors' NQS and gate resistance, the npn13G2's self-heating and quasi-saturation) and tighter chgtol or trtol left the move as it was, and the varactor array alone at 0.9 V a side converged, so the cause was not found.
 
-**CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25). The CI of commit a706009 then passed in 4107 s and 494 CPU minutes (runs/2026-12-25-ci2), still over the budget (ci_time).
+**CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25). The CI of commit a706009 then passed in 4107 s and 494 CPU minutes (runs/2026-12-25-ci2), still over the budget (ci_time). In it the stretch row loop_overshoot read 12.21% at ss_hot against 7.43% with the steps in the tune decks at 0.01 ps: the retune waveform at ss_hot shows the swing dipping from 750 to about 660 mV for about a nanosecond after the step back to Vtune = 0, then settling at 750 mV; the coarser step and the step taken from the settled vcc point, not from a separate deck, are the two differences, and which one moves it was not run.
 
 ## Planted faults
 
