@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ff_low_hot ff_low_cold ss_high_hot ss_high_cold ss_best_hot ff_worst_cold
 
-.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins model-records step-sweep clean
+.PHONY: all netlists rtl layout folded plots wake-record datasheet-plots datasheet test sim signoff crossings $(CROSSINGS:%=crossing-%) margins qualifier model-records step-sweep clean
 
 all: netlists rtl layout
 
@@ -136,6 +136,17 @@ margins: netlists
 	    > runs/margins/margins-$$corner.log 2>&1; \
 	  echo "$$corner: exit $$?"; \
 	done
+
+# the qualifier's quiet level and threshold on the schematics at the five corners,
+# nominal and over 30 fixed-seed mismatch samples, outside CI
+qualifier: netlists
+	@mkdir -p runs/qualifier
+	@failed=0; for corner in $(CORNERS); do for samples in 0 30; do \
+	  signoff sim benches/margins.toml qualifier --corner $$corner --samples $$samples -j 4 \
+	    --out build/qualifier-$$corner-$$samples > runs/qualifier/qualifier-$$corner-$$samples.log 2>&1; \
+	  status=$$?; echo "$$corner, $$samples samples: exit $$status"; \
+	  [ $$status -eq 0 ] || failed=1; \
+	done; done; exit $$failed
 
 # model parameters and tuning curves at the five corners, one after another, outside CI
 model-records: netlists rtl layout folded

@@ -17,7 +17,7 @@ Xiref_w iref_w vcc_src 0 bench_iref
 Xen_w en_in en_w vddd 0 bench_driver
 Rtune_w vtune_src vtune_w 1k
 Xcore_w ta tb vcc_w 0 vtune_w vbp_w off_w teklo_core
-Xbias_w vcc_w 0 iref_w en_w det_w ref_w vbp_w vbn_w vccs_w off_w teklo_bias
+Xbias_w vcc_w 0 iref_w en_w 0 0 vbp_w vbn_w vccs_w off_w teklo_bias
 Xfol_w ta tb outp_w outn_w vcc_w vccs_w vbn_w off_w 0 teklo_follower
 Xmixp_w outp_w 0 mixer_load
 Xmixn_w outn_w 0 mixer_load
@@ -53,7 +53,7 @@ If fb fa dc 0 ac 1
 Xrail_d vcc_src vcc_d bench_rail
 Xiref_d iref_d vcc_src 0 bench_iref
 Xen_d en_in en_d vddd 0 bench_driver
-Xbias_d vcc_d 0 iref_d en_d det_d ref_d vbp_d vbn_d vccs_d off_d teklo_bias
+Xbias_d vcc_d 0 iref_d en_d 0 0 vbp_d vbn_d vccs_d off_d teklo_bias
 Xdet_d da db vccs_d vbn_d det_d ref_d off_d 0 teklo_detector
 Rdc_da da vcc_d 100meg
 Rdc_db db vcc_d 100meg
@@ -86,8 +86,8 @@ let margin_det_mh1_mv = (abs(@n.xdet_w.xmh1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.
 echo "margin_det_mh1_mv = $&margin_det_mh1_mv"
 let margin_det_mr1_mv = (abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr1.nsg13_lv_nmos[vdss]))*1000
 echo "margin_det_mr1_mv = $&margin_det_mr1_mv"
-let margin_det_mr3_mv = (abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr3.nsg13_lv_nmos[vdss]))*1000
-echo "margin_det_mr3_mv = $&margin_det_mr3_mv"
+let margin_det_mr4_mv = (abs(@n.xdet_w.xmr4.nsg13_lv_nmos[vds]) - abs(@n.xdet_w.xmr4.nsg13_lv_nmos[vdss]))*1000
+echo "margin_det_mr4_mv = $&margin_det_mr4_mv"
 let margin_fol_mb1_mv = (abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vds]) - abs(@n.xfol_w.xmb1.nsg13_lv_nmos[vdss]))*1000
 echo "margin_fol_mb1_mv = $&margin_fol_mb1_mv"
 let margin_fol_mb3_mv = (abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vds]) - abs(@n.xfol_w.xmb3.nsg13_lv_pmos[vdss]))*1000
@@ -102,7 +102,7 @@ let margin_min_mv = (margin_min_mv + margin_mt1_mv - abs(margin_min_mv - margin_
 let margin_min_mv = (margin_min_mv + margin_mo1_mv - abs(margin_min_mv - margin_mo1_mv))/2
 let margin_min_mv = (margin_min_mv + margin_det_mh1_mv - abs(margin_min_mv - margin_det_mh1_mv))/2
 let margin_min_mv = (margin_min_mv + margin_det_mr1_mv - abs(margin_min_mv - margin_det_mr1_mv))/2
-let margin_min_mv = (margin_min_mv + margin_det_mr3_mv - abs(margin_min_mv - margin_det_mr3_mv))/2
+let margin_min_mv = (margin_min_mv + margin_det_mr4_mv - abs(margin_min_mv - margin_det_mr4_mv))/2
 let margin_min_mv = (margin_min_mv + margin_fol_mb1_mv - abs(margin_min_mv - margin_fol_mb1_mv))/2
 let margin_min_mv = (margin_min_mv + margin_fol_mb3_mv - abs(margin_min_mv - margin_fol_mb3_mv))/2
 let margin_min_mv = (margin_min_mv + margin_cmp_m1_mv - abs(margin_min_mv - margin_cmp_m1_mv))/2

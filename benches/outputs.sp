@@ -21,7 +21,7 @@ Xrail_vddd vddd_src vddd bench_rail
 Xiref iref vcc_src 0 bench_iref
 Ven_in en_in 0 {vddd}
 Xdrv_en en_in en vddd 0 bench_driver
-Xbias vcc 0 iref en det ref vbp vbn vccs off teklo_bias
+Xbias vcc 0 iref en 0 0 vbp vbn vccs off teklo_bias
 
 * meters of each cell's supply current
 Vm_fol_vcc vcc vcc_fol 0

@@ -23,7 +23,7 @@ Xdrv_en en_in en vddd 0 bench_driver
 
 * the macro's analog part at mid-tune, as in teklo
 Xcore ta tb vcc 0 vtune vbp off teklo_core
-Xbias vcc 0 iref en det ref vbp vbn vccs off teklo_bias
+Xbias vcc 0 iref en 0 0 vbp vbn vccs off teklo_bias
 Xfollower ta tb outp outn vcc vccs vbn off 0 teklo_follower
 Xdetector ta tb vccs vbn det ref off 0 teklo_detector
 Xcomparator det ref vcc vbn off osc_ok 0 teklo_comparator
@@ -42,7 +42,7 @@ Rhold_b xcore.xpair.bb 0 1e12
 * a second pair on its own bias with the collectors on AC ground
 * gives the pair's short-circuit noise current into the tank
 Xiref2 iref2 vcc_src 0 bench_iref
-Xbias2 vcc 0 iref2 en det ref vbp2 vbn2 vccs2 off2 teklo_bias
+Xbias2 vcc 0 iref2 en 0 0 vbp2 vbn2 vccs2 off2 teklo_bias
 Vca vcc ca2 0
 Vcb vcc cb2 0
 Xpair2 ca2 cb2 vbp2 off2 0 teklo_pair

@@ -11,7 +11,7 @@
 Xcore ta tb vcc vss vtune vbp off teklo_core
 
 * bias, switched rail and enable
-Xbias vcc vss iref bias_en vss ref vbp vbn vccs off teklo_bias
+Xbias vcc vss iref bias_en vss vss vbp vbn vccs off teklo_bias
 
 * outputs and oscillation qualifier
 Xfollower ta tb outp outn vcc vccs vbn off vss teklo_follower

@@ -110,8 +110,8 @@ result is kept below.
        pass every row.
      - serious
      - The comparator offset is an rhigh drop from a tail mirrored off vbn,
-       meant to follow the detector's temperature slope (its trip point is
-       not swept yet), and a bench holds the pair's bases at vss with the
+       meant to follow the detector's temperature slope (make qualifier
+       sweeps its trip point), and a bench holds the pair's bases at vss with the
        detector and comparator running.
      - Row no_false_ready (benches/stuck.sp): osc_ok and ready stay low and
        timeout rises, at every corner (met at all five in the CI run of
@@ -421,8 +421,8 @@ commit c238885.
      - osc_ok did not rise at 100 mV a side at four corners.
      - serious
      - The comparator's second-stage pull-up was as wide as its tail, which
-       doubled its threshold. It is now half, and the threshold resistor is
-       about 0.9 kOhm, which puts the trip at 7.8 to 12.8 mV, between the
+       doubled its threshold. It was halved, and the threshold resistor set
+       to about 0.9 kOhm, which put the trip at 7.8 to 12.8 mV, between the
        pair-held-off case and the detector's rise at 100 mV a side (branch
        dev-outputs). With it the model bench's qualifier decks printed a
        singular matrix at ss_hot and ff_hot in the CI of 3a0548b, from the
@@ -472,6 +472,12 @@ commit c238885.
      - Tune decks with trap at 0.01 ps (halving moves 0.07 to 0.11%), bias
        on from the operating point; line 1.395 pH.
      - Rows step_halving and band_low of signoff/teklo_step.toml; tune.
+   * - CR-12
+     - Under mismatch a still tank raised osc_ok (16 of 30 at ff_hot).
+     - serious
+     - Averaged detector devices, 0.83 swing coupling, a matched comparator,
+       and the open loop's threshold current kept off ref.
+     - Row no_false_ready_mismatch (quiet, 30 samples a corner); make qualifier.
    * - LR-1
      - ss_hot at 0.40 V held swing with the bases near vccs: the pair's least
        collector-emitter voltage falls to 0.11 to 0.22 V.

@@ -10,10 +10,11 @@
 Xcore ta tb vcc vss vtune vbp off teklo_core
 
 * bias, switched rail and enable
-* The amplitude loop is left open: its det input sits on vss, so the loop's sink
-* never takes current from vbp. Closed, it squegged at ff and kept the wake-up
-* amplitude from settling (runs/2026-12-23-loop).
-Xbias vcc vss iref bias_en vss ref vbp vbn vccs off teklo_bias
+* The amplitude loop is left open: its det and ref inputs sit on vss, so the loop's
+* sink never takes current from vbp, and its threshold current stays out of the
+* qualifier's reference. Closed, it squegged at ff and kept the wake-up amplitude
+* from settling (runs/2026-12-23-loop).
+Xbias vcc vss iref bias_en vss vss vbp vbn vccs off teklo_bias
 
 * outputs and oscillation qualifier
 Xfollower ta tb outp outn vcc vccs vbn off vss teklo_follower

@@ -177,3 +177,17 @@ def test_committed_datasheet_matches_its_records():
     result = subprocess.run([sys.executable, "tools/datasheet.py", "--run", found.group(1), "--check"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_readme_prints_the_least_mismatch_sample_of_each_corner(tmp_path):
+    run = make_run(tmp_path / "run")
+    samples = [f"no_false_ready_mismatch,{corner} sample {index},{0 if (corner, index) == ('ff_hot', 2) else 1},,schematic"
+               for corner in CORNERS for index in (1, 2)]
+    with open(run / "values.csv", "a") as handle:
+        handle.write("\n".join(samples) + "\n")
+    text = datasheet.readme_results(datasheet.read_values(run), "the test run")
+    print(text)
+    assert "| no_false_ready_mismatch, least of 2 samples a corner, project row | 1 | 1 | 1 | 1 | 1 | 0 |" in text
+    drop(run / "values.csv", "no_false_ready_mismatch,ss_cold")
+    with pytest.raises(datasheet.DatasheetError, match="no no_false_ready_mismatch samples at ss_cold"):
+        datasheet.readme_results(datasheet.read_values(run), "the test run")

@@ -233,6 +233,17 @@ def readme_results(values, run_name):
     mismatch = [value for where, value in values.get("gneg_mismatch", {}).items() if "sample" in where]
     if mismatch:
         lines.append(f"| gneg_mismatch, least of {len(mismatch)} samples at tt | at least 2 | {fmt(min(mismatch))} |" + " |" * 4)
+    still = values.get("no_false_ready_mismatch", {})
+    if still:
+        samples = {corner: [value for where, value in still.items() if where.startswith(f"{corner} sample ")]
+                   for corner in CORNERS}
+        missing = [corner for corner in CORNERS if not samples[corner]]
+        if missing:
+            raise DatasheetError(f"{run_name}: no no_false_ready_mismatch samples at {', '.join(missing)}")
+        counts = sorted({len(found) for found in samples.values()})
+        count = " or ".join(str(number) for number in counts)
+        lines.append(f"| no_false_ready_mismatch, least of {count} samples a corner, project row | 1 | "
+                     + " | ".join(fmt(min(samples[corner])) for corner in CORNERS) + " |")
     lines.append("")
     missing = [key for key, _ in LOGIC_ROWS if "tt" not in values.get(key, {})]
     if missing:

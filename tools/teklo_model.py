@@ -408,7 +408,7 @@ def supply_block(enable):
         f"Ven en_in 0 {enable}",
         "Xen en_in en vddd 0 bench_driver",
         "* the amplitude loop is open in the macro, so det sits on vss",
-        "Xbias vcc 0 iref en 0 ref vbp vbn vccs off teklo_bias",
+        "Xbias vcc 0 iref en 0 0 vbp vbn vccs off teklo_bias",
     ]
 
 
@@ -459,7 +459,7 @@ def load_deck(corner):
         "Xrail_f vcc_src vcc_f bench_rail",
         "Xiref_f iref_f vcc_src 0 bench_iref",
         "Xen_f en_in en_f vddd 0 bench_driver",
-        "Xbias_f vcc_f 0 iref_f en_f 0 ref_f vbp_f vbn_f vccs_f off_f teklo_bias",
+        "Xbias_f vcc_f 0 iref_f en_f 0 0 vbp_f vbn_f vccs_f off_f teklo_bias",
         "Xfol_f fa fb outp outn vcc_f vccs_f vbn_f off_f 0 teklo_follower",
         "Xmixp outp 0 mixer_load",
         "Xmixn outn 0 mixer_load",
@@ -472,7 +472,7 @@ def load_deck(corner):
         "Xrail_d vcc_src vcc_d bench_rail",
         "Xiref_d iref_d vcc_src 0 bench_iref",
         "Xen_d en_in en_d vddd 0 bench_driver",
-        "Xbias_d vcc_d 0 iref_d en_d 0 ref_d vbp_d vbn_d vccs_d off_d teklo_bias",
+        "Xbias_d vcc_d 0 iref_d en_d 0 0 vbp_d vbn_d vccs_d off_d teklo_bias",
         "Xdet_d da db vccs_d vbn_d det_d ref_d off_d 0 teklo_detector",
         "Xcmp_d det_d ref_d vcc_d vbn_d off_d ok_d 0 teklo_comparator",
         "Rdc_da da vcc_d 100meg",

@@ -94,8 +94,8 @@ pd high or rst_n low clears bias_en, ready, timeout and the sequencer's counter 
 | teklo_pair | xschem/teklo_pair.sch, drawn | Two npn13G2 (Nx=8, drawn as ABBA halves) on a shared 10 Ohm rppd tail, 150 fF cap_cmim cross-couplers, rhigh base feeds from vbp, nMOS base pull-downs |
 | teklo_bias | xschem/teklo_bias.sch, drawn | iref switch, nMOS input diode (vbn), replica npn13G2 at 540 uA with rppd setting vbp from a 288 um pMOS feed, the amplitude loop's pMOS transconductor and vbp sink, pMOS header making vccs, enable inverters on vcc |
 | teklo_follower | xschem/teklo_follower.sch | Two npn13G2 followers (Nx=8), AC-coupled, fed from vccs, with opposite-phase driven nMOS pull-downs |
-| teklo_detector | xschem/teklo_detector.sch | Two npn13G2 on a common 38 fF cap_cmim hold node with a bleed sink, emptied while off is high, and a replica reference |
-| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator with a 32 mV resistor offset and an output inverter |
+| teklo_detector | xschem/teklo_detector.sch | Two Nx=1 npn13G2 a side, their bases 0.83 of the open end's swing through 51 fF cap_cmim, on a common 38 fF hold node with a 50 uA bleed sink, emptied while off is high, and a replica reference of eight Nx=1 npn13G2 at the same density |
+| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator (32 um by 0.5 um pair on a 50 uA tail, 8 um by 1 um mirror loads) whose threshold is a 0.59 kOhm rhigh drop in the reference side's source, 17 to 23 mV over the corners (runs/qualifier), and an output inverter |
 | teklo_line | spice/teklo_line.sp | RLRC ladder (2.79 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
 | teklo_core, teklo | spice/teklo_core.sp, spice/teklo.sp | Line, varactors and pair, then the whole macro |
 | teklo_seqio | spice/teklo_seqio.sp | The sequencer in ngspice through d_cosim (Icarus), with a kit standard cell on each crossing |
@@ -113,6 +113,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make folded` | Extracts the drawn varactors and bias and folds their parallel fingers into m lines (layout/fold.py), the netlists that the macro's benches load |
 | `make plots` | Renders the layout pictures in doc/ from the GDS |
 | `make margins` | The current-source margins on the schematics at the five corners (benches/margins.toml), logged under runs/margins/ (outside CI) |
+| `make qualifier` | The detector's quiet level and the comparator's threshold on the schematics at the five corners, nominal and over 30 mismatch samples (benches/qualifier.sp), logged under runs/qualifier/ (outside CI) |
 | `make sim BENCH=tune CORNER=tt` | One bench at one corner through `signoff sim` |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make model-records` | The model's block runs and tuning curve at the five corners (benches/model.toml), written to runs/model/ (outside CI) |
@@ -123,7 +124,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make step-sweep` | The halving test of the time step from 40 to 2.5 fs with trap and with gear at ff_hot and ff_low_hot, logged under runs/step-sweep/ (outside CI, about an hour a run at 2.5 fs) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs benches/tune.sp at the three Vtune points at once (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.07% at ff_hot and 0.11% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-25-ci2, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 20, 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at the coarsest limit whose halving moves it by under 0.1%; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 12% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-25-ci2).
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs benches/tune.sp at the three Vtune points at once (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.07% at ff_hot and 0.11% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-25-ci2, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 20, 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at the coarsest limit whose halving moves it by under 0.1%; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 12% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-25-ci2). The quiet bench (benches/quiet.sp) runs the whole macro from the enable with the tank held still by 15 Ohm across the open end, one run a mismatch sample, for row no_false_ready_mismatch: 30 fixed-seed samples at each corner, in which osc_ok and ready must stay low.
 
 ## Layout
 

@@ -150,7 +150,7 @@ In that CI the tune bench read 57.00 to 65.27 GHz and 629 mV at tt, 56.37 to 63.
 
 **Follower pull-down short of 3.5 mA.** The 40 um sink carries 1.36 mA at its DC gate bias and 2.5 mA at peak opposite-phase drive at ss_cold, against the 3.5 mA at 50 mV of the budget. A 56 um sink meets it but adds capacitance and current for no gain in amplitude (333 mV against 335 mV at ss_cold). The smaller sink is kept, and the amplitude row judges the result.
 
-**Comparator offset too low.** A 25 mV offset tripped near 66 mV per side at tt. It is now 32 mV, a 2.5 kOhm rhigh drop from a tail mirrored off vbn, so the offset follows the detector's falling slope at high temperature through the rhigh temperature coefficient.
+**Comparator offset too low.** A 25 mV offset tripped near 66 mV per side at tt. It was then raised to 32 mV, a 2.5 kOhm rhigh drop from a tail mirrored off vbn, so that the offset followed the detector's falling slope at high temperature through the rhigh temperature coefficient (since changed, see "Qualifier read a still tank as running under mismatch").
 
 **Output bench drive read high.** The AC-calibrated stand-in tank gave about 18% less swing in transient, because the follower's small-signal negative input conductance makes the AC gain read high. The outputs bench now calibrates each drive level with a short large-signal transient.
 
@@ -178,6 +178,16 @@ The former comparator read 226.4 and 191.4 mV for trip_mv and 0.889 and 0.665 ns
 The wake bench at tt reads ready = 1 and wakeup_ns = 5.253 (build/cmp/wake-tt), as on the main line. The 16 um tail gives the comparator's tail source 56 mV of saturation margin at ss_hot and 118 mV at ff_hot, where the former 4 um tail had -21 and 25 mV (`signoff sim benches/margins.toml margins --corner CORNER --samples 0 -j 1 --out build/cmp/margins-CORNER`, five corners, 56 to 256 mV, against runs/margins). The wider pMOS raise the power-down current at ff_hot from 1.665 to 1.682 uA (pd, build/cmp/pd-ff_hot), the comparator's path from 0.193 to 0.208 uA. A test now runs one grounded npn13G2 at 125 C with and without the nodeset and expects the singular matrix only without it.
 
 **osc_ok pulse after the enable at ff_hot.** The stuck bench gives stuck_ok = 1, restart_ok = 1 and no false ready at tt and ff_hot with the new comparator (`signoff sim signoff/teklo.toml stuck --corner CORNER --samples 0 -j 1 --out build/cmp/stuck-CORNER`, 2026-12-24). At ff_hot, however, osc_ok rises to 0.31 V for about 1.5 ns, 4 ns after the enable, where the former comparator left it at 0.65 mV (runs/2026-12-24-ci). After the enable det settles faster than ref and leads it by up to 10 mV between 4 and 7 ns, against a threshold of 7.8 mV there and a settled lead of 1.9 mV (scratch copy of the stuck deck that writes det, ref and osc_ok, build/cmp/dev/stuckff). The sequencer qualifies only on osc_ok at two successive clock edges 10 ns apart, and its input buffer switches near vddd/2, so the pulse cannot raise ready. The margin is smaller than with the former comparator, and the settling of ref against det after the enable is the place to widen it.
+
+**Qualifier read a still tank as running under mismatch.** The quiet bench (benches/quiet.sp: the whole macro with the bias enabled at 2 ns, the tank held still by 15 Ohm across the open end, vtune at vcc/2 through 1 kOhm, a 100 MHz clock and 40 ns of run) on the former qualifier raised osc_ok in 16 of 30 fixed-seed mismatch samples at ff_hot, and ready in none within the run (`signoff sim signoff/teklo.toml quiet --corner ff_hot --samples 30 -j 7`, 2026-12-26, runs/2026-12-26-quiet). Scratch decks of the bias, detector and comparator at DC, with the comparator's det input swept (outside the repository), gave the causes:
+
+- The margin was thin. The comparator tripped at det - ref of 8.0 mV at ff_hot to 16.9 mV at ss_cold, and the quiet det sat -4.0 to +2.9 mV from ref, because the loop's threshold current came into ref through ROS (about 13.8 uA at tt) and MR3 took 12.5 uA back out, and the two did not track over the corners. The still tank needed only 5.0 mV more at ff_hot to trip it.
+- The mismatch was large. The kit gives every npn13G2 instance its own 10% spread of area (agauss on qarea, whatever its Nx), so the detector's two devices against the single Nx=2 replica spread det - ref by 3.4 mV sigma at tt and 4.4 mV at ff_hot, and the comparator's 8 by 0.25 um pair and 2 by 0.5 um mirror loads spread its threshold by about 4.5 mV; the trip from the still tank spread by 6.6 to 6.8 mV sigma.
+- ref settled late. After the enable the loop's threshold node refl charged over about 6 ns, and while it was low ROS drew current out of ref, so det led ref by up to 11.1 mV at 5 ns at ff_hot even without mismatch (the 0.31 V pulse of the entry above).
+
+The mend: the detector couples 0.83 of the open end's swing to its bases through 51 fF with no shunt (it was 0.56 through 20 fF over a 10 fF shunt), so the rise at 100 mV a side is 35.5 to 49.3 mV (outputs, five corners, 2026-12-26) where it was 16.9 to 26.1 mV. Each side has two Nx=1 instances and the replica eight, at the same 12.5 uA each, with 4 um by 0.5 um bleeds and 22 kOhm feeds. The comparator's pair is 32 um by 0.5 um in weak inversion, its loads 8 um by 1 um, on a 50 uA tail mirrored 1:2 from a 25 uA input, and a 0.59 kOhm threshold resistor puts the trip 16.9 to 23.5 mV above the still tank; over 30 samples a corner the trip spreads by 2.6 to 2.9 mV sigma and is least 11.1 mV above the still tank, at ff_hot (make qualifier, runs/qualifier). The loop is open, so its det and ref inputs now both sit on vss in teklo and the 12.5 uA sink MR3 is gone: ref is the replica alone, and after the enable det trails it. The quiet bench then holds osc_ok low in all 150 samples (2026-12-26, runs/2026-12-26-quiet), and it is row no_false_ready_mismatch of signoff/teklo.toml.
+
+Failures on the way: 8 um by 0.5 um bleeds drew 108 uA where the 0.25 um vbn unit gives 50 uA, so the bleeds are 4 um by 0.5 um; 8 um by 2 um mirror loads left osc_ok low 4 ns into a 100 mV drive at every corner, so the loads are 8 um by 1 um on a doubled tail; the wide second-stage device M9 (4 um by 1 um) and the 50 uA mirror input M1 raised the comparator's power-down leakage at ff_hot from 0.211 to 0.344 uA, and with M9 at 2 um by 0.5 um and the tail mirrored 1:2 from a 25 uA input (0.233 uA, scratch deck) osc_ok rose to between 0.44 and 1.27 V about 2 ns after the enable in 28 of 30 samples at ff_hot in the quiet bench, because the mirror's gate settles over some 3 ns, and x, released by M16 but not yet pulled down by M7, floated near 0.27 V while M8 was still weak, so M9 is 2 um by 1 um, which leaves osc_ok under 26 mV in those 30 samples and 0.218 uA of leakage (scratch copies of the quiet runs); and one sample of the first quiet run on the new cells stopped at 0.05 ps with a singular node in the drawn bias's rppd divider, so the bench sets option rshunt=1e12, as gneg does. The cost is load on the open end: the detector's conductance at 63 GHz is 341 uS a side at tt and 520 uS at ss_hot by AC, against 101 and 144 uS, while its capacitance is 10.6 fF a side at tt against 10.9 fF (scratch decks). The saturation margins (make margins, runs/margins, 2026-12-26) leave the detector's 4 um by 0.5 um bleeds 47 mV at ss_cold, under the 50 mV design target (row source_margin), and the comparator's tail 58 to 275 mV. When the amplitude loop is closed it needs a threshold of its own, off the qualifier's ref.
 
 ## Benches
 
