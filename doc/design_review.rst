@@ -469,7 +469,7 @@ commit c238885.
    * - CR-11
      - Extracted core read up to 2% low above a 0.01 ps step.
      - serious
-     - Tune decks with trap at 0.01 ps (halving moves 0.07 to 0.11%), bias
+     - Tune decks with trap at 0.01 ps (halving moves 0.11 to 0.13%), bias
        on from the operating point; line 1.395 pH.
      - Rows step_halving and band_low of signoff/teklo_step.toml; tune.
    * - CR-12

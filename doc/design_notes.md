@@ -189,6 +189,8 @@ The mend: the detector couples 0.83 of the open end's swing to its bases through
 
 Failures on the way: 8 um by 0.5 um bleeds drew 108 uA where the 0.25 um vbn unit gives 50 uA, so the bleeds are 4 um by 0.5 um; 8 um by 2 um mirror loads left osc_ok low 4 ns into a 100 mV drive at every corner, so the loads are 8 um by 1 um on a doubled tail; the wide second-stage device M9 (4 um by 1 um) and the 50 uA mirror input M1 raised the comparator's power-down leakage at ff_hot from 0.211 to 0.344 uA, and with M9 at 2 um by 0.5 um and the tail mirrored 1:2 from a 25 uA input (0.233 uA, scratch deck) osc_ok rose to between 0.44 and 1.27 V about 2 ns after the enable in 28 of 30 samples at ff_hot in the quiet bench, because the mirror's gate settles over some 3 ns, and x, released by M16 but not yet pulled down by M7, floated near 0.27 V while M8 was still weak, so M9 is 2 um by 1 um, which leaves osc_ok under 26 mV in those 30 samples and 0.218 uA of leakage (scratch copies of the quiet runs); and one sample of the first quiet run on the new cells stopped at 0.05 ps with a singular node in the drawn bias's rppd divider, so the bench sets option rshunt=1e12, as gneg does. The cost is load on the open end: the detector's conductance at 63 GHz is 341 uS a side at tt and 520 uS at ss_hot by AC, against 101 and 144 uS, while its capacitance is 10.6 fF a side at tt against 10.9 fF (scratch decks). The saturation margins (make margins, runs/margins, 2026-12-26) leave the detector's 4 um by 0.5 um bleeds 47 mV at ss_cold, under the 50 mV design target (row source_margin), and the comparator's tail 58 to 275 mV. When the amplitude loop is closed it needs a threshold of its own, off the qualifier's ref.
 
+In the CI of commit bb5a71a (runs/2026-12-26-ci) row no_false_ready_mismatch holds in all 30 samples at each corner, and every row that held before still holds. The detector's loss at the open end rose from 0.057 to 0.198 mS at ss_hot (gneg), which took gneg_low there from 1.859 to 1.831 and the least amplitude from 382.0 to 373.7 mV; the band's edges rose by 0.02 to 0.19 GHz. Halving the step from 10 to 5 fs now moves the frequency at ff_hot by 0.111% where it moved 0.071%, so the step configuration reads band_low at 5 fs at both of its corners (57.518 GHz at ff_hot, 57.726 GHz at fast transistors, 1.08 V and 125 C); why the detector makes the transient more sensitive to the step is not known.
+
 ## Benches
 
 **The sequencer image runs once an ngspice process.** The tune bench first ran three transients with `alter` between them, and the second failed with "This VVP simulation has already run and can not be reused". The three tuning points now follow one another in a single transient, with Vtune stepped through its 1 kOhm source.

@@ -4,8 +4,8 @@
 
 | Corner | Run | Supply and temperature | Block runs (CPU min) | Netlists |
 |---|---|---|---|---|
-| tt | 2026-12-25 20:26 UTC | 1.2 V, 27 C | 2.87 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
-| ss_hot | 2026-12-25 20:28 UTC | 1.08 V, 125 C | 2.80 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
-| ss_cold | 2026-12-25 20:30 UTC | 1.08 V, -40 C | 3.61 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
-| ff_cold | 2026-12-25 20:32 UTC | 1.32 V, -40 C | 3.35 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
-| ff_hot | 2026-12-25 20:34 UTC | 1.32 V, 125 C | 2.96 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
+| tt | 2026-12-26 05:24 UTC | 1.2 V, 27 C | 4.92 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
+| ss_hot | 2026-12-26 05:26 UTC | 1.08 V, 125 C | 3.56 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
+| ss_cold | 2026-12-26 05:29 UTC | 1.08 V, -40 C | 5.04 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
+| ff_cold | 2026-12-26 05:33 UTC | 1.32 V, -40 C | 4.59 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
+| ff_hot | 2026-12-26 05:35 UTC | 1.32 V, 125 C | 3.90 | teklo_bias extracted by the project, teklo_comparator schematic, teklo_detector schematic, teklo_follower schematic, teklo_pair extracted by Magic, teklo_varactors extracted by the project |
