@@ -8,9 +8,9 @@ Xiref iref vcc 0 bench_iref
 Ven en 0 {vdd}
 Xbias vcc 0 iref en 0 0 vbp vbn vccs off teklo_bias
 
-* the open end at its DC level, vcc through the strip
-Vta ta 0 {vdd}
-Vtb tb 0 {vdd}
+* the open end at its DC level, vcc through the strip, driven in antiphase for the AC run
+Vta ta 0 dc {vdd} ac 1
+Vtb tb 0 dc {vdd} ac 1 180
 Xdetector ta tb vccs vbn det ref off 0 teklo_detector
 
 * Vrise adds to the detector's output before the comparator: the sweep finds
@@ -32,5 +32,14 @@ let trip_rise_mv = rise_trip*1000
 let threshold_mv = trip_rise_mv + $det_ref_text
 echo "trip_rise_mv = $&trip_rise_mv"
 echo "threshold_mv = $&threshold_mv"
+
+* the detector's load on the open end and the share of the swing at its bases, at 63 GHz
+ac lin 1 63e9 63e9
+let coupling = mag(v(xdetector.ba))
+let c_side_ff = -imag(i(vta))/(2*pi*63e9)*1e15
+let g_side_us = -real(i(vta))*1e6
+echo "coupling = $&coupling"
+echo "c_side_ff = $&c_side_ff"
+echo "g_side_us = $&g_side_us"
 .endc
 .end

@@ -95,8 +95,8 @@ pd high or rst_n low clears bias_en, ready, timeout and the sequencer's counter 
 | teklo_pair | xschem/teklo_pair.sch, drawn | Two npn13G2 (Nx=8, drawn as ABBA halves) on a shared 10 Ohm rppd tail, 150 fF cap_cmim cross-couplers, rhigh base feeds from vbp, nMOS base pull-downs |
 | teklo_bias | xschem/teklo_bias.sch, drawn | iref switch, nMOS input diode (vbn), replica npn13G2 at 540 uA with rppd setting vbp from a 288 um pMOS feed, the amplitude loop's pMOS transconductor and vbp sink, pMOS header making vccs, enable inverters on vcc |
 | teklo_follower | xschem/teklo_follower.sch | Two npn13G2 followers (Nx=8), AC-coupled, fed from vccs, with opposite-phase driven nMOS pull-downs |
-| teklo_detector | xschem/teklo_detector.sch | Two Nx=1 npn13G2 a side, their bases 0.83 of the open end's swing through 51 fF cap_cmim, on a common 38 fF hold node with a 50 uA bleed sink, emptied while off is high, and a replica reference of eight Nx=1 npn13G2 at the same density |
-| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator (32 um by 0.5 um pair on a 50 uA tail, 8 um by 1 um mirror loads) whose threshold is a 0.59 kOhm rhigh drop in the reference side's source, 17 to 23 mV over the corners (runs/qualifier), and an output inverter |
+| teklo_detector | xschem/teklo_detector.sch | Two Nx=1 npn13G2 a side, their bases 0.83 of the open end's swing through 51 fF cap_cmim (runs/qualifier, schematics), on a common 38 fF hold node with a 50 uA bleed sink, emptied while off is high, and a replica reference of eight Nx=1 npn13G2 at the same density |
+| teklo_comparator | xschem/teklo_comparator.sch | PMOS-input comparator (32 um by 0.5 um pair on a 50 uA tail, 8 um by 1 um mirror loads) whose threshold is a 0.59 kOhm rhigh drop in the reference side's source, 17 to 23 mV over the corners (runs/qualifier, schematics), and an output inverter |
 | teklo_line | spice/teklo_line.sp | RLRC ladder (2.79 pH loop and 2.2 fF times cap_cpara per section, Q of 20 at 60 GHz and 27 C, metal TC1 3.53e-3/K) |
 | teklo_core, teklo | spice/teklo_core.sp, spice/teklo.sp | Line, varactors and pair, then the whole macro |
 | teklo_seqio | spice/teklo_seqio.sp | The sequencer in ngspice through d_cosim (Icarus), with a kit standard cell on each crossing |

@@ -85,7 +85,7 @@ The start-up ratio is the pair's negative conductance over the tank's loss condu
 
 With pd high every npn base is pulled to vss, the iref path is opened, the switched rail of the follower and detector feeds is off, and the detector's hold node is discharged. When pd falls, the sequencer releases the bias at once, without the clock, and counts reference-clock cycles. ready rises once the comparator's output has been high for two synchronised cycles, and timeout rises instead if 32 cycles pass first. pd high or rst_n low clears ready and timeout at once. The wake-up time is the time from the enable to within 10% of the final amplitude.
 
-The comparator's output rises once the detector's output stands 17 to 23 mV above its replica reference over the corners (about 2.6 to 2.9 mV sigma over 30 mismatch samples a corner, make qualifier, runs/qualifier), which a swing of 100 mV a side at the open end clears at every corner (row comparator_trip, outputs bench). With the bias on and the tank still, osc_ok stays low and ready does not rise in each of 30 mismatch samples at each corner (row no_false_ready_mismatch, quiet bench). Both rows are from the CI run in {{run}}.
+The comparator's output rises once the detector's output stands 17 to 23 mV above its replica reference over the corners (about 2.6 to 2.9 mV sigma over 30 mismatch samples a corner; make qualifier on the schematics of the bias, detector and comparator, runs/qualifier), which a swing of 100 mV a side at the open end clears at every corner (row comparator_trip, outputs bench). With the bias on and the tank still, osc_ok stays low and ready does not rise in each of 30 mismatch samples at each corner (row no_false_ready_mismatch, quiet bench). Both rows are from the CI run in {{run}}.
 
 The frequency settles later than the amplitude. The bias overshoots after the enable (the pair current peaks at about 2.4 times its settled value at tt) and settles about 10 ns after it, and the pair's capacitance follows its current while the voltage-limited swing hardly does, so the frequency moves by up to about 4.5% over that time (at ff_cold and Vtune = vcc/2). These three figures come from the model bench's bias deck at tt and from copies of the tune bench's deck at vcc/2 of that date started 14 ns later, run on the extracted core on 2026-12-24 (doc/design_notes.md, section Model). Allow 15 ns after the enable before you rely on the frequency, for example before a PLL starts to lock. The frequency figures of this datasheet are read with the bias on from the operating point, so they hold after that settling.
 

@@ -185,11 +185,11 @@ The wake bench at tt reads ready = 1 and wakeup_ns = 5.253 (build/cmp/wake-tt), 
 - The mismatch was large. The kit gives every npn13G2 instance its own 10% spread of area (agauss on qarea, whatever its Nx), so the detector's two devices against the single Nx=2 replica spread det - ref by 3.4 mV sigma at tt and 4.4 mV at ff_hot, and the comparator's 8 by 0.25 um pair and 2 by 0.5 um mirror loads spread its threshold by about 4.5 mV; the trip from the still tank spread by 6.6 to 6.8 mV sigma.
 - ref settled late. After the enable the loop's threshold node refl charged over about 6 ns, and while it was low ROS drew current out of ref, so det led ref by up to 11.1 mV at 5 ns at ff_hot even without mismatch (the 0.31 V pulse of the entry above).
 
-The mend: the detector couples 0.83 of the open end's swing to its bases through 51 fF with no shunt (it was 0.56 through 20 fF over a 10 fF shunt), so the rise at 100 mV a side is 35.5 to 49.3 mV (outputs, five corners, 2026-12-26) where it was 16.9 to 26.1 mV. Each side has two Nx=1 instances and the replica eight, at the same 12.5 uA each, with 4 um by 0.5 um bleeds and 22 kOhm feeds. The comparator's pair is 32 um by 0.5 um in weak inversion, its loads 8 um by 1 um, on a 50 uA tail mirrored 1:2 from a 25 uA input, and a 0.59 kOhm threshold resistor puts the trip 16.9 to 23.5 mV above the still tank; over 30 samples a corner the trip spreads by 2.6 to 2.9 mV sigma and is least 11.1 mV above the still tank, at ff_hot (make qualifier, runs/qualifier). The loop is open, so its det and ref inputs now both sit on vss in teklo and the 12.5 uA sink MR3 is gone: ref is the replica alone, and after the enable det trails it. The quiet bench then holds osc_ok low in all 150 samples (2026-12-26, runs/2026-12-26-quiet), and it is row no_false_ready_mismatch of signoff/teklo.toml.
+The mend: the detector couples 0.83 of the open end's swing to its bases through 51 fF with no shunt (it was 0.56 through 20 fF over a 10 fF shunt), so the rise at 100 mV a side is 35.5 to 49.3 mV over the corners where it was 16.9 to 26.1 mV (outputs bench on the schematic detector, runs/2026-12-26-ci against runs/2026-12-25-ci2). Each side has two Nx=1 instances and the replica eight, at the same 12.5 uA each, with 4 um by 0.5 um bleeds and 22 kOhm feeds. The comparator's pair is 32 um by 0.5 um in weak inversion, its loads 8 um by 1 um, on a 50 uA tail mirrored 1:2 from a 25 uA input, and a 0.59 kOhm threshold resistor puts the trip 16.9 to 23.5 mV above the still tank; over 30 samples a corner the trip spreads by 2.6 to 2.9 mV sigma and is least 11.1 mV above the still tank, at ff_hot (make qualifier on the schematics, runs/qualifier). The loop is open, so its det and ref inputs now both sit on vss in teklo and the 12.5 uA sink MR3 is gone: ref is the replica alone, and after the enable det trails it. The quiet bench then holds osc_ok low in all 150 samples (2026-12-26, runs/2026-12-26-quiet), and it is row no_false_ready_mismatch of signoff/teklo.toml.
 
-Failures on the way: 8 um by 0.5 um bleeds drew 108 uA where the 0.25 um vbn unit gives 50 uA, so the bleeds are 4 um by 0.5 um; 8 um by 2 um mirror loads left osc_ok low 4 ns into a 100 mV drive at every corner, so the loads are 8 um by 1 um on a doubled tail; the wide second-stage device M9 (4 um by 1 um) and the 50 uA mirror input M1 raised the comparator's power-down leakage at ff_hot from 0.211 to 0.344 uA, and with M9 at 2 um by 0.5 um and the tail mirrored 1:2 from a 25 uA input (0.233 uA, scratch deck) osc_ok rose to between 0.44 and 1.27 V about 2 ns after the enable in 28 of 30 samples at ff_hot in the quiet bench, because the mirror's gate settles over some 3 ns, and x, released by M16 but not yet pulled down by M7, floated near 0.27 V while M8 was still weak, so M9 is 2 um by 1 um, which leaves osc_ok under 26 mV in those 30 samples and 0.218 uA of leakage (scratch copies of the quiet runs); and one sample of the first quiet run on the new cells stopped at 0.05 ps with a singular node in the drawn bias's rppd divider, so the bench sets option rshunt=1e12, as gneg does. The cost is load on the open end: the detector's conductance at 63 GHz is 341 uS a side at tt and 520 uS at ss_hot by AC, against 101 and 144 uS, while its capacitance is 10.6 fF a side at tt against 10.9 fF (scratch decks). The saturation margins (make margins, runs/margins, 2026-12-26) leave the detector's 4 um by 0.5 um bleeds 47 mV at ss_cold, under the 50 mV design target (row source_margin), and the comparator's tail 58 to 275 mV. When the amplitude loop is closed it needs a threshold of its own, off the qualifier's ref.
+Failures on the way: 8 um by 0.5 um bleeds drew 108 uA where the 0.25 um vbn unit gives 50 uA, so the bleeds are 4 um by 0.5 um; 8 um by 2 um mirror loads left osc_ok low 4 ns into a 100 mV drive at every corner, so the loads are 8 um by 1 um on a doubled tail; the wide second-stage device M9 (4 um by 1 um) and the 50 uA mirror input M1 raised the comparator's power-down leakage at ff_hot from 0.211 to 0.344 uA, and with M9 at 2 um by 0.5 um and the tail mirrored 1:2 from a 25 uA input (0.233 uA, scratch deck) osc_ok rose to between 0.44 and 1.27 V about 2 ns after the enable in 28 of 30 samples at ff_hot in the quiet bench, because the mirror's gate settles over some 3 ns, and x, released by M16 but not yet pulled down by M7, floated near 0.27 V while M8 was still weak, so M9 is 2 um by 1 um, which leaves osc_ok under 26 mV in those 30 samples and 0.218 uA of leakage (scratch copies of the quiet runs); and one sample of the first quiet run on the new cells stopped at 0.05 ps with a singular node in the drawn bias's rppd divider, so the bench sets option rshunt=1e12, as gneg does; and make margins first stopped, because benches/margins.sp probed the detector's MR3, which is gone, so it probes MR4, the replica's second sink. The cost is load on the open end: by AC at 63 GHz the detector takes 341 uS and 10.6 fF a side at tt and 520 uS and 11.6 fF at ss_hot (make qualifier, runs/qualifier), where the former detector took 101 uS and 10.9 fF, and 144 uS and 12.0 fF (scratch decks). The saturation margins (make margins, runs/margins, 2026-12-26) leave the detector's 4 um by 0.5 um bleeds 47 mV at ss_cold, under the 50 mV design target (row source_margin), and the comparator's tail 58 to 275 mV. When the amplitude loop is closed it needs a threshold of its own, off the qualifier's ref.
 
-In the CI of commit bb5a71a (runs/2026-12-26-ci) row no_false_ready_mismatch holds in all 30 samples at each corner, and every row that held before still holds. The detector's loss at the open end rose from 0.057 to 0.198 mS at ss_hot (gneg), which took gneg_low there from 1.859 to 1.831 and the least amplitude from 382.0 to 373.7 mV; the band's edges rose by 0.02 to 0.19 GHz. Halving the step from 10 to 5 fs now moves the frequency at ff_hot by 0.111% where it moved 0.071%, so the step configuration reads band_low at 5 fs at both of its corners (57.518 GHz at ff_hot, 57.726 GHz at fast transistors, 1.08 V and 125 C); why the detector makes the transient more sensitive to the step is not known.
+In the CI of commit bb5a71a (runs/2026-12-26-ci) row no_false_ready_mismatch holds in all 30 samples at each corner, and every row that held before still holds. The detector's loss at the open end rose from 0.057 to 0.198 mS at ss_hot (gneg), which took gneg_low there from 1.859 to 1.831 and the least amplitude from 382.0 to 373.7 mV; the band's edges rose by 0.02 to 0.19 GHz. Halving the step from 10 to 5 fs now moves the frequency at ff_hot by 0.111% where it moved 0.071%, so the step configuration reads band_low at 5 fs at both of its corners (57.518 GHz at ff_hot, 57.726 GHz at fast transistors, 1.08 V and 125 C); why the detector makes the transient more sensitive to the step is not known. In the quiet run of the ff_hot sample with the largest det - ref (sample 17, rerun with its waveforms on 2026-12-26), det trails ref after the enable and settles 5.0 mV above it, below that sample's trip, and the comparator's z dips from 1.32 to 0.89 V about 2 ns after the enable while x floats near 0.3 V, against the output inverter's threshold near 0.66 V, so osc_ok peaks at 24 mV.
 
 ## Benches
 
