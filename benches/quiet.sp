@@ -3,10 +3,11 @@ TEKLO bench with the bias enabled and the tank still, for the qualifier under mi
 .include $ROOT/spice/teklo.sp
 .include $ROOT/benches/teklo_fixture.sp
 
-* pd falls at tenable; the run ends 38 ns later, past the fourth clock edge
-* at which the sequencer would raise ready on an osc_ok high from the enable
+* pd falls at tenable; the clock's rising edges fall at 10.3, 20.3, 30.3 and 40.3 ns,
+* and the sequencer would raise ready at the fourth of them on an osc_ok high from the
+* enable, so the run ends at 45 ns
 .param tenable=2n
-.param tend=40n
+.param tend=45n
 .csparam tenable={tenable}
 .csparam tend={tend}
 
@@ -42,7 +43,10 @@ set num_threads=1
 * ff_hot stopped at 0.05 ps with a singular node in the drawn bias's rppd divider
 option rshunt=1e12
 save v(xdut.osc_ok) v(ready) v(vddd) v(xdut.det) v(xdut.ref) v(xdut.ta) v(xdut.tb)
-tran 5p $&tend 0 20p
+* with the tank still the clock's and the bias's edges set the step: at tt a 0.1 ns limit
+* over 45 ns read the same figures to five digits as 0.02 ns over 40 ns, in 16 against
+* 19 s of CPU
+tran 5p $&tend 0 100p
 
 * osc_ok and ready low from the enable to the end
 meas tran ok_max max v(xdut.osc_ok) from=$&tenable to=$&tend

@@ -312,16 +312,86 @@ def test_tune_deck_without_the_run_fails(monkeypatch):
     ("exit 1", "tune_low: exit 1"),
 ])
 def test_failed_tune_simulation_fails(tmp_path, monkeypatch, script, message):
-    stub = tmp_path / "bin" / "ngspice"
-    stub.parent.mkdir()
-    stub.write_text(f"#!/bin/sh\nif [ \"$(basename \"$PWD\")\" = {message.split(':')[0][5:]} ]; then {script}; fi\n")
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+    stub_ngspice(tmp_path, monkeypatch, f"if [ \"$(basename \"$PWD\")\" = {message.split(':')[0][5:]} ]; then {script}; fi")
     run_cells(tmp_path, monkeypatch)
     with pytest.raises(teklo_wave.WaveformError) as failure:
         teklo_wave.simulate_tune(ROOT, tmp_path / "run", 2)
     print(failure.value)
     assert message in str(failure.value)
+
+
+def stub_ngspice(tmp_path, monkeypatch, script):
+    """An ngspice on PATH that runs a shell script in the run's folder."""
+    stub = tmp_path / "bin" / "ngspice"
+    stub.parent.mkdir()
+    stub.write_text(f"#!/bin/sh\n{script}\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stub.parent}:{os.environ['PATH']}")
+
+
+def counting_ngspice(tmp_path, monkeypatch, pause=0.0):
+    """A stub ngspice that logs each run's folder and writes a finished waveform file."""
+    stub_ngspice(tmp_path, monkeypatch, f"sleep {pause}\npwd >> {tmp_path / 'runs.log'}\necho 'time vd' > tune_wave.txt")
+    return tmp_path / "runs.log"
+
+
+@pytest.mark.parametrize("jobs", [1, 3])
+def test_tune_decks_run_once_in_a_signoff_run(tmp_path, monkeypatch, jobs):
+    runs = counting_ngspice(tmp_path, monkeypatch)
+    run_cells(tmp_path, monkeypatch)
+    spec = tmp_path / "out" / "spec"
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "tune" / "tt"))
+    teklo_wave.simulate_tune(ROOT, spec / "tune" / "tt", jobs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "model" / "tt"))
+    teklo_wave.simulate_tune(ROOT, spec / "model" / "tt" / "transistors", 1, ("mid",))
+    ran = runs.read_text().splitlines()
+    print("\n".join(ran))
+    assert len(ran) == 3, "the model's mid deck ran again"
+    mid = spec / "model" / "tt" / "transistors" / "mid"
+    assert mid.is_symlink() and mid.resolve() == (spec / "tune" / "tt" / "mid").resolve()
+    assert all(Path(line).parent == spec / teklo_wave.SHARED_FOLDER for line in ran)
+
+
+def test_a_changed_deck_is_not_shared(tmp_path, monkeypatch):
+    runs = counting_ngspice(tmp_path, monkeypatch)
+    run_cells(tmp_path, monkeypatch)
+    spec = tmp_path / "out" / "spec"
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "tune" / "tt"))
+    teklo_wave.simulate_tune(ROOT, spec / "tune" / "tt", 1, ("mid",))
+    monkeypatch.setenv("TEKLO_TUNE_STEP", "0.02p")
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "model" / "tt"))
+    teklo_wave.simulate_tune(ROOT, spec / "model" / "tt" / "transistors", 1, ("mid",))
+    assert len(runs.read_text().splitlines()) == 2
+
+
+def test_a_bench_waits_for_the_run_of_another(tmp_path, monkeypatch):
+    """Two benches started together: one runs the mid deck, the other waits for it and takes it."""
+    runs = counting_ngspice(tmp_path, monkeypatch, pause=2)
+    cells = run_cells(tmp_path, monkeypatch)
+    spec = tmp_path / "out" / "spec"
+    processes = []
+    for bench in ("tune", "model"):
+        environment = dict(os.environ, SIGNOFF_DIR=str(spec / bench / "tt"), SIGNOFF_NETLIST=str(cells))
+        processes.append(subprocess.Popen(
+            [sys.executable, str(TOOL), "tune", "--run", "--points", "mid", "--dir", str(spec / bench / "tt" / "x")],
+            env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True))
+    outputs = [process.communicate(timeout=60)[0] for process in processes]
+    print("\n".join(outputs))
+    assert len(runs.read_text().splitlines()) == 1
+    assert sum("waiting for the run" in output for output in outputs) == 1
+    assert all((spec / bench / "tt" / "x" / "mid").is_symlink() for bench in ("tune", "model"))
+
+
+def test_a_failed_shared_run_is_run_again(tmp_path, monkeypatch):
+    stub_ngspice(tmp_path, monkeypatch, f"pwd >> {tmp_path / 'runs.log'}\nexit 1")
+    run_cells(tmp_path, monkeypatch)
+    spec = tmp_path / "out" / "spec"
+    for bench in ("tune", "model"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(spec / bench / "tt"))
+        with pytest.raises(teklo_wave.WaveformError, match="tune_mid: exit 1"):
+            teklo_wave.simulate_tune(ROOT, spec / bench / "tt" / "x", 1, ("mid",))
+        assert (spec / bench / "tt" / "x" / "mid" / "run.log").is_file(), "the failed run's log is not linked"
+    assert len((tmp_path / "runs.log").read_text().splitlines()) == 2
 
 
 def write_step_wave(path, frequency, amplitude=0.7, current=0.03, stop=3e-9, points_per_cycle=200):

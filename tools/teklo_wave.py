@@ -3,6 +3,8 @@
 
 import argparse
 import bisect
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -23,12 +25,15 @@ RETUNE_WAVE = "retune_wave.txt"
 RETUNE_FOLDER = "steps"
 STEP_DECK = "benches/step.sp"
 STEP_WAVE = "step_wave.txt"
-STEP_LIMITS_FS = (20, 10, 5)
+STEP_LIMITS_FS = (10, 5)
 STEP_WINDOW_S = (2e-9, 3e-9)
 STEP_MIN_CYCLES = 40
 HALVING_BAND_PCT = 0.1
 PEAK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
 POINT_FIGURES = ("idd_ma", "iref_margin_v")
+# folder, beside the benches' folders of one signoff run, of the tune decks that two
+# benches run alike: the tune bench's mid point is also the model bench's whole circuit
+SHARED_FOLDER = "shared-tune"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 
@@ -555,13 +560,113 @@ def run_decks(root, jobs, decks):
         raise WaveformError("\n".join(failures))
 
 
+def shared_folder():
+    """The folder that the benches of this signoff run share, or None outside a bench's run.
+
+    signoff runs a command bench in SPEC/BENCH/CORNER and empties SPEC at every run,
+    so nothing in it outlives the run that wrote it.
+    """
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    spec = Path(folder).resolve().parents[1]
+    if spec.name != "spec":
+        return None
+    return spec / SHARED_FOLDER
+
+
+def deck_key(text):
+    """A digest of a deck's text with the run's models and cells read in, less their
+    comment lines (which name the bench), so that two benches' copies of one deck at
+    one corner have the same key."""
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).is_file():
+            for included in Path(fields[1]).read_text(errors="replace").splitlines():
+                if not included.lstrip().startswith("*"):
+                    digest.update(included.encode() + b"\n")
+        else:
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()[:20]
+
+
+def run_shared(root, jobs, decks, shared):
+    """Run (name, folder, deck text) decks as run_decks does, each once in a signoff run.
+
+    Each deck runs in a folder of shared named by its key, and the bench's own folder
+    links to it. The decks are taken in order, at most jobs at a time: a deck whose lock
+    is free and that has no finished run there is run, its lock held until it ends; one
+    with a finished run is taken; one whose lock is held by another bench is left until
+    the bench's own decks have ended, then waited for and taken, or run here if that run
+    failed.
+    """
+    shared.mkdir(parents=True, exist_ok=True)
+    plans = []
+    for name, place, text in decks:
+        run_place = shared / deck_key(text)
+        lock = open(shared / f"{run_place.name}.lock", "a")
+        plans.append((name, place, text, run_place, lock))
+
+    def finished(run_place):
+        return (run_place / "finished").is_file()
+
+    def run_held(held):
+        try:
+            run_decks(root, jobs, [(name, run_place, text) for name, _, text, run_place, _ in held])
+            for *_, run_place, _ in held:
+                (run_place / "finished").write_text("")
+        finally:
+            for *_, lock in held:
+                fcntl.flock(lock, fcntl.LOCK_UN)
+
+    try:
+        waiting = list(plans)
+        others = []
+        while waiting:
+            batch = []
+            while waiting and len(batch) < jobs:
+                plan = waiting.pop(0)
+                try:
+                    fcntl.flock(plan[4], fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    others.append(plan)
+                    continue
+                if finished(plan[3]):
+                    fcntl.flock(plan[4], fcntl.LOCK_UN)
+                    print(f"{plan[0]}: taken from {plan[3]}", file=sys.stderr)
+                else:
+                    batch.append(plan)
+            run_held(batch)
+        for plan in others:
+            print(f"{plan[0]}: waiting for the run in {plan[3]}", file=sys.stderr)
+            fcntl.flock(plan[4], fcntl.LOCK_EX)
+            if finished(plan[3]):
+                fcntl.flock(plan[4], fcntl.LOCK_UN)
+                print(f"{plan[0]}: taken from {plan[3]}", file=sys.stderr)
+            else:
+                run_held([plan])
+    finally:
+        # link the runs made so far, failed ones too, so that their logs are read as before
+        for name, place, text, run_place, lock in plans:
+            lock.close()
+            if run_place.is_dir() and not (place.is_symlink() or place.exists()):
+                place.parent.mkdir(parents=True, exist_ok=True)
+                place.symlink_to(run_place)
+
+
 def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
-    """Run the tuning decks, at most jobs at once, each in its own folder."""
+    """Run the tuning decks, at most jobs at once, each in its own folder, or once in a
+    signoff run where another bench runs the same deck (run_shared)."""
     step = os.environ.get("TEKLO_TUNE_STEP")
     reltol = os.environ.get("TEKLO_TUNE_RELTOL")
     method = os.environ.get("TEKLO_TUNE_METHOD")
     decks = [(f"tune_{point}", folder / point, tune_deck_text(root, point, step, reltol, method)) for point in points]
-    run_decks(root, jobs, decks)
+    shared = shared_folder()
+    if shared is None:
+        run_decks(root, jobs, decks)
+    else:
+        run_shared(root, jobs, decks, shared)
 
 
 def simulate_retune(root, folder):

@@ -125,7 +125,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make step-sweep` | The halving test of the time step from 40 to 2.5 fs with trap and with gear at ff_hot and ff_low_hot, logged under runs/step-sweep/ (outside CI, about an hour a run at 2.5 fs) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run`) that runs benches/tune.sp at the three Vtune points at once (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.11% at ff_hot and 0.13% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-26-ci, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 20, 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at the coarsest limit whose halving moves it by under 0.1%; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 14% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-26-ci). The quiet bench (benches/quiet.sp) runs the whole macro from the enable with the tank held still by 15 Ohm across the open end, one run a mismatch sample, for row no_false_ready_mismatch: 30 fixed-seed samples at each corner, in which osc_ok and ready must stay low.
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run --jobs 1`) that runs benches/tune.sp at the three Vtune points one after another (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.11% at ff_hot and 0.13% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-26-ci, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at 10 fs if halving it moves the frequency by under 0.1%, and at 5 fs if not; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 14% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-26-ci). The quiet bench (benches/quiet.sp) runs the whole macro from the enable at 2 ns to 45 ns, past the fourth clock edge at 40.3 ns at which the sequencer would raise ready on an osc_ok high from the enable, with the tank held still by 15 Ohm across the open end, one run a mismatch sample, for row no_false_ready_mismatch: 30 fixed-seed samples at each corner, in which osc_ok and ready must stay low. The model bench's whole-circuit run at vcc/2 is the tune bench's mid deck, made once in a signoff run and taken by whichever of the two benches comes second (tools/teklo_wave.py, run_shared: the deck's text with the run's models and cells, less comments, names a folder that both benches link to, and a lock on it makes the second wait for the first).
 
 ## Layout
 
