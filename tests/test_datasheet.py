@@ -151,8 +151,6 @@ def test_record_copies_a_finished_run(tmp_path):
     (spec / "gneg" / "tt" / "run.log").write_text("ratio_low = 3.2\n")
     (spec / "tune" / "tt" / "command.log").write_text("started\nf_mid_ghz = 61.1\nnote = text\nidd_ma = 30\n")
     (spec / "tune" / "tt_sample_1" / "command.log").write_text("f_mid_ghz = 99\n")
-    (spec / record_run.SHARED_FOLDER / "0123abcd").mkdir(parents=True)
-    (spec / record_run.SHARED_FOLDER / "0123abcd" / "run.log").write_text("idd_ma = 30\n")
     (signoff / "teklo" / "report.json").write_text(json.dumps({"name": "teklo", "verdict": "OPEN", "figures": {}}))
     (signoff / "teklo_pair").mkdir()
     (signoff / "teklo_pair" / "report.json").write_text(

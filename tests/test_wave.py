@@ -349,7 +349,10 @@ def test_tune_decks_run_once_in_a_signoff_run(tmp_path, monkeypatch, jobs):
     assert len(ran) == 3, "the model's mid deck ran again"
     mid = spec / "model" / "tt" / "transistors" / "mid"
     assert mid.is_symlink() and mid.resolve() == (spec / "tune" / "tt" / "mid").resolve()
-    assert all(Path(line).parent == spec / teklo_wave.SHARED_FOLDER for line in ran)
+    assert all(Path(line).parent == spec.parent / teklo_wave.SHARED_FOLDER for line in ran)
+    if jobs == 1:
+        assert Path(ran[0]).name == teklo_wave.deck_key((spec / "tune" / "tt" / "mid" / "run.sp").read_text()), \
+            "the mid deck did not go first"
 
 
 def test_a_changed_deck_is_not_shared(tmp_path, monkeypatch):

@@ -9,8 +9,6 @@ import shutil
 import sys
 from pathlib import Path
 
-from teklo_wave import SHARED_FOLDER
-
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 # a spice bench logs to run.log and post.log, a command bench (tune, model, seq, flow) to command.log
 LOGS = ("run.log", "post.log", "command.log")
@@ -21,13 +19,9 @@ class RecordError(Exception):
 
 
 def printed_figures(spec):
-    """Every 'name = number' line that a bench printed at a corner, in file order.
-
-    The folder of tune decks that two benches share (SHARED_FOLDER) holds
-    no bench's corners: its runs are read through the benches' own folders.
-    """
+    """Every 'name = number' line that a bench printed at a corner, in file order."""
     rows = []
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir() and path.name != SHARED_FOLDER):
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
             if "_sample_" in corner.name:
                 continue

@@ -31,8 +31,8 @@ STEP_MIN_CYCLES = 40
 HALVING_BAND_PCT = 0.1
 PEAK_FIGURES = ("vce_max_v", "strip_vss_max_v", "strip_vtune_max_v")
 POINT_FIGURES = ("idd_ma", "iref_margin_v")
-# folder, beside the benches' folders of one signoff run, of the tune decks that two
-# benches run alike: the tune bench's mid point is also the model bench's whole circuit
+# folder, in a signoff run's output folder, of the tune decks that two benches run
+# alike: the tune bench's mid point is also the model bench's whole circuit
 SHARED_FOLDER = "shared-tune"
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
@@ -563,8 +563,8 @@ def run_decks(root, jobs, decks):
 def shared_folder():
     """The folder that the benches of this signoff run share, or None outside a bench's run.
 
-    signoff runs a command bench in SPEC/BENCH/CORNER and empties SPEC at every run,
-    so nothing in it outlives the run that wrote it.
+    signoff runs a command bench in OUT/spec/BENCH/CORNER and empties OUT at every run,
+    so nothing in OUT/SHARED_FOLDER outlives the run that wrote it.
     """
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -572,7 +572,7 @@ def shared_folder():
     spec = Path(folder).resolve().parents[1]
     if spec.name != "spec":
         return None
-    return spec / SHARED_FOLDER
+    return spec.parent / SHARED_FOLDER
 
 
 def deck_key(text):
@@ -591,6 +591,24 @@ def deck_key(text):
     return digest.hexdigest()[:20]
 
 
+class SharedDeck:
+    """A deck of run_shared: its bench's name and folder, its text, and the shared run's
+    folder and lock."""
+
+    def __init__(self, name, place, text, shared):
+        self.name, self.place, self.text = name, place, text
+        self.run_place = shared / deck_key(text)
+        self.lock = open(shared / f"{self.run_place.name}.lock", "a")
+
+    def take(self):
+        """With the lock held: release it and True if the run has finished, else False."""
+        if not (self.run_place / "finished").is_file():
+            return False
+        fcntl.flock(self.lock, fcntl.LOCK_UN)
+        print(f"{self.name}: taken from {self.run_place}", file=sys.stderr)
+        return True
+
+
 def run_shared(root, jobs, decks, shared):
     """Run (name, folder, deck text) decks as run_decks does, each once in a signoff run.
 
@@ -602,23 +620,16 @@ def run_shared(root, jobs, decks, shared):
     failed.
     """
     shared.mkdir(parents=True, exist_ok=True)
-    plans = []
-    for name, place, text in decks:
-        run_place = shared / deck_key(text)
-        lock = open(shared / f"{run_place.name}.lock", "a")
-        plans.append((name, place, text, run_place, lock))
-
-    def finished(run_place):
-        return (run_place / "finished").is_file()
+    plans = [SharedDeck(name, place, text, shared) for name, place, text in decks]
 
     def run_held(held):
         try:
-            run_decks(root, jobs, [(name, run_place, text) for name, _, text, run_place, _ in held])
-            for *_, run_place, _ in held:
-                (run_place / "finished").write_text("")
+            run_decks(root, jobs, [(deck.name, deck.run_place, deck.text) for deck in held])
+            for deck in held:
+                (deck.run_place / "finished").write_text("")
         finally:
-            for *_, lock in held:
-                fcntl.flock(lock, fcntl.LOCK_UN)
+            for deck in held:
+                fcntl.flock(deck.lock, fcntl.LOCK_UN)
 
     try:
         waiting = list(plans)
@@ -626,42 +637,40 @@ def run_shared(root, jobs, decks, shared):
         while waiting:
             batch = []
             while waiting and len(batch) < jobs:
-                plan = waiting.pop(0)
+                deck = waiting.pop(0)
                 try:
-                    fcntl.flock(plan[4], fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    fcntl.flock(deck.lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
                 except BlockingIOError:
-                    others.append(plan)
+                    others.append(deck)
                     continue
-                if finished(plan[3]):
-                    fcntl.flock(plan[4], fcntl.LOCK_UN)
-                    print(f"{plan[0]}: taken from {plan[3]}", file=sys.stderr)
-                else:
-                    batch.append(plan)
+                if not deck.take():
+                    batch.append(deck)
             run_held(batch)
-        for plan in others:
-            print(f"{plan[0]}: waiting for the run in {plan[3]}", file=sys.stderr)
-            fcntl.flock(plan[4], fcntl.LOCK_EX)
-            if finished(plan[3]):
-                fcntl.flock(plan[4], fcntl.LOCK_UN)
-                print(f"{plan[0]}: taken from {plan[3]}", file=sys.stderr)
-            else:
-                run_held([plan])
+        for deck in others:
+            print(f"{deck.name}: waiting for the run in {deck.run_place}", file=sys.stderr)
+            fcntl.flock(deck.lock, fcntl.LOCK_EX)
+            if not deck.take():
+                run_held([deck])
     finally:
         # link the runs made so far, failed ones too, so that their logs are read as before
-        for name, place, text, run_place, lock in plans:
-            lock.close()
-            if run_place.is_dir() and not (place.is_symlink() or place.exists()):
-                place.parent.mkdir(parents=True, exist_ok=True)
-                place.symlink_to(run_place)
+        for deck in plans:
+            deck.lock.close()
+            if deck.run_place.is_dir() and not (deck.place.is_symlink() or deck.place.exists()):
+                deck.place.parent.mkdir(parents=True, exist_ok=True)
+                deck.place.symlink_to(deck.run_place)
 
 
 def simulate_tune(root, folder, jobs, points=TUNE_POINTS):
     """Run the tuning decks, at most jobs at once, each in its own folder, or once in a
-    signoff run where another bench runs the same deck (run_shared)."""
+    signoff run where another bench runs the same deck (run_shared).
+
+    The mid deck goes first, because the model bench runs it too and waits for it.
+    """
     step = os.environ.get("TEKLO_TUNE_STEP")
     reltol = os.environ.get("TEKLO_TUNE_RELTOL")
     method = os.environ.get("TEKLO_TUNE_METHOD")
-    decks = [(f"tune_{point}", folder / point, tune_deck_text(root, point, step, reltol, method)) for point in points]
+    order = sorted(points, key=lambda point: point != "mid")
+    decks = [(f"tune_{point}", folder / point, tune_deck_text(root, point, step, reltol, method)) for point in order]
     shared = shared_folder()
     if shared is None:
         run_decks(root, jobs, decks)

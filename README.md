@@ -125,7 +125,7 @@ You need the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), xschem, ngspice 4
 | `make step-sweep` | The halving test of the time step from 40 to 2.5 fs with trap and with gear at ff_hot and ff_low_hot, logged under runs/step-sweep/ (outside CI, about an hour a run at 2.5 fs) |
 | `bash .ci/run` | CI: installs what it uses, builds from source, runs `make test`, then `signoff run` on each configuration |
 
-The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run --jobs 1`) that runs benches/tune.sp at the three Vtune points one after another (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.11% at ff_hot and 0.13% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-26-ci, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at 10 fs if halving it moves the frequency by under 0.1%, and at 5 fs if not; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 14% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-26-ci). The quiet bench (benches/quiet.sp) runs the whole macro from the enable at 2 ns to 45 ns, past the fourth clock edge at 40.3 ns at which the sequencer would raise ready on an osc_ok high from the enable, with the tank held still by 15 Ohm across the open end, one run a mismatch sample, for row no_false_ready_mismatch: 30 fixed-seed samples at each corner, in which osc_ok and ready must stay low. The model bench's whole-circuit run at vcc/2 is the tune bench's mid deck, made once in a signoff run and taken by whichever of the two benches comes second (tools/teklo_wave.py, run_shared: the deck's text with the run's models and cells, less comments, names a folder that both benches link to, and a lock on it makes the second wait for the first).
+The benches are in benches/ and share the fixture in benches/teklo_fixture.sp: supplies through 0.2 Ohm and 100 pH, vtune through 1 kOhm, iref from a kit pMOS mirror on the vcc source, digital inputs through kit buffers, and the mixer model on each output. Every start is a current pulse carrying C_eq times 1 mV into the open end, never an .ic. Frequency and amplitude come from tools/teklo_wave.py, which reads the waveform that the deck writes: frequency from interpolated zero crossings of outp minus outn, amplitude as half its peak-to-peak over the last 20 cycles. The tune bench is a command (`python3 tools/teklo_wave.py tune --run --jobs 1`) that runs benches/tune.sp at the three Vtune points one after another (0, vcc/2 and vcc), each from its own operating point with the bias on (benches/teklo_running.sp, the macro less its sequencer, whose start the wake bench covers), and reads each point once the tank's swing and the supply current have settled. It integrates with trap at a 0.01 ps step limit: at the large swing of the fast corners the frequency of the extracted core reads about 1% low at 0.04 ps, and halving 0.01 ps moves it by 0.11% at ff_hot and 0.13% at fast transistors, 1.08 V and 125 C with trap (teklo_step in runs/2026-12-26-ci, extracted core), where gear still moves it by about 0.2% at each halving down to 2.5 fs (runs/2026-12-25-sweep, extracted core). signoff/teklo_step.toml holds that halving test, the frequency at Vtune = 0 at step limits of 10 and 5 fs at ff_hot and at fast transistors, 1.08 V and 125 C, with band_low read at 10 fs if halving it moves the frequency by under 0.1%, and at 5 fs if not; `make step-sweep` runs the same test from 40 to 2.5 fs with trap and with gear into runs/step-sweep/ (outside CI). The retune bench (`python3 tools/teklo_wave.py retune --run`, benches/retune.sp) steps Vtune from 0 to vcc and back in one run at a 0.04 ps step and prints the amplitude's overshoot and settling and the voltage peaks, start-up included; the coarser step reads the swing about 4% above the tune bench at ff_hot (runs/2026-12-25-sweep), so its peaks err on the high side. At ss_hot the swing dips 14% below its new value for about a nanosecond after the step back to Vtune = 0 (loop_overshoot, a stretch row, runs/2026-12-26-ci). The quiet bench (benches/quiet.sp) runs the whole macro from the enable at 2 ns to 45 ns, past the fourth clock edge at 40.3 ns at which the sequencer would raise ready on an osc_ok high from the enable, with the tank held still by 15 Ohm across the open end, one run a mismatch sample, for row no_false_ready_mismatch: 30 fixed-seed samples at each corner, in which osc_ok and ready must stay low. The model bench's whole-circuit run at vcc/2 is the tune bench's mid deck, made once in a signoff run and taken by whichever of the two benches comes second (tools/teklo_wave.py, run_shared: the deck's text with the run's models and cells, less comments, names a folder in the run's output folder that both benches link to, and a lock on it makes the second wait for the first); the tune bench runs it first.
 
 ## Layout
 
@@ -147,7 +147,7 @@ The core is 10632.9 um2 in all, three quarters of it the bias, which is one 390 
 
 ## CI time
 
-The last CI run, runs/2026-12-26-ci2 (commit 9e7b1eb), passed with exit status 0 in 4107 s (68.5 minutes) on eight cores and 529 CPU minutes, with nothing else running beside it: signoff printed 3983 s for the specification, 80 s for the planted faults and, beside them, 2770 s for the step configuration. That is over the budget of 30 minutes on eight cores and 180 CPU minutes, and over 100 minutes on two cores, and the miss stands in signoff/pending (ci_time). The frequency needs the 0.01 ps step, at which the three tune decks of a corner cost 34 to 49 CPU minutes; the wake runs must reach ready before they stop; the step configuration's 10 and 5 fs runs cost about 13 and 24 CPU minutes; and the retune runs 12 to 16. The CI before it, runs/2026-12-26-ci (commit bb5a71a, the same circuits and figures), took 6984 s and 903 CPU minutes, and that of commit 6ea9591 did not end within the 7200 s of the CI machine: the model bench ran its own copy of the tune bench's mid deck, the step configuration ran 20 fs decks that its halving could never choose, and the tune and step benches ran their decks at once while signoff counts one core a bench, so about 22 ngspice processes shared the eight cores and a tune deck's CPU time per simulated nanosecond rose from about 270 to 420 s (doc/design_notes.md, "CI past 7200 s again"). The model bench now takes the tune bench's mid deck, and those benches run their decks one after another. .ci/run starts every configuration at once, so the step configuration runs beside the macro's. The CI of commit 69cc63d, whose low and high tune decks also carried the Vtune steps at 0.01 ps and whose fault against the model's amplitude reran the model bench at five corners, did not end within 7200 s either (doc/design_notes.md, "CI over two hours"). The earlier CI times are in runs/2026-12-25-ci2 (4107 s, 494 CPU minutes), runs/2026-12-24-ci2 (4451 s, 438 CPU minutes, tune decks at 0.13 ps), runs/2026-12-24-ci, runs/2026-12-23-ci-core (31.6 minutes, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
+The last CI run, runs/2026-12-26-ci2 (commit 9e7b1eb), passed with exit status 0 in 4107 s (68.5 minutes) on eight cores and 529 CPU minutes, with nothing else running beside it: signoff printed 3983 s for the specification, 80 s for the planted faults and, beside them, 2770 s for the step configuration. That is over the budget of 30 minutes on eight cores and 180 CPU minutes, and over 100 minutes on two cores, and the miss stands in signoff/pending (ci_time). The frequency needs the 0.01 ps step, at which the three tune decks of a corner cost 34 to 49 CPU minutes; the wake runs must reach ready before they stop; the step configuration's 10 and 5 fs runs cost about 13 and 24 CPU minutes; and the retune runs 12 to 16. The CI before it, runs/2026-12-26-ci (commit bb5a71a, the same circuits and figures), took 6984 s and 903 CPU minutes, and that of commit 6ea9591 did not end within the 7200 s of the CI machine: the model bench ran its own copy of the tune bench's mid deck, the step configuration ran 20 fs decks that its halving could never choose, and the tune and step benches ran their decks at once while signoff counts one core a bench, so about 22 ngspice processes shared the eight cores and the tune decks cost 388 to 453 CPU s per simulated nanosecond, against 257 to 289 s for the same decks read at the same times one at a time in runs/2026-12-26-ci2 (doc/design_notes.md, "CI past 7200 s again"). The model bench now takes the tune bench's mid deck, those benches run their decks one after another, and the tune bench runs its mid deck first, for which the model bench waited at three corners in runs/2026-12-26-ci2. .ci/run starts every configuration at once, so the step configuration runs beside the macro's. The CI of commit 69cc63d, whose low and high tune decks also carried the Vtune steps at 0.01 ps and whose fault against the model's amplitude reran the model bench at five corners, did not end within 7200 s either (doc/design_notes.md, "CI over two hours"). The earlier CI times are in runs/2026-12-25-ci2 (4107 s, 494 CPU minutes), runs/2026-12-24-ci2 (4451 s, 438 CPU minutes, tune decks at 0.13 ps), runs/2026-12-24-ci, runs/2026-12-23-ci-core (31.6 minutes, before the model, sequencer and fault checks) and runs/2026-12-23-ci (the schematic first cut, 15.9 minutes on eight cores, 53 on two).
 
 ## Open items
 
