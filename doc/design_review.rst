@@ -522,5 +522,5 @@ commit c238885.
      - One deck in two runs, each read once steady to 1% (dev-tune). At tt it
        costs 33.5 CPU minutes with the swing open, against 24 planned. The
        main line runs its tune decks one at a time and shares the mid deck
-       with the model bench: CI 4107 s, 529 CPU minutes.
-     - Row ci_time in signoff/pending; runs/2026-12-26-ci2.
+       with the model bench: CI 4257 s, 549 CPU minutes.
+     - Row ci_time in signoff/pending; runs/2026-12-26-ci3.

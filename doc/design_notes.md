@@ -191,7 +191,7 @@ Failures on the way: 8 um by 0.5 um bleeds drew 108 uA where the 0.25 um vbn uni
 
 In the CI of commit bb5a71a (runs/2026-12-26-ci) row no_false_ready_mismatch holds in all 30 samples at each corner, and every row that held before still holds. The detector's loss at the open end rose from 0.057 to 0.198 mS at ss_hot (gneg), which took gneg_low there from 1.859 to 1.831 and the least amplitude from 382.0 to 373.7 mV; the band's edges rose by 0.02 to 0.19 GHz. Halving the step from 10 to 5 fs now moves the frequency at ff_hot by 0.111% where it moved 0.071%, so the step configuration reads band_low at 5 fs at both of its corners (57.518 GHz at ff_hot, 57.726 GHz at fast transistors, 1.08 V and 125 C); why the detector makes the transient more sensitive to the step is not known. In the quiet run of the ff_hot sample with the largest det - ref (sample 17, rerun with its waveforms on 2026-12-26), det trails ref after the enable and settles 5.0 mV above it, below that sample's trip, and the comparator's z dips from 1.32 to 0.89 V about 2 ns after the enable while x floats near 0.3 V, against the output inverter's threshold near 0.66 V, so osc_ok peaks at 24 mV.
 
-**Quiet run ended before the edge it was to watch.** The quiet bench ran to 40 ns, while the clock's rising edges fall at 10.3, 20.3, 30.3 and 40.3 ns and the sequencer raises ready at the fourth edge after an enable at 2 ns when osc_ok is high from the enable (ready rose 38.5 ns after the enable in the wake bench, runs/2026-12-26-ci), so ready_max could not have caught a false ready; osc_ok, which ready follows, was read over the whole run. Cause: the run's length was taken as 38 ns after the enable without placing the clock's edges. Fix: the run ends at 45 ns. With a 0.1 ns step limit, `signoff sim` at the five corners with 30 samples each held osc_ok and ready low in all 150 runs (build/dev-quiet45-*, 2026-12-26, not kept; osc_ok peaked at 25.7 mV at ff_hot and det - ref at 5.05 mV).
+**Quiet run ended before the edge it was to watch.** The quiet bench ran to 40 ns, while the clock's rising edges fall at 10.3, 20.3, 30.3 and 40.3 ns and the sequencer raises ready at the fourth edge after an enable at 2 ns when osc_ok is high from the enable (ready rose 38.5 ns after the enable in the wake bench, runs/2026-12-26-ci), so ready_max could not have caught a false ready; osc_ok, which ready follows, was read over the whole run. Cause: the run's length was taken as 38 ns after the enable without placing the clock's edges. Fix: the run ends at 45 ns. With a 0.1 ns step limit, `signoff sim` at the five corners with 30 samples each held osc_ok and ready low in all 150 runs (build/dev-quiet45-*, 2026-12-26, not kept; osc_ok peaked at 25.7 mV at ff_hot and det - ref at 5.05 mV), and so did CI (runs/2026-12-26-ci2, runs/2026-12-26-ci3). The waveforms of the ff_hot sample with the highest osc_ok (sample 15 of runs/2026-12-26-ci2, rerun with wrdata outside the repository) show the clock's rising edges at 10.37 to 40.37 ns, osc_ok's 25.7 mV peak at 4.07 ns while det trails ref by up to about 530 mV as the bias starts, and ready under 0.5 mV to 45 ns.
 
 ## Benches
 
@@ -248,7 +248,7 @@ The settled band still has room: the least f_high (65.37 GHz at ss_hot) over the
 
 **CI over two hours.** The CI of commit 69cc63d did not end within 7200 s: its specification check took 4693 s and its faults 1515 s, and the step configuration, run after them, had not finished. Cause: fifteen tune decks at 0.01 ps, the low and high ones carrying a Vtune step and its settling (7 to 8 ns of simulation and 28 to 38 CPU minutes each), the model bench's fault rerunning its whole-circuit run at five corners, and a step bench whose 5 fs runs waited for the rest. Fix: each tune deck now reads its point alone (benches/tune.sp at three points, with settling checks every 0.25 ns at the same rates as before), and the Vtune steps, the amplitude's settling and the voltage peaks come from one run of benches/retune.sp at 0.04 ps (the retune bench); the fault cross_coupler_own_base aims at gneg_high, which it turns negative at every corner, instead of the open gneg_low, so its second entry against the model's amplitude is gone; and .ci/run starts every configuration at once. At ff_cold the three tune decks took 422, 513 and 806 CPU s and read the points at 1.85 to 3.6 ns, and the retune run 712 CPU s (`signoff sim` of tune and retune at ff_cold, build/dev-tune-ff_cold and build/dev-retune-ff_cold, 2026-12-25). The CI of commit a706009 then passed in 4107 s and 494 CPU minutes (runs/2026-12-25-ci2), still over the budget (ci_time). In it the stretch row loop_overshoot read 12.21% at ss_hot against 7.43% with the steps in the tune decks at 0.01 ps: the retune waveform at ss_hot shows the swing dipping from 750 to about 660 mV for about a nanosecond after the step back to Vtune = 0, then settling at 750 mV; the coarser step and the step taken from the settled vcc point, not from a separate deck, are the two differences, and which one moves it was not run.
 
-**CI past 7200 s again.** The CI of commit 6ea9591, whose circuits and benches in CI are those of commit bb5a71a, did not end within the 7200 s of the CI machine; on this machine the same run had taken 6984 s and 903 CPU minutes (runs/2026-12-26-ci). Cause, from that run's records: the tune decks took 315 CPU minutes, the step configuration 139 (its 20, 10 and 5 fs runs 22, 44 and 73), the model bench 114, 90 of them its own run of the tune bench's mid deck, the retune bench 89 and the quiet bench's 150 runs about 48. The tune bench ran its three decks at once and the step bench its three, while signoff counts each as one job on one core, so about 22 ngspice processes shared the eight cores for the first hour, and the tune decks cost 388 to 453 CPU s per simulated nanosecond, against 257 to 289 s for the same decks, read at the same times, when run one at a time in runs/2026-12-26-ci2; the detector is not the cause (the first 1.2 ns of the low deck at ff_cold took 327 CPU s on the present detector and 315 s on that of commit 5b5a476, scratch runs of 2026-12-26 outside the repository). Fix: the model bench takes the tune bench's mid deck instead of running it again (tools/teklo_wave.py, run_shared: the deck's text with the run's models and cells names a folder in the run's output folder that both benches link to, and a lock makes the second wait for the first), the tune and step benches run their decks one after another, the tune bench its mid deck first, the step configuration drops its 20 fs runs, which could never be chosen (0.29 and 0.19% at their halving), and the quiet bench takes a 0.1 ns step limit, which read the same figures at tt to five digits. A scheduling estimate from the run's CPU times put the next CI at 76 to 90 minutes on eight cores. The CI of commit 9e7b1eb then passed in 4107 s and 529 CPU minutes with the same figures to the last digit printed (runs/2026-12-26-ci2): the tune decks of a corner took 34 to 49 CPU minutes, the 5 fs runs 24, and the model bench waited at three corners for the tune bench's mid deck, which that commit ran second; the tune bench now runs it first. It is still over the budget (ci_time).
+**CI past 7200 s again.** The CI of commit 6ea9591, whose circuits and benches in CI are those of commit bb5a71a, did not end within the 7200 s of the CI machine; on this machine the same run had taken 6984 s and 903 CPU minutes (runs/2026-12-26-ci). Cause, from that run's records: the tune decks took 315 CPU minutes, the step configuration 139 (its 20, 10 and 5 fs runs 22, 44 and 73), the model bench 114, 90 of them its own run of the tune bench's mid deck, the retune bench 89 and the quiet bench's 150 runs about 48. The tune bench ran its three decks at once and the step bench its three, while signoff counts each as one job on one core, so about 22 ngspice processes shared the eight cores for the first hour, and the tune decks cost 388 to 453 CPU s per simulated nanosecond, against 257 to 289 s for the same decks, read at the same times, when run one at a time in runs/2026-12-26-ci2; the detector is not the cause (the first 1.2 ns of the low deck at ff_cold took 327 CPU s on the present detector and 315 s on that of commit 5b5a476, scratch runs of 2026-12-26 outside the repository). Fix: the model bench takes the tune bench's mid deck instead of running it again (tools/teklo_wave.py, run_shared: the deck's text with the run's models and cells names a folder in the run's output folder that both benches link to, and a lock makes the second wait for the first), the tune and step benches run their decks one after another, the tune bench its mid deck first, the step configuration drops its 20 fs runs, which could never be chosen (0.29 and 0.19% at their halving), and the quiet bench takes a 0.1 ns step limit, which read the same figures at tt to five digits. A scheduling estimate from the run's CPU times put the next CI at 76 to 90 minutes on eight cores. The CI of commit 9e7b1eb then passed in 4107 s and 529 CPU minutes with the same figures to the last digit printed (runs/2026-12-26-ci2): the tune decks of a corner took 34 to 49 CPU minutes, the 5 fs runs 24, and the model bench waited at three corners for the tune bench's mid deck, which that commit ran second. With the mid deck first, the CI of commit b84dfa7 passed in 4257 s and 549 CPU minutes with the same figures, and the model bench waited at no corner (runs/2026-12-26-ci3). It is still over the budget (ci_time).
 
 ## Planted faults
 
